@@ -1,0 +1,34 @@
+# DHLx2: latch, transparent while CLK is high
+cell DHLx2_ASAP7_75t_R
+family SEQ
+settle 10
+
+pin CLK input -clock true
+pin D input
+pin Q output -function IQ
+
+group latch {IQ IQN} {data_in D enable CLK}
+
+delay Q CLK -type rising_edge -sense non_unate -init {CLK 1 D 0} -steps {
+    {CLK 0} {D 1} {CLK 1 Q rise} {CLK 0} {D 0} {CLK 1 Q fall}
+}
+delay Q D -type combinational -sense positive_unate -init {CLK 1 D 0} -steps {
+    {D 1 Q rise} {D 0 Q fall}
+}
+
+# Setup and hold are taken to the closing (falling) edge of CLK.
+constraint D CLK -type setup_falling -test latch_setup -output Q \
+    -rise {init {CLK 1 D 0} prefix {} data {D 1} clock {CLK 0} expect 1} \
+    -fall {init {CLK 1 D 1} prefix {} data {D 0} clock {CLK 0} expect 0}
+
+constraint D CLK -type hold_falling -test latch_hold -output Q \
+    -rise {init {CLK 1 D 0} prefix {} data {D 1} clock {CLK 0} expect 0} \
+    -fall {init {CLK 1 D 1} prefix {} data {D 0} clock {CLK 0} expect 1}
+
+pulse CLK -when D -output Q \
+    -rise {init {CLK 1 D 0} prefix {{CLK 0} {D 1}} pulse CLK from leading expect 1}
+pulse CLK -when !D -output Q \
+    -rise {init {CLK 1 D 1} prefix {{CLK 0} {D 0}} pulse CLK from leading expect 0}
+
+capacitance CLK {{D 0} {D 1}}
+capacitance D {{CLK 0} {CLK 1}}

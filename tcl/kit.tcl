@@ -1,0 +1,371 @@
+# gw::kit: reads the ASAP7 kit files (Liberty headers, cell index lines, LEF sizes).
+# Cell tables are read for their templates and index lines only, never their values.
+namespace eval gw::kit {
+    namespace export library_file read_header driver_ramp cell_indexes cell_pins lef_area
+    variable dates {SEQ 220123 INVBUF 220122 SIMPLE 211120}
+    variable tables {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint}
+}
+
+# Path of the RVT Liberty file of a family (SEQ, INVBUF, SIMPLE) at corner TT, SS or FF.
+proc gw::kit::library_file {corner {family SEQ}} {
+    variable dates
+    set c [string toupper $corner]
+    set f [string toupper $family]
+    if {$c ni {TT SS FF}} {
+        return -code error -errorcode {GATEWEAR KIT CORNER} "unknown corner \"$corner\": expected TT, SS or FF"
+    }
+    if {![dict exists $dates $f]} {
+        return -code error -errorcode {GATEWEAR KIT FAMILY} "unknown library family \"$family\": expected [join [dict keys $dates] {, }]"
+    }
+    if {![info exists ::env(FLOW_HOME)]} {
+        return -code error -errorcode {GATEWEAR KIT FILE} "FLOW_HOME is not set, so the $f $c library cannot be found"
+    }
+    set base [file join $::env(FLOW_HOME) platforms asap7 lib NLDM asap7sc7p5t_${f}_RVT_${c}_nldm_[dict get $dates $f].lib]
+    foreach path [list $base $base.gz] {
+        if {[file exists $path]} { return $path }
+    }
+    return -code error -errorcode {GATEWEAR KIT FILE} "no $f library for corner $corner: $base(.gz) does not exist"
+}
+
+# Header of a Liberty file: everything before the first cell group, as a dict.
+proc gw::kit::read_header {path} {
+    set groups [Tree [Scan $path [split [Read $path] \n] 1 header]]
+    lassign [lindex $groups 0] kind name largs body
+    if {$kind ne "group" || $name ne "library"} {
+        return -code error -errorcode {GATEWEAR KIT SYNTAX} "$path: no library group at the top of the file"
+    }
+    set h [dict create library [Bare [lindex $largs 0]] voltage_map {} templates {} driver_waveforms {}]
+    foreach item $body {
+        lassign $item kind name value body
+        switch -- $kind/$name {
+            complex/voltage_map { dict lappend h voltage_map [lmap a $value {Bare $a}] }
+            group/lu_table_template - group/power_lut_template {
+                set t [dict create kind $name variable_1 "" variable_2 "" index_1 {} index_2 {}]
+                dict set h templates [Bare [lindex $value 0]] [dict merge $t [Attrs $body]]
+            }
+            group/normalized_driver_waveform {
+                set template [Bare [lindex $value 0]]
+                set w [dict create name "" template $template index_1 {} index_2 {} values {}]
+                if {[dict exists $h templates $template]} {
+                    set w [dict merge $w [dict filter [dict get $h templates $template] key index_*]]
+                }
+                foreach sub $body {
+                    lassign $sub subkind subname subvalue
+                    switch -- $subkind/$subname {
+                        attr/driver_waveform_name { dict set w name [Bare $subvalue] }
+                        complex/index_1 - complex/index_2 { dict set w $subname [Numbers $subvalue] }
+                        complex/values { dict set w values [lmap row $subvalue {Numbers [list $row]}] }
+                    }
+                }
+                dict lappend h driver_waveforms $w
+            }
+            default {
+                switch -- $kind {
+                    attr { dict set h $name [Bare $value] }
+                    complex { dict set h $name [lmap a $value {Bare $a}] }
+                    group { dict set h $name [Bare [lindex $value 0]] [Attrs $body] }
+                }
+            }
+        }
+    }
+    dict set h groups $groups
+    return $h
+}
+
+# Normalized driver waveform for a 10-90 slew in ps, as {time_ps fraction} pairs.
+# The row of the largest index_1 <= slew (else the first row) is scaled to the slew.
+proc gw::kit::driver_ramp {header slew {edge ""}} {
+    if {![string is double -strict $slew] || $slew <= 0} {
+        return -code error -errorcode {GATEWEAR KIT SLEW} "driver ramp slew \"$slew\" is not a positive number of ps"
+    }
+    if {$edge ni {"" rise fall}} {
+        return -code error -errorcode {GATEWEAR KIT EDGE} "driver ramp edge \"$edge\": expected rise or fall"
+    }
+    set found {}
+    foreach w [dict get $header driver_waveforms] {
+        set name [dict get $w name]
+        if {$edge ne "" && [string match *:$edge $name]} { set found $w; break }
+        if {$name eq "" && $found eq ""} { set found $w }
+    }
+    if {$found eq ""} {
+        return -code error -errorcode {GATEWEAR KIT WAVEFORM} "library [dict get $header library] has no driver waveform for edge \"$edge\""
+    }
+    set index [dict get $found index_1]
+    set row 0
+    for {set i 1} {$i < [llength $index]} {incr i} {
+        if {[lindex $index $i] <= $slew} { set row $i }
+    }
+    set scale [expr {double($slew) / [lindex $index $row]}]
+    lmap t [lindex [dict get $found values] $row] v [dict get $found index_2] {
+        list [expr {$t * $scale}] $v
+    }
+}
+
+# One dict per delay, transition or constraint table of a cell's timing groups.
+proc gw::kit::cell_indexes {path cell} {
+    lindex [Cell $path $cell] 0
+}
+
+# Pin -> {direction D clock 0|1 max_capacitance C} of a cell (C is "" on inputs).
+proc gw::kit::cell_pins {path cell} {
+    lindex [Cell $path $cell] 1
+}
+
+# Area in um^2 of a LEF macro, from its SIZE w BY h line.
+proc gw::kit::lef_area {lefpath cell} {
+    set text [Read $lefpath]
+    set name [Quote $cell]
+    if {![regexp -indices [format {(?n)^[ \t]*MACRO[ \t]+%s[ \t]*$} $name] $text start]
+            || ![regexp -indices -start [lindex $start 1] [format {(?n)^[ \t]*END[ \t]+%s[ \t]*$} $name] $text end]} {
+        return -code error -errorcode {GATEWEAR KIT MACRO} "no macro $cell in LEF file $lefpath"
+    }
+    set body [string range $text [lindex $start 1] [lindex $end 0]]
+    if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> w h]
+            || ![string is double -strict $w] || ![string is double -strict $h]} {
+        return -code error -errorcode {GATEWEAR KIT MACRO} "macro $cell in LEF file $lefpath has no SIZE w BY h line"
+    }
+    expr {$w * $h}
+}
+
+# Whole text of a file, read through zcat when it ends in .gz.
+proc gw::kit::Read {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {GATEWEAR KIT FILE} "cannot read kit file $path"
+    }
+    if {[file extension $path] eq ".gz"} { return [exec zcat -- $path] }
+    set f [open $path]
+    try { read $f } finally { close $f }
+}
+
+# Tables and pins of one cell, scanned from its cell group with power groups,
+# statetables and values skipped.
+proc gw::kit::Cell {path cell} {
+    variable tables
+    set text [Read $path]
+    set re [format {(?n)^[ \t]*cell\s*\(\s*"?%s"?\s*\)\s*\{} [Quote $cell]]
+    if {![regexp -indices $re $text at]} {
+        return -code error -errorcode {GATEWEAR KIT CELL} "no cell $cell in Liberty file $path"
+    }
+    set before [string range $text 0 [lindex $at 0]-1]
+    set first [expr {[string length $before] - [string length [string map {\n ""} $before]] + 1}]
+    set lines [split [string range $text [lindex $at 0] end] \n]
+    set out {}
+    set pins {}
+    set groups {}
+    foreach statement [Scan $path $lines $first group {internal_power leakage_power statetable values}] {
+        lassign $statement line kind name value
+        if {$kind eq "open"} { lappend groups $name }
+        set where [join [lrange $groups 1 end] /]
+        switch -- $kind/$where {
+            open/pin {
+                set pin [Bare [lindex $value 0]]
+                dict set pins $pin {direction "" clock 0 max_capacitance ""}
+            }
+            open/pin/timing {
+                set timing {related_pin "" timing_type "" timing_sense "" when ""}
+                set found {}
+            }
+            attr/pin {
+                if {$name in {direction max_capacitance}} { dict set pins $pin $name [Bare $value] }
+                if {$name eq "clock"} { dict set pins $pin clock [string is true -strict [Bare $value]] }
+            }
+            attr/pin/timing {
+                if {[dict exists $timing $name]} { dict set timing $name [Bare $value] }
+            }
+            close/pin/timing {
+                foreach t $found { lappend out [dict merge [list pin $pin] $timing $t] }
+            }
+        }
+        if {[string match pin/timing/* $where] && [lindex $groups end] in $tables} {
+            switch -- $kind {
+                open { set table [dict create table $name template [Bare [lindex $value 0]] index_1 {} index_2 {}] }
+                complex { if {$name in {index_1 index_2}} { dict set table $name [Numbers $value] } }
+                close { lappend found $table }
+            }
+        }
+        if {$kind eq "close"} { set groups [lrange $groups 0 end-1] }
+    }
+    list $out $pins
+}
+
+# Liberty lines (numbered from first) as statements {line kind name value}, kind being
+# attr (value as written), complex (list of arguments), open (arguments) or close.
+# One statement a line, joined over trailing backslashes; the semicolon after a
+# simple attribute is optional, as in OpenSTA (the kit omits it in places).
+# Mode header stops before the first cell group; mode group stops when the first
+# group closes. Groups and complex attributes named in skip are passed over unread.
+proc gw::kit::Scan {path lines first mode {skip {}}} {
+    set out {}
+    set stack {}
+    set buf ""
+    set comment 0
+    set passing ""
+    set n [expr {$first - 1}]
+    foreach raw $lines {
+        incr n
+        set line [Uncomment $raw comment]
+        if {$passing ne ""} {
+            set passing [Pass $passing $line depth]
+            continue
+        }
+        if {$buf eq ""} {
+            set at $n
+            if {[regexp {^\s*(\w+)\s*\(} $line -> name] && $name in $skip} {
+                set depth 0
+                set passing [Pass [expr {[string first "\{" $line] >= 0 ? "group" : "complex"}] $line depth]
+                continue
+            }
+        }
+        if {[regexp {^(.*)\\\s*$} $line -> head]} {
+            append buf $head " "
+            continue
+        }
+        set text [string trim $buf$line]
+        set buf ""
+        if {$text eq ""} continue
+        if {$text eq "\}"} {
+            if {![llength $stack]} { Fail $path $at "\} closes no group" }
+            set stack [lrange $stack 0 end-1]
+            lappend out [list $at close "" ""]
+            if {$mode eq "group" && ![llength $stack]} { return $out }
+        } elseif {[regexp {^(\w+)\s*:\s*("[^"]*"|[^\s"(){};]+)\s*;?$} $text -> name value]} {
+            lappend out [list $at attr $name $value]
+        } elseif {[regexp {^(\w+)\s*\((.*)\)\s*([\{;])$} $text -> name args end]} {
+            set args [Args $path $at $args]
+            if {$end eq ";"} {
+                lappend out [list $at complex $name $args]
+                continue
+            }
+            if {$mode eq "header" && $name eq "cell"} {
+                if {[llength $stack] != 1} { Unterminated $path [lindex $stack end] }
+                return $out
+            }
+            lappend stack [list $name $at]
+            lappend out [list $at open $name $args]
+        } else {
+            Fail $path $at "cannot parse line: [string range $text 0 79]"
+        }
+    }
+    if {$comment} { Fail $path $n "comment not closed at end of file" }
+    if {$buf ne ""} { Fail $path $at "line continuation runs past end of file" }
+    if {[llength $stack]} { Unterminated $path [lindex $stack end] }
+    return $out
+}
+
+# What is still being passed over after one more line of a skipped group or complex attribute.
+proc gw::kit::Pass {kind line var} {
+    upvar 1 $var depth
+    if {$kind eq "group"} {
+        incr depth [expr {[regexp -all {\{} $line] - [regexp -all {\}} $line]}]
+        return [expr {$depth > 0 ? "group" : ""}]
+    }
+    expr {[regexp {\)\s*;\s*$} $line] ? "" : "complex"}
+}
+
+# Line with its /* */ comments blanked; var holds whether a comment is open.
+proc gw::kit::Uncomment {line var} {
+    upvar 1 $var open
+    set out ""
+    while {$line ne ""} {
+        if {$open} {
+            set e [string first */ $line]
+            if {$e < 0} { return $out }
+            set line [string range $line $e+2 end]
+            set open 0
+            append out " "
+        } else {
+            set s [string first /* $line]
+            if {$s < 0} { return $out$line }
+            append out [string range $line 0 $s-1]
+            set line [string range $line $s+2 end]
+            set open 1
+        }
+    }
+    return $out
+}
+
+# Arguments of a complex attribute or group, each quoted string or bare word kept as written.
+proc gw::kit::Args {path line text} {
+    set out {}
+    set rest [string trim $text]
+    while {$rest ne ""} {
+        if {![regexp {^("[^"]*"|[^\s,"(){};]+)\s*(?:,\s*(\S.*))?$} $rest -> arg rest]} {
+            Fail $path $line "cannot parse arguments: [string range $text 0 79]"
+        }
+        lappend out $arg
+    }
+    return $out
+}
+
+# Statements folded into the item tree {attr name value} / {complex name args} / {group name args body}.
+# Groups still open at the end (the library, when the scan stopped at a cell) are closed.
+proc gw::kit::Tree {statements} {
+    set items [list {}]
+    set open {}
+    lappend statements {0 end}
+    foreach statement $statements {
+        lassign $statement line kind name value
+        switch -- $kind {
+            open {
+                lappend open [list $name $value]
+                lappend items {}
+                continue
+            }
+            attr - complex { set item [list $kind $name $value] }
+            close - end {
+                set count [expr {$kind eq "end" ? [llength $open] : 1}]
+                for {set i 0} {$i < $count} {incr i} {
+                    lassign [lindex $open end] gname gargs
+                    set item [list group $gname $gargs [lindex $items end]]
+                    set open [lrange $open 0 end-1]
+                    set items [lrange $items 0 end-1]
+                    lset items end [linsert [lindex $items end] end $item]
+                }
+                continue
+            }
+        }
+        lset items end [linsert [lindex $items end] end $item]
+    }
+    lindex $items 0
+}
+
+# Simple attributes (unquoted) and complex attributes (index_* as number lists) of a group body.
+proc gw::kit::Attrs {body} {
+    set out {}
+    foreach item $body {
+        lassign $item kind name value
+        switch -glob -- $kind/$name {
+            attr/* { dict set out $name [Bare $value] }
+            complex/index_* { dict set out $name [Numbers $value] }
+            complex/* { dict set out $name [lmap a $value {Bare $a}] }
+        }
+    }
+    return $out
+}
+
+proc gw::kit::Bare {value} {
+    regexp {^"(.*)"$} $value -> value
+    return $value
+}
+
+# Comma-separated numbers of a list of (possibly quoted) arguments.
+proc gw::kit::Numbers {arguments} {
+    set out {}
+    foreach a $arguments {
+        foreach x [split [Bare $a] ,] { lappend out [string trim $x] }
+    }
+    return $out
+}
+
+proc gw::kit::Quote {name} {
+    regsub -all {\W} $name {\\&}
+}
+
+proc gw::kit::Fail {path line message} {
+    return -code error -errorcode {GATEWEAR KIT SYNTAX} "$path:$line: $message"
+}
+
+proc gw::kit::Unterminated {path open} {
+    lassign $open name line
+    Fail $path $line "group $name is not closed"
+}

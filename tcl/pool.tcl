@@ -1,0 +1,184 @@
+# ngspice job pool, run folders and result cache
+package require Thread
+
+namespace eval gw::pool {
+    variable pool ""
+    variable build ""
+    variable workers 2
+    variable waiting [dict create]
+    variable coroutines [dict create]
+    variable errors {}
+    variable counts [dict create done 0 cached 0 failed 0]
+    variable serial 0
+    variable report_every 25
+}
+
+# Body of every worker thread. Each worker owns one run folder, because ngspice
+# reads .spiceinit from its working folder and Tcl threads share one cwd.
+proc gw::pool::worker_script {build osdi} {
+    return [string map [list @BUILD@ [list $build] @OSDI@ [list $osdi]] {
+        set index [tsv::incr gatewear workers]
+        set folder [file join @BUILD@ run w$index]
+        file mkdir $folder
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "osdi @OSDI@"
+        puts $channel "set num_threads=1"
+        close $channel
+
+        proc run_deck {deck names optional} {
+            global folder
+            set path [file join $folder deck.sp]
+            set channel [open $path w]
+            puts -nonewline $channel $deck
+            close $channel
+            set status [catch {
+                exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder >& [file join $folder deck.log]
+            } message]
+            set channel [open [file join $folder deck.log] r]
+            set log [read $channel]
+            close $channel
+            set values [dict create]
+            set problems {}
+            foreach line [split $log \n] {
+                if {[regexp {^gwres (\S+)\s*(\S*)} $line -> name value]} {
+                    if {[string is double -strict $value]} { dict set values $name $value }
+                } elseif {[regexp -nocase {error|fatal|abort|timestep too small} $line]} {
+                    set allowed 0
+                    foreach name $optional {
+                        if {[regexp "(measure\\s+$name\\s)|(&$name:)" $line]} { set allowed 1 }
+                    }
+                    if {!$allowed} { lappend problems [string trim $line] }
+                }
+            }
+            if {$status} { lappend problems "ngspice exited with an error: [string trim $message]" }
+            foreach name $names {
+                if {![dict exists $values $name] && $name ni $optional} {
+                    lappend problems "measurement $name failed"
+                }
+            }
+            if {[llength $problems]} {
+                return [list failed [lrange $problems 0 4] $log]
+            }
+            return [list ok $values ""]
+        }
+    }]
+}
+
+proc gw::pool::start {build_dir {count 2}} {
+    variable pool
+    variable build
+    variable workers
+    set build [file normalize $build_dir]
+    set workers $count
+    if {$pool ne ""} return
+    if {[auto_execok ngspice] eq ""} { gw::fail TOOL "ngspice is not on PATH" }
+    file mkdir [file join $build cache] [file join $build failed]
+    tsv::set gatewear workers 0
+    set pool [tpool::create -minworkers $count -maxworkers $count \
+        -initcmd [worker_script $build [gw::deck::osdi_file]]]
+}
+
+proc gw::pool::stop {} {
+    variable pool
+    if {$pool ne ""} { tpool::release $pool; set pool "" }
+}
+
+proc gw::pool::cache_path {key} {
+    variable build
+    return [file join $build cache [string range $key 0 1] $key]
+}
+
+# Runs one deck and returns its measurements as a dict. Inside a coroutine the
+# caller yields while the job runs; outside it waits. A failed run raises an
+# error, keeps its deck and log, and is never cached.
+proc gw::pool::simulate {deck names {optional {}}} {
+    variable pool
+    variable waiting
+    variable counts
+    set key [gw::deck::sha256 $deck]
+    set path [cache_path $key]
+    if {[file exists $path]} {
+        dict incr counts cached
+        return [gw::read_text $path]
+    }
+    set job [tpool::post $pool [list run_deck $deck $names $optional]]
+    set me [info coroutine]
+    if {$me ne ""} {
+        dict set waiting $job $me
+        set result [yield]
+    } else {
+        while {1} {
+            set finished [tpool::wait $pool [list $job]]
+            if {$job in $finished} break
+        }
+        set result [tpool::get $pool $job]
+    }
+    lassign $result status values log
+    if {$status ne "ok"} {
+        variable build
+        dict incr counts failed
+        set keep [file join $build failed $key]
+        gw::write_text $keep.sp $deck
+        gw::write_text $keep.log $log
+        gw::say "failed run $keep.sp: [join $values {; }]"
+        gw::fail SIM "ngspice run failed ([lindex $values 0]); deck and log kept as $keep.sp and .log"
+    }
+    dict incr counts done
+    progress
+    gw::write_text $path $values
+    return $values
+}
+
+proc gw::pool::progress {{final 0}} {
+    variable counts
+    variable waiting
+    variable report_every
+    set done [dict get $counts done]
+    if {$final || $done % $report_every == 0} {
+        gw::say [format "runs: done %d, cached %d, failed %d, left %d" \
+            $done [dict get $counts cached] [dict get $counts failed] [dict size $waiting]]
+    }
+}
+
+# Starts a coroutine for one independent chain of runs (a table row, a deck).
+proc gw::pool::spawn {label script} {
+    variable coroutines
+    variable serial
+    set name ::gw::pool::co[incr serial]
+    dict set coroutines $name $label
+    coroutine $name ::gw::pool::body $name $script
+}
+
+proc gw::pool::body {name script} {
+    variable errors
+    variable coroutines
+    if {[catch {uplevel #0 $script} message options]} {
+        lappend errors [list [dict get $coroutines $name] $message [dict get $options -errorcode]]
+    }
+    dict unset coroutines $name
+}
+
+# Resumes waiting coroutines as their jobs finish, until none is left. Returns
+# the errors of chains that failed, as {label message errorcode} triples.
+proc gw::pool::drain {} {
+    variable pool
+    variable waiting
+    variable errors
+    while {[dict size $waiting] > 0} {
+        set finished [tpool::wait $pool [dict keys $waiting]]
+        foreach job $finished {
+            set coroutine [dict get $waiting $job]
+            dict unset waiting $job
+            set result [tpool::get $pool $job]
+            $coroutine $result
+        }
+    }
+    set result $errors
+    set errors {}
+    return $result
+}
+
+proc gw::pool::counts {} {
+    variable counts
+    return $counts
+}

@@ -1,0 +1,50 @@
+# shared helpers
+namespace eval gw {
+    variable verbose 1
+}
+
+proc gw::fail {code message} {
+    return -code error -level 2 -errorcode [list GATEWEAR $code] $message
+}
+
+proc gw::say {message} {
+    variable verbose
+    if {$verbose} { puts stdout $message; flush stdout }
+}
+
+proc gw::read_text {path} {
+    if {![file readable $path]} { gw::fail FILE "cannot read $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Writes through a temporary name so a crash never leaves half a file behind.
+proc gw::write_text {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.partial[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+proc gw::is_number {value} {
+    return [string is double -strict $value]
+}
+
+proc gw::env_path {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        gw::fail ENV "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc gw::corner_name {corner} {
+    set upper [string toupper $corner]
+    if {$upper ni {TT SS FF}} {
+        gw::fail CORNER "unknown corner '$corner' (the kit has TT, SS and FF)"
+    }
+    return [string tolower $upper]
+}

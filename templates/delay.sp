@@ -1,0 +1,7 @@
+{head}
+{sources}
+cload {output} 0 {load}
+.control
+{blocks}
+.endc
+.end
