@@ -17,13 +17,17 @@ delay Q D -type combinational -sense positive_unate -init {CLK 1 D 0} -steps {
 }
 
 # Setup and hold are taken to the closing (falling) edge of CLK.
-constraint D CLK -type setup_falling -test latch_setup -output Q \
-    -rise {init {CLK 1 D 0} prefix {} data {D 1} clock {CLK 0} expect 1} \
-    -fall {init {CLK 1 D 1} prefix {} data {D 0} clock {CLK 0} expect 0}
+constraint D CLK -type setup_falling -output Q -rise {
+    {test latch_setup init {CLK 1 D 0} prefix {} data {D 1} clock {CLK 0} expect 1}
+} -fall {
+    {test latch_setup init {CLK 1 D 1} prefix {} data {D 0} clock {CLK 0} expect 0}
+}
 
-constraint D CLK -type hold_falling -test latch_hold -output Q \
-    -rise {init {CLK 1 D 0} prefix {} data {D 1} clock {CLK 0} expect 0} \
-    -fall {init {CLK 1 D 1} prefix {} data {D 0} clock {CLK 0} expect 1}
+constraint D CLK -type hold_falling -output Q -rise {
+    {test latch_hold init {CLK 1 D 0} prefix {} data {D 1} clock {CLK 0} expect 0}
+} -fall {
+    {test latch_hold init {CLK 1 D 1} prefix {} data {D 0} clock {CLK 0} expect 1}
+}
 
 pulse CLK -when D -output Q \
     -rise {init {CLK 1 D 0} prefix {{CLK 0} {D 1}} pulse CLK from leading expect 1}

@@ -66,7 +66,7 @@ proc gw::cell::dsl::delay {pin related args} {
 }
 
 proc gw::cell::dsl::constraint {pin related args} {
-    set spec [gw::cell::options $args {type test output when rise fall}]
+    set spec [gw::cell::options $args {type output when rise fall}]
     dict set spec pin $pin
     dict set spec related_pin $related
     dict lappend ::gw::cell::current constraints $spec

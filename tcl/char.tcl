@@ -343,3 +343,461 @@ proc gw::char::delay_arc {context arc} {
     }
     return [dict create arc $arc tables $tables added $added points [dict size $grid]]
 }
+
+# Smallest load of the output's delay tables, used for constraint and capacitance runs.
+proc gw::char::small_load {context output} {
+    foreach entry [dict get $context tables] {
+        if {[dict get $entry pin] eq $output && [dict get $entry table] eq "cell_rise"} {
+            return [lindex [dict get $entry index_2] 0]
+        }
+    }
+    gw::fail KIT "[dict get $context cell]: the kit has no delay table for $output"
+}
+
+proc gw::char::level_after {init steps pin} {
+    set level [dict get $init $pin]
+    foreach step $steps {
+        if {[lindex $step 0] eq $pin} { set level [lindex $step 1] }
+    }
+    return $level
+}
+
+# Prefix steps are placed as in a delay deck: a step that names the output
+# waits for it to settle under the load.
+proc gw::char::prefix {context case load} {
+    lassign [schedule $context [dict get $case prefix] 0 $load] events end
+    return [list $events $end]
+}
+
+proc gw::char::ramp_parts {context slew} {
+    set shape [gw::deck::ramp $context $slew rise]
+    set half [gw::deck::half_time $shape]
+    return [list $half [expr {[lindex $shape end 0] - $half}]]
+}
+
+# How each pass test places its data edge and what it reads: a setup offset
+# leads the clock edge and a hold offset lags it, so a larger offset is always
+# the easier one. A delay test measures from the named edge.
+proc gw::char::test_kind {test} {
+    switch -- $test {
+        flop_setup   { return {lead 1 judge delay from clock} }
+        latch_setup  { return {lead 1 judge delay from data} }
+        flop_capture { return {lead -1 judge delay from clock} }
+        flop_hold    { return {lead -1 judge quiet from ""} }
+        latch_hold   { return {lead -1 judge quiet from ""} }
+    }
+    gw::fail CELL "unknown constraint pass test '$test'"
+}
+
+# One run of a setup or hold case at one offset.
+proc gw::char::constraint_deck {context spec case data_slew clock_slew offset step} {
+    set test [dict get $case test]
+    set kind [test_kind $test]
+    set output [dict get $spec output]
+    set load [small_load $context $output]
+    lassign [prefix $context $case $load] events available
+    lassign [dict get $case data] data_pin data_value
+    lassign [dict get $case clock] clock_pin clock_value
+    lassign [ramp_parts $context $data_slew] data_half data_tail
+    lassign [ramp_parts $context $clock_slew] clock_half clock_tail
+    set lead [expr {[dict get $kind lead] * $offset}]
+    set clock_time [expr {$available + max($clock_half, $data_half + $lead)}]
+    set data_time [expr {$clock_time - $lead}]
+    lappend events [list $clock_pin $clock_time $clock_value $clock_slew] \
+        [list $data_pin $data_time $data_value $data_slew]
+    set end [expr {max($clock_time + $clock_tail, $data_time + $data_tail) + [settle $context $load]}]
+    set points [sources $context [dict get $case init] $events]
+
+    set out [string tolower $output]
+    set expect [dict get $case expect]
+    set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"}]
+    set names {vend}
+    set optional {}
+    if {[dict get $kind judge] eq "delay"} {
+        if {[dict get $kind from] eq "clock"} {
+            set from $clock_pin; set from_value $clock_value; set from_time [expr {$clock_time - $clock_half}]
+        } else {
+            set from $data_pin; set from_value $data_value; set from_time [expr {$data_time - $data_half}]
+        }
+        lassign [crossing $context $from $from_value] level input_edge
+        set out_edge [expr {$expect ? "rise" : "fall"}]
+        set out_level [threshold $context output_threshold_pct_$out_edge]
+        lappend lines "meas tran dq trig v([string tolower $from]) val=$level td=[ps $from_time] $input_edge=1 targ v($out) val=$out_level td=[ps $from_time] $out_edge=1" \
+            {echo "gwres dq $&dq"}
+        lappend names dq
+        lappend optional dq
+    } else {
+        set begin [expr {min($clock_time - $clock_half, $data_time - $data_half)}]
+        lappend lines "meas tran vmax max v($out) from=[ps $begin] to=[ps $end]" \
+            "meas tran vmin min v($out) from=[ps $begin] to=[ps $end]" \
+            {echo "gwres vmax $&vmax"} {echo "gwres vmin $&vmin"}
+        lappend names vmax vmin
+    }
+    set title "[dict get $context cell] [dict get $spec type] $test, $data_pin [format %g $data_slew] ps to $data_value, $clock_pin [format %g $clock_slew] ps, offset [format %.4f $offset] ps"
+    set deck [gw::deck::fill [gw::deck::template constraint] [dict create \
+        head [gw::deck::head $title $context] sources [source_lines $points] \
+        output $out load [format %.6g [expr {$load * 1e-15}]] \
+        step [ps $step] stop [ps $end] measures [join $lines \n]]]
+    return [list $deck $names $optional]
+}
+
+proc gw::char::ample {context data_slew clock_slew} {
+    return [expr {[ramp_length $context $data_slew] + [ramp_length $context $clock_slew] + 100.0}]
+}
+
+proc gw::char::ramp_length {context slew} {
+    return [gw::deck::ramp_length $context $slew]
+}
+
+# Pass test of one run. A delay test wants the output at the expected rail at
+# the end and a delay at most 1.1 times the reference; a quiet test wants the
+# output within 10 % of the expected rail over the whole window.
+proc gw::char::judge {context judge expect values reference} {
+    variable ratio_limit
+    variable rail_fraction
+    set vdd [dict get $context vdd]
+    set rail [expr {$expect ? $vdd : 0.0}]
+    if {$judge eq "delay"} {
+        if {abs([dict get $values vend] - $rail) > $rail_fraction * $vdd} { return 0 }
+        if {![dict exists $values dq]} { return 0 }
+        return [expr {[dict get $values dq] <= $ratio_limit * $reference}]
+    }
+    if {$expect} {
+        return [expr {[dict get $values vmin] >= (1.0 - $rail_fraction) * $vdd}]
+    }
+    return [expr {[dict get $values vmax] <= $rail_fraction * $vdd}]
+}
+
+proc gw::char::constraint_reference {context spec case data_slew clock_slew step} {
+    if {[dict get [test_kind [dict get $case test]] judge] ne "delay"} { return "" }
+    set offset [ample $context $data_slew $clock_slew]
+    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional
+    set values [gw::pool::simulate $deck $names $optional]
+    set expect [dict get $case expect]
+    set vdd [dict get $context vdd]
+    if {![dict exists $values dq]
+        || abs([dict get $values vend] - ($expect ? $vdd : 0.0)) > $::gw::char::rail_fraction * $vdd} {
+        gw::fail CHAR "[dict get $context cell] [dict get $spec type] [dict get $case test]: the reference run with ample margin does not write [dict get $spec output] to $expect"
+    }
+    return [dict get $values dq]
+}
+
+proc gw::char::constraint_probe {context spec case data_slew clock_slew step reference offset} {
+    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional
+    set values [gw::pool::simulate $deck $names $optional]
+    set judge [dict get [test_kind [dict get $case test]] judge]
+    return [judge $context $judge [dict get $case expect] $values $reference]
+}
+
+# Bisection of one constraint point over every case of the edge. The table
+# takes the largest result, because the constraint must hold in every case.
+proc gw::char::constraint_point {context spec edge data_slew clock_slew guess {step ""} {cases ""}} {
+    if {$step eq ""} { set step $::gw::char::time_step }
+    if {$cases eq ""} { set cases [dict get $spec $edge] }
+    set values {}
+    set steps 0
+    foreach case $cases {
+        set reference [constraint_reference $context $spec $case $data_slew $clock_slew $step]
+        set probe [list gw::char::constraint_probe $context $spec $case $data_slew $clock_slew $step $reference]
+        set result [gw::search::bisect $probe $guess]
+        lappend values [dict get $result value]
+        incr steps [dict get $result steps]
+    }
+    return [list [tcl::mathfunc::max {*}$values] $steps]
+}
+
+# One constraint table of one case, row after row. The first row starts each
+# search from a straight line through the two previous results; later rows add
+# the step the previous row made between the same two columns.
+proc gw::char::constraint_table {context spec edge case data_slews clock_slews} {
+    set rows {}
+    set steps {}
+    set above {}
+    foreach data_slew $data_slews {
+        set xs {}
+        set ys {}
+        foreach clock_slew $clock_slews column [lsearch -all $clock_slews *] {
+            if {[llength $above] == 0} {
+                set guess [gw::search::guess $xs $ys $clock_slew 10.0]
+            } elseif {$column == 0} {
+                set guess [lindex $above 0]
+            } else {
+                set guess [expr {[lindex $ys end] + [lindex $above $column] - [lindex $above $column-1]}]
+            }
+            lassign [constraint_point $context $spec $edge $data_slew $clock_slew $guess "" [list $case]] value count
+            lappend xs $clock_slew
+            lappend ys $value
+            lappend steps $count
+        }
+        lappend rows $ys
+        set above $ys
+    }
+    return [list $rows $steps]
+}
+
+proc gw::char::constraint_table_name {edge} {
+    return ${edge}_constraint
+}
+
+proc gw::char::store {arrayName key command} {
+    set value [uplevel #0 $command]
+    set ::gw::char::${arrayName}($key) $value
+}
+
+# One run of a pulse on the clock pin of the given width (ps, half swing to half swing).
+proc gw::char::pulse_deck {context spec edge slew width step} {
+    set case [dict get $spec $edge]
+    set output [dict get $spec output]
+    set load [small_load $context $output]
+    set pin [dict get $case pulse]
+    set level [level_after [dict get $case init] [dict get $case prefix] $pin]
+    set leading [expr {$edge eq "rise" ? 1 : 0}]
+    if {$level == $leading} {
+        gw::fail CELL "[dict get $context cell]: a $edge pulse on $pin must start from [expr {!$leading}]"
+    }
+    lassign [prefix $context $case $load] events available
+    lassign [ramp_parts $context $slew] half tail
+    set first [expr {$available + $half}]
+    set second [expr {$first + $width}]
+    lappend events [list $pin $first $leading $slew] [list $pin $second [expr {!$leading}] $slew]
+    set end [expr {$second + $tail + [settle $context $load]}]
+    set points [sources $context [dict get $case init] $events]
+
+    if {[dict get $case from] eq "leading"} {
+        set from_time [expr {$first - $half}]; set from_value $leading
+    } else {
+        set from_time [expr {$second - $half}]; set from_value [expr {!$leading}]
+    }
+    lassign [crossing $context $pin $from_value] level_in input_edge
+    set expect [dict get $case expect]
+    set out_edge [expr {$expect ? "rise" : "fall"}]
+    set out [string tolower $output]
+    set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"} \
+        "meas tran dq trig v([string tolower $pin]) val=$level_in td=[ps $from_time] $input_edge=1 targ v($out) val=[threshold $context output_threshold_pct_$out_edge] td=[ps $from_time] $out_edge=1" \
+        {echo "gwres dq $&dq"}]
+    set title "[dict get $context cell] min_pulse_width $edge when [dict get $spec when], $pin [format %g $slew] ps, width [format %.4f $width] ps"
+    set deck [gw::deck::fill [gw::deck::template constraint] [dict create \
+        head [gw::deck::head $title $context] sources [source_lines $points] \
+        output $out load [format %.6g [expr {$load * 1e-15}]] \
+        step [ps $step] stop [ps $end] measures [join $lines \n]]]
+    return [list $deck {vend dq} {dq}]
+}
+
+proc gw::char::pulse_reference {context spec edge slew step} {
+    set width [expr {2.0 * [ramp_length $context $slew] + 300.0}]
+    lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional
+    set values [gw::pool::simulate $deck $names $optional]
+    set vdd [dict get $context vdd]
+    set expect [dict get $spec $edge expect]
+    if {![dict exists $values dq] || abs([dict get $values vend] - ($expect ? $vdd : 0.0)) > $::gw::char::rail_fraction * $vdd} {
+        gw::fail CHAR "[dict get $context cell] min_pulse_width $edge when [dict get $spec when]: a wide pulse does not write the cell"
+    }
+    return [dict get $values dq]
+}
+
+# A pulse passes when it writes the expected value with a delay at most 1.1
+# times that of a wide pulse. A width of zero or less is no pulse and fails.
+proc gw::char::pulse_probe {context spec edge slew step reference width} {
+    if {$width <= 0} { return 0 }
+    lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional
+    set values [gw::pool::simulate $deck $names $optional]
+    return [judge $context delay [dict get $spec $edge expect] $values $reference]
+}
+
+proc gw::char::pulse_point {context spec edge slew guess {step ""}} {
+    if {$step eq ""} { set step $::gw::char::time_step }
+    set reference [pulse_reference $context $spec $edge $slew $step]
+    set probe [list gw::char::pulse_probe $context $spec $edge $slew $step $reference]
+    set result [gw::search::bisect $probe $guess]
+    return [list [dict get $result value] [dict get $result steps]]
+}
+
+proc gw::char::pulse_table {context spec edge slews} {
+    set xs {}
+    set ys {}
+    set steps {}
+    foreach slew $slews {
+        set guess [gw::search::guess $xs $ys $slew 20.0]
+        lassign [pulse_point $context $spec $edge $slew $guess] value count
+        lappend xs $slew
+        lappend ys $value
+        lappend steps $count
+    }
+    return [list $ys $steps]
+}
+
+# Input capacitance: the charge drawn through the input source over a full
+# swing, divided by the swing, for each stated state of the other inputs.
+proc gw::char::capacitance_deck {context pin state} {
+    variable capacitance_slew
+    set init [dict merge $state [dict create $pin 0]]
+    set outputs {}
+    dict for {name spec} [dict get $context spec pins] {
+        if {[dict get $spec direction] eq "output"} { lappend outputs $name }
+    }
+    set output [lindex $outputs 0]
+    set load [small_load $context $output]
+    set steps [list [list $pin 1 $output] [list $pin 0 $output]]
+    lassign [schedule $context $steps $capacitance_slew $load] events end
+    set points [sources $context $init $events]
+    set source v[string tolower $pin]
+    set lines {}
+    foreach event $events name {qr qf} {
+        lassign $event event_pin t50 value slew
+        lassign [ramp_parts $context $slew] half tail
+        set from [expr {$t50 - $half}]
+        set to [expr {$t50 + $tail + [settle $context $load]}]
+        lappend lines "meas tran $name integ i($source) from=[ps $from] to=[ps $to]" "echo \"gwres $name \$&$name\""
+    }
+    set title "[dict get $context cell] capacitance of $pin with [join $state { }]"
+    set deck [gw::deck::fill [gw::deck::template constraint] [dict create \
+        head [gw::deck::head $title $context] sources [source_lines $points] \
+        output [string tolower $output] load [format %.6g [expr {$load * 1e-15}]] \
+        step [ps $::gw::char::time_step] stop [ps $end] measures [join $lines \n]]]
+    return [list $deck {qr qf}]
+}
+
+# Returns {rise fall} in fF, the largest over the states.
+proc gw::char::capacitance {context pin} {
+    set vdd [dict get $context vdd]
+    set rise {}
+    set fall {}
+    foreach state [dict get $context spec capacitance $pin] {
+        lassign [capacitance_deck $context $pin $state] deck names
+        set values [gw::pool::simulate $deck $names]
+        # current flows into the source while the pin is charged
+        lappend rise [expr {-[dict get $values qr] / $vdd * 1e15}]
+        lappend fall [expr {[dict get $values qf] / $vdd * 1e15}]
+    }
+    foreach value [concat $rise $fall] {
+        if {$value <= 0} {
+            gw::fail CHAR "[dict get $context cell]: capacitance of $pin came out as $value fF"
+        }
+    }
+    return [list [tcl::mathfunc::max {*}$rise] [tcl::mathfunc::max {*}$fall]]
+}
+
+# Spawns every independent chain of runs of one cell. Results land in
+# ::gw::char::results, keyed by cell and part.
+proc gw::char::spawn_cell {context} {
+    set cell [dict get $context cell]
+    set number -1
+    foreach arc [dict get $context spec delays] {
+        incr number
+        gw::pool::spawn "$cell [dict get $arc related_pin] to [dict get $arc pin]" \
+            [list gw::char::store results $cell,delay,$number [list gw::char::delay_arc $context $arc]]
+    }
+    set number -1
+    foreach spec [dict get $context spec constraints] {
+        incr number
+        foreach edge {rise fall} {
+            if {![dict exists $spec $edge]} continue
+            lassign [kit_index $context [dict get $spec pin] [dict get $spec related_pin] \
+                [dict get $spec type] ${edge}_constraint] data_slews clock_slews
+            set index -1
+            foreach case [dict get $spec $edge] {
+                incr index
+                gw::pool::spawn "$cell [dict get $spec type] $edge [dict get $case test]" \
+                    [list gw::char::store results $cell,constraint,$number,$edge,$index \
+                        [list gw::char::constraint_table $context $spec $edge $case $data_slews $clock_slews]]
+            }
+        }
+    }
+    set number -1
+    foreach spec [dict get $context spec pulses] {
+        incr number
+        foreach edge {rise fall} {
+            if {![dict exists $spec $edge]} continue
+            set pin [dict get $spec pin]
+            lassign [kit_index $context $pin $pin min_pulse_width ${edge}_constraint [dict get $spec when]] slews
+            gw::pool::spawn "$cell min_pulse_width $edge when [dict get $spec when]" \
+                [list gw::char::store results $cell,pulse,$number,$edge \
+                    [list gw::char::pulse_table $context $spec $edge $slews]]
+        }
+    }
+    foreach pin [dict keys [dict get $context spec capacitance]] {
+        gw::pool::spawn "$cell capacitance of $pin" \
+            [list gw::char::store results $cell,capacitance,$pin [list gw::char::capacitance $context $pin]]
+    }
+}
+
+# Element-wise maximum of two tables of equal shape.
+proc gw::char::larger {first second} {
+    lmap row_a $first row_b $second {
+        lmap a $row_a b $row_b { expr {max($a, $b)} }
+    }
+}
+
+proc gw::char::result {key} {
+    variable results
+    if {![info exists results($key)]} { gw::fail CHAR "no result for $key" }
+    return $results($key)
+}
+
+# Collects the finished parts of one cell into the form the Liberty writer takes.
+proc gw::char::assemble {context} {
+    set cell [dict get $context cell]
+    set timings {}
+    set stats [dict create runs_per_point {}]
+    set number -1
+    foreach arc [dict get $context spec delays] {
+        incr number
+        set done [result $cell,delay,$number]
+        lappend timings [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
+            timing_type [dict get $arc type] timing_sense [dict get $arc sense] \
+            when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}] \
+            tables [dict get $done tables]]
+        dict lappend stats delay [list "[dict get $arc related_pin] to [dict get $arc pin]" \
+            [dict get $done points] [dict get $done added]]
+    }
+    set number -1
+    foreach spec [dict get $context spec constraints] {
+        incr number
+        set tables [dict create]
+        foreach edge {rise fall} {
+            if {![dict exists $spec $edge]} continue
+            lassign [kit_index $context [dict get $spec pin] [dict get $spec related_pin] \
+                [dict get $spec type] ${edge}_constraint] data_slews clock_slews
+            set rows {}
+            set steps {}
+            foreach index [lsearch -all [dict get $spec $edge] *] {
+                lassign [result $cell,constraint,$number,$edge,$index] case_rows case_steps
+                set rows [expr {$index == 0 ? $case_rows : [larger $rows $case_rows]}]
+                lappend steps {*}$case_steps
+            }
+            dict set tables ${edge}_constraint [dict create index_1 $data_slews index_2 $clock_slews values $rows]
+            dict lappend stats constraint [list "[dict get $spec type] $edge" [llength $steps] \
+                [tcl::mathop::+ {*}$steps]]
+        }
+        lappend timings [dict create pin [dict get $spec pin] related_pin [dict get $spec related_pin] \
+            timing_type [dict get $spec type] timing_sense "" when "" tables $tables]
+    }
+    set number -1
+    foreach spec [dict get $context spec pulses] {
+        incr number
+        set tables [dict create]
+        set pin [dict get $spec pin]
+        foreach edge {rise fall} {
+            if {![dict exists $spec $edge]} continue
+            lassign [kit_index $context $pin $pin min_pulse_width ${edge}_constraint [dict get $spec when]] slews
+            lassign [result $cell,pulse,$number,$edge] values counts
+            dict set tables ${edge}_constraint [dict create index_1 $slews values $values]
+            dict lappend stats pulse [list "min_pulse_width when [dict get $spec when] $edge" [llength $counts] \
+                [tcl::mathop::+ {*}$counts]]
+        }
+        lappend timings [dict create pin $pin related_pin $pin timing_type min_pulse_width \
+            timing_sense "" when [dict get $spec when] tables $tables]
+    }
+    set pins [dict create]
+    dict for {pin spec} [dict get $context spec pins] {
+        if {[dict get $spec direction] eq "input"} {
+            lassign [result $cell,capacitance,$pin] rise fall
+            dict set spec rise_capacitance $rise
+            dict set spec fall_capacitance $fall
+            dict set spec capacitance [expr {max($rise, $fall)}]
+        }
+        dict set pins $pin $spec
+    }
+    return [dict create cell $cell corner [dict get $context corner] area [dict get $context area] \
+        pins $pins group [dict get $context spec group] timings $timings stats $stats]
+}

@@ -14,11 +14,13 @@ namespace eval gw::pool {
 }
 
 # Body of every worker thread. Each worker owns one run folder, because ngspice
-# reads .spiceinit from its working folder and Tcl threads share one cwd.
+# reads .spiceinit from its working folder and Tcl threads share one cwd. The
+# process id keeps two commands on one build folder apart.
 proc gw::pool::worker_script {build osdi} {
-    return [string map [list @BUILD@ [list $build] @OSDI@ [list $osdi]] {
+    return [string map [list @BUILD@ [list $build] @OSDI@ [list $osdi] @PID@ [pid]] {
         set index [tsv::incr gatewear workers]
-        set folder [file join @BUILD@ run w$index]
+        set folder [file join @BUILD@ run w$index.@PID@]
+        file delete -force $folder
         file mkdir $folder
         set channel [open [file join $folder .spiceinit] w]
         puts $channel "osdi @OSDI@"
@@ -98,8 +100,14 @@ proc gw::pool::simulate {deck names {optional {}}} {
     set key [gw::deck::sha256 $deck]
     set path [cache_path $key]
     if {[file exists $path]} {
+        set values [gw::read_text $path]
+        foreach name $names {
+            if {![dict exists $values $name] && $name ni $optional} {
+                gw::fail SIM "cached result $path lacks the measurement $name"
+            }
+        }
         dict incr counts cached
-        return [gw::read_text $path]
+        return $values
     }
     set job [tpool::post $pool [list run_deck $deck $names $optional]]
     set me [info coroutine]

@@ -12,7 +12,17 @@ proc tcltest::cleanupTestsHook {} {
     set failed $numTests(Failed)
     set skipped $numTests(Skipped)
 }
+# A test file that stops with an error while it is read counts as a failure.
+set file_errors 0
+rename ::source ::tcl_source
+proc ::source {args} {
+    if {[catch {uplevel 1 [list ::tcl_source {*}$args]} message options]} {
+        if {[string match *.test [lindex $args end]]} { incr ::file_errors }
+        return -options $options $message
+    }
+}
 tcltest::runAllTests
-set passed [expr {$total - $failed - $skipped}]
+incr failed $file_errors
+set passed [expr {$total - $failed - $skipped + $file_errors}]
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $total == 0}]

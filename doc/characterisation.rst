@@ -1,0 +1,83 @@
+Characterisation
+================
+
+``gatewear char`` simulates each cell of a list at one kit corner and writes
+one Liberty file per cell. Every number in a table comes from our own ngspice
+runs of the kit netlist with its ``PM_`` parasitics. The kit's Liberty is read
+for its header (units, thresholds, slew derate, templates, driver waveform) and
+for the index lines of each table, never for table values.
+
+Decks
+-----
+
+A deck is filled from ``templates/head.sp`` and one of ``delay.sp`` or
+``constraint.sp``. It includes the prepared netlist by the sha256 of its text
+(``build/netlists/SHA.sp``) and the corner's model file, and its second line
+carries the sha256 of the model file and of ``bsimcmg.osdi``. The pool runs
+two ngspice jobs at a time, one run folder each, and caches the measured
+numbers under the sha256 of the whole deck text. A run that exits non-zero,
+prints an error or leaves a required measurement unset fails the cell, and its
+deck and log are kept in ``build/failed``.
+
+Inputs follow the kit's ``normalized_driver_waveform`` scaled to the slew
+under test. Edges that only set up a state (writing the stored value,
+closing a latch) use a 10 ps ramp. Every stored value is written by an input
+sequence from the cell template, so no deck sets an internal node.
+
+The decks use ``method=gear`` and loose absolute tolerances
+(``abstol=1.17e-9``, ``chgtol=1e-16``, ``trtol=0.15``). With the defaults a
+DFFHQNx1 transient at a 30 ps clock slew stopped with "timestep too small" on
+the CLK gate net, whose parasitic resistors are raised to 0.05 ohm and whose
+coupling capacitors are below 1e-19 F.
+
+Delay and transition
+--------------------
+
+One deck serves one input slew and runs every load of the table in turn. Each
+transient gives both output edges. After the kit's grid is filled, the
+midpoints of the first and last rows and columns are run directly, and a
+midpoint is added to a table's index where bilinear interpolation misses it by
+more than 2.5 % or 1 ps. On the sample cells at TT no point had to be added.
+
+Constraints
+-----------
+
+Setup, hold and minimum pulse width are found by bisection on the offset (or
+the pulse width), one ngspice run a step. Each search starts from the
+neighbours already found: the first row of a table extrapolates along the row,
+and later rows add the step the row above made between the same columns. The
+bracket starts 16 ps wide, may double eight times, and the search stops at
+0.25 ps or fails after 24 runs. The table holds the passing edge.
+
+The pass test of each constraint is named in the cell template:
+
+============= ===================================================================
+test          passes when
+============= ===================================================================
+flop_setup    the output ends within 10 % of the new value, with a clock-to-output
+              delay at most 1.1 times the delay with ample margin
+flop_capture  the same, for a hold run in which the clock edge writes a new value
+flop_hold     the output stays within 10 % of the stored rail over the whole window
+latch_setup   Q ends at the new value after the latch has closed, with a D-to-Q
+              delay at most 1.1 times the transparent D-to-Q delay
+latch_hold    Q stays within 10 % of the stored rail over the whole window
+============= ===================================================================
+
+A flop's hold is the larger of ``flop_hold`` and ``flop_capture``, because a
+clock edge that writes a new value needs D held longer than one that does not.
+Constraint runs use the smallest load of the output's delay table and a fixed
+1 ps time step.
+
+Our own constraint check
+------------------------
+
+``gatewear check`` repeats the search at one grid point and at one point
+between grid points of every constraint table, at time steps of 1, 0.5, 0.25
+and 0.125 ps, until two results in a row agree within 0.25 ps. The table value
+(interpolated between grid points) must lie within 2 ps of that result. A
+search that never settles counts as a miss.
+
+Runs per table
+--------------
+
+RUNS_TABLE

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below came with a failing case worked through the plan, and the
+plan was changed where the case held. A second set of cases came later from a
+reading of the plan and the specification (D1 to D3). The last column names the
+test or run that covers the finding, or the step that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - Shifts keyed by device name only: ``stress`` on DHLx2 writes M9 to M17,
+       and ``age`` on DFFHQNx1 puts them on its NMOS M9 to M11 and leaves the
+       QN driver unaged.
+     - high
+     - Shifts are keyed by full cell name and device
+       (``DHLx2_ASAP7_75t_R/M12``), and ``age`` stops when a PMOS of any
+       library cell has no shift.
+     - Stress and age steps (not built yet, pending rows ``plan:step:stress``
+       and ``plan:step:age``). The netlist reader already keys devices by cell.
+   * - R2
+     - One constraint pass test for every cell: DHLx2 setup to the falling
+       clock with D early shows a negative "clock-to-output" delay, so the
+       bracket never forms.
+     - high
+     - Each constraint in a cell template names its own pass test
+       (``flop_setup``, ``flop_hold``, ``latch_setup``, ``latch_hold``), and
+       outputs are read at the end of the window.
+     - DHLx2 setup and hold tables built by ``tests/run``; ``gatewear check``
+       at one grid point and one point between grid points of every table.
+   * - R3
+     - Aged netlists written to ``build/aged/TT/DHLx2.sp`` where sign-off
+       looks for ``build/aged/tt/DHLx2_ASAP7_75t_R.sp``.
+     - high
+     - Lower-case corner folders and full cell names everywhere. ``char``
+       already writes ``lib/fresh/tt/DHLx2_ASAP7_75t_R.lib``.
+     - ``signoff run signoff/ci_aged.toml`` in the age step (not built yet).
+   * - R4
+     - The 5 % fit gate cannot see a g/h fit off by a factor of 2 on
+       DFFHQNx1 at 28 ps and 4.1 fF.
+     - high
+     - An increment check at one unseen point of each stacked arc, and one
+       g, h pair recomputed from two direct perturbation runs.
+     - Fit step (not built yet, pending row ``plan:step:fit``).
+   * - R5
+     - The stack rule read the source field, but the kit puts VDD in the
+       drain field of DHLx2 M9 and M14.
+     - medium
+     - A PMOS is stacked when neither channel net is VDD and no NMOS joins
+       the same two nets.
+     - ``tests/unit/netlist.test``: DHLx2 gives exactly M12 and M13, and
+       DFFHQNx1's transmission-gate M19 is not stacked.
+   * - R6
+     - The full-stress fault is invisible at SP 0.5 because
+       xi(0.25) equals xi(0.5).
+     - high
+     - The stress check compares each state's condition and V_sg of DHLx2
+       M12 and M13 with a hand-written operating-point deck at SP(D) 0.5 and
+       0.9.
+     - Stress step (not built yet, pending row ``plan:fault:full_stress``).
+   * - R7
+     - SDFHx1 with SE at 0 divides 0 by 0 in the stress mix.
+     - medium
+     - Zero-probability states are dropped first, and p_s = 0 gives no shift.
+     - Stress step (not built yet).
+   * - R8
+     - The CI budget counted one constraint table per cell.
+     - medium
+     - Budget rebuilt from the kit's table counts and measured run times.
+     - ``tests/run`` prints the minutes of each step; see
+       ``doc/characterisation.rst`` for the measured run.
+   * - R9
+     - Pure Tcl sha256 of decks with inlined netlists costs minutes.
+     - medium
+     - Decks include the prepared netlist by content-addressed file name, and
+       hashing uses the critcl build of tcllib.
+     - ``tests/unit/deck.test``: a changed netlist gives a new cache key.
+   * - R10
+     - Interpolation between grid points eats the fit's error budget.
+     - high
+     - After a delay table is filled, the midpoints of the first and last rows
+       and columns are run directly, and a midpoint is added to the index
+       where bilinear interpolation misses it by more than 2.5 % or 1 ps.
+     - ``gatewear char`` on the sample cells (points added are reported in
+       ``doc/characterisation.rst``); sign-off's between-point arc items.
+   * - R11
+     - The derate bound charged the 10 % path allowance twice.
+     - medium
+     - Absolute arrivals against OpenSTA with the aged library, ratios against
+       ngspice.
+     - Derate step (not built yet, pending row ``plan:step:derate``).
+   * - R12
+     - "About 6 steps" a constraint point is the minimum, not the mean.
+     - medium
+     - 8 steps a point in the budget. Each search starts from the neighbours
+       already found, with a 16 ps bracket.
+     - Runs per table in ``doc/characterisation.rst``.
+   * - R13
+     - Stronger cells override the template's load index (DHLx2 reaches
+       92.16 fF).
+     - medium
+     - Each table's index is the kit's index for that cell and table.
+     - ``tests/unit/kit.test`` (DHLx2 ends at 92.16 fF, DFFHQNx1 at
+       46.08 fF); sign-off's reference check.
+   * - D1
+     - A clock-gate setup or hold run passes while GCLK glitches or arrives
+       late, because GCLK is only read at the end of the window.
+     - high
+     - The ICGx2 pass test will require GCLK below 10 % of VDD over the whole
+       window when disabled, and a full-swing pulse with a delay at most 1.1
+       times the ample-margin delay when enabled.
+     - ICGx2 is not built yet (pending row
+       ``plan:cell:ICGx2_ASAP7_75t_R:pass_test``).
+   * - D2
+     - The 2 ps constraint check used the table's own time step, so a table
+       4 ps off through step error would check as exact.
+     - high
+     - ``gatewear check`` repeats each search at 1, 0.5, 0.25 and 0.125 ps
+       until two results agree within 0.25 ps, and holds the table to 2 ps of
+       that result. A search that never settles is a miss.
+     - ``tests/unit/check.test`` and ``gatewear check`` in ``tests/run``.
+   * - D3
+     - The release library at SS and FF, and the cells outside the CI sample,
+       would never get our own exact constraint and fit checks.
+     - high
+     - The release target must run ``gatewear check`` (and the fit check) on
+       every cell and corner, fresh and aged, and withhold a cell that misses.
+     - Not built yet (pending row ``plan:step:release_checks``).

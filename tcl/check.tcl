@@ -1,0 +1,109 @@
+# our own constraint check: direct bisections against the written tables
+namespace eval gw::check {
+    variable limit_ps 2.0
+    variable settle_ps 0.25
+    variable steps {1.0 0.5 0.25 0.125}
+}
+
+# Runs a search at shrinking time steps until two results in a row agree to
+# within settle_ps. Returns {value step} or fails when it never settles.
+proc gw::check::converge {search} {
+    variable steps
+    variable settle_ps
+    set previous ""
+    set moved ""
+    foreach step $steps {
+        set value [{*}$search $step]
+        if {$previous ne ""} {
+            set moved [expr {abs($value - $previous)}]
+            if {$moved < $settle_ps} { return [list $value $step] }
+        }
+        set previous $value
+    }
+    gw::fail CHECK "result still moves by [format %.3f $moved] ps at a [lindex $steps end] ps time step"
+}
+
+proc gw::check::verdict {table_value direct} {
+    variable limit_ps
+    return [expr {abs($table_value - $direct) <= $limit_ps ? "ok" : "miss"}]
+}
+
+# The fixed points of each table: one on the grid and one between grid points.
+proc gw::check::points {table} {
+    set first [dict get $table index_1]
+    set grid_1 [lindex $first 1]
+    set between_1 [expr {([lindex $first 3] + [lindex $first 4]) / 2.0}]
+    if {![dict exists $table index_2]} {
+        return [list [list grid $grid_1 ""] [list between $between_1 ""]]
+    }
+    set second [dict get $table index_2]
+    set grid_2 [lindex $second 4]
+    set between_2 [expr {([lindex $second 1] + [lindex $second 2]) / 2.0}]
+    return [list [list grid $grid_1 $grid_2] [list between $between_1 $between_2]]
+}
+
+proc gw::check::find_spec {context timing} {
+    set key [expr {[dict get $timing timing_type] eq "min_pulse_width" ? "pulses" : "constraints"}]
+    foreach spec [dict get $context spec $key] {
+        if {$key eq "pulses"} {
+            if {[dict get $spec when] eq [dict get $timing when]} { return $spec }
+        } elseif {[dict get $spec type] eq [dict get $timing timing_type]} {
+            return $spec
+        }
+    }
+    gw::fail CHECK "[dict get $context cell]: no template entry for [dict get $timing timing_type]"
+}
+
+proc gw::check::search_point {context spec edge first second guess step} {
+    if {$second eq ""} {
+        return [lindex [gw::char::pulse_point $context $spec $edge $first $guess $step] 0]
+    }
+    return [lindex [gw::char::constraint_point $context $spec $edge $first $second $guess $step] 0]
+}
+
+# One coroutine per point. Each row is {status cell table where x y table direct step}.
+proc gw::check::constraints {work} {
+    variable rows
+    set rows {}
+    foreach {context result} $work {
+        foreach timing [dict get $result timings] {
+            foreach edge {rise fall} {
+                if {![dict exists $timing tables ${edge}_constraint]} continue
+                set table [dict get $timing tables ${edge}_constraint]
+                set spec [find_spec $context $timing]
+                set name "[dict get $timing timing_type][expr {[dict get $timing when] ne "" ? " when [dict get $timing when]" : ""}] $edge"
+                foreach point [points $table] {
+                    lassign $point where x y
+                    set expected [expr {$y eq "" ? [gw::table::lookup $table $x] : [gw::table::lookup $table $x $y]}]
+                    gw::pool::spawn "[dict get $context cell] $name $where" [list gw::check::one \
+                        $context $spec $edge $name $where $x $y $expected]
+                }
+            }
+        }
+    }
+    set errors [gw::pool::drain]
+    foreach error $errors {
+        lappend rows [list miss [lindex $error 0] "" error "" "" "" "" [lindex $error 1]]
+    }
+    return [lsort -index 1 $rows]
+}
+
+proc gw::check::one {context spec edge name where x y expected} {
+    variable rows
+    set search [list gw::check::search_point $context $spec $edge $x $y $expected]
+    lassign [converge $search] direct step
+    lappend rows [list [verdict $expected $direct] [dict get $context cell] $name $where $x $y \
+        [format %.3f $expected] [format %.3f $direct] $step]
+}
+
+proc gw::check::report {rows} {
+    set text "# Constraint check: table against a direct bisection, limit 2 ps\n\n"
+    append text [format "%-6s %-22s %-32s %-8s %-8s %-8s %-9s %-9s %s\n" \
+        status cell table point x_ps y_ps table_ps direct_ps step_ps]
+    foreach row $rows {
+        lassign $row status cell name where x y expected direct step
+        append text [format "%-6s %-22s %-32s %-8s %-8s %-8s %-9s %-9s %s\n" \
+            $status [string map {_ASAP7_75t_R ""} $cell] $name $where $x $y $expected $direct $step]
+    }
+    return $text
+}

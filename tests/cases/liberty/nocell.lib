@@ -1,0 +1,4 @@
+library (gatewear_tt_empty) {
+  delay_model : table_lookup;
+  time_unit : "1ps";
+}

@@ -1,0 +1,105 @@
+package require tcltest 2
+namespace import tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require gatewear
+
+# Every case here must fail while the inputs are read, before the pool starts.
+# A cell that is in the kit Liberty but missing from the netlist would need a new
+# template in cells/, so that case is covered by netlist-missing-kit in netlist.test.
+
+set gatewear [file join $root bin gatewear]
+set scratch [file join /tmp gwtest-[pid] cli]
+file delete -force $scratch
+file mkdir $scratch
+
+# Runs gatewear char in its own out and build folders and returns {exit_code stderr}.
+proc run_char {name cells corner args} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set errors [file join $folder stderr.txt]
+    set command [list tclsh $::gatewear char -cells $cells -corner $corner \
+        -out [file join $folder out] -build [file join $folder build] {*}$args]
+    if {[info exists ::flow_home]} { set command [list env FLOW_HOME=$::flow_home {*}$command] }
+    set code 0
+    if {[catch {exec {*}$command 2> $errors} output options]} {
+        set error [dict get $options -errorcode]
+        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : "not run: $output"}]
+    }
+    return [list $code [string trim [gw::read_text $errors]]]
+}
+
+proc liberty_files {name} {
+    set found {}
+    set folders [list [file join $::scratch $name out]]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        lappend found {*}[glob -nocomplain -types f -directory $folder *.lib]
+        lappend folders {*}[glob -nocomplain -types d -directory $folder *]
+    }
+    return $found
+}
+
+proc cells_file {name lines} {
+    set path [file join $::scratch $name.txt]
+    gw::write_text $path "[join $lines \n]\n"
+    return $path
+}
+
+# kit tree whose SEQ TT header has its time_unit line garbled
+proc garbled_flow {} {
+    set real [gw::kit::library_file TT]
+    set lines {}
+    set number 0
+    set garbled 0
+    foreach line [split [gw::read_text $real] \n] {
+        incr number
+        if {[regexp {^\s*cell\s*\(} $line]} break
+        if {[regexp {^\s*time_unit\s*:} $line]} {
+            set line [string map {: ""} $line]
+            set garbled $number
+        }
+        lappend lines $line
+    }
+    lappend lines "\}"
+    set flow [file join $::scratch flow]
+    set library [file join $flow platforms asap7 lib NLDM [file tail $real]]
+    gw::write_text $library "[join $lines \n]\n"
+    set lef [file join $::env(FLOW_HOME) platforms asap7 lef asap7sc7p5t_28_R_1x_220121a.lef]
+    file mkdir [file join $flow platforms asap7 lef]
+    file link -symbolic [file join $flow platforms asap7 lef [file tail $lef]] $lef
+    return [list $flow $library $garbled]
+}
+
+test cli-misspelled-cell {a misspelled cell name fails naming it} -body {
+    set cells [cells_file misspelled {DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_Q}]
+    list {*}[run_char misspelled $cells tt] [liberty_files misspelled]
+} -result {1 {gatewear char: no cell template for DHLx2_ASAP7_75t_Q (looked for cells/DHLx2_ASAP7_75t_Q.tcl)} {}}
+
+test cli-corner-nokit {an unknown corner fails naming it} -body {
+    set cells [cells_file corner {DHLx2_ASAP7_75t_R}]
+    list {*}[run_char corner $cells nokit] [liberty_files corner]
+} -result {1 {gatewear char: unknown corner 'nokit' (the kit has TT, SS and FF)} {}}
+
+test cli-missing-cells {a missing cells file fails naming it} -body {
+    set cells [file join $scratch nokit.txt]
+    list {*}[run_char missing $cells tt] [liberty_files missing]
+} -result [list 1 "gatewear char: cells file [file join $scratch nokit.txt] does not exist" {}]
+
+test cli-unknown-option {an unknown option is a usage error} -body {
+    set cells [cells_file option {DHLx2_ASAP7_75t_R}]
+    list {*}[run_char option $cells tt -bogus 1] [liberty_files option]
+} -result {2 {gatewear char: unknown option -bogus} {}}
+
+test cli-garbled-header {a garbled kit header line fails naming file and line} -body {
+    lassign [garbled_flow] flow_home library line
+    set cells [cells_file garbled {DHLx2_ASAP7_75t_R}]
+    lassign [run_char garbled $cells tt] code message
+    list $code [string map [list $scratch SCRATCH ":$line:" :LINE:] $message] [liberty_files garbled]
+} -cleanup {
+    unset -nocomplain flow_home
+} -result {1 {gatewear char: SCRATCH/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib:LINE: cannot parse line: time_unit  "1ps";} {}}
+
+file delete -force $scratch
+catch {file delete [file dirname $scratch]}
+cleanupTests

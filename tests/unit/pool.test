@@ -1,0 +1,106 @@
+package require tcltest 2
+namespace import tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require gatewear
+
+# ngspice and the kit are required, so without them these tests fail rather than skip.
+set build [file join /tmp gwtest-[pid] pool]
+file delete -force $build
+set verbose $gw::verbose
+set gw::verbose 0
+
+proc approxMatch {expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a]} { return 0 }
+        if {abs($e - $a) > 1e-6 * max(1.0, abs($e))} { return 0 }
+    }
+    return 1
+}
+customMatch approx approxMatch
+
+# RC divider whose v(out) settles at 0.5 V and never reaches 2 V
+proc divider {title measures} {
+    return "* $title
+v1 in 0 1
+r1 in out 1k
+r2 out 0 1k
+c1 out 0 1p
+.control
+op
+let vout = v(out)
+echo \"gwres vout \$&vout\"
+$measures
+.endc
+.end
+"
+}
+
+set never {tran 10p 2n
+meas tran tcross when v(out)=2 rise=1
+echo "gwres tcross $&tcross"}
+
+proc cache_file {deck} {
+    gw::pool::cache_path [gw::deck::sha256 $deck]
+}
+
+proc failed_files {deck} {
+    set keep [file join $::build failed [gw::deck::sha256 $deck]]
+    list [file exists $keep.sp] [file exists $keep.log]
+}
+
+test pool-start {the pool starts on a temporary build folder} -body {
+    gw::deck::init $build tt
+    gw::pool::start $build 2
+    list [file isdirectory [file join $build cache]] [file isdirectory [file join $build failed]]
+} -result {1 1}
+
+test pool-good {a good run returns its measurements and is cached} -body {
+    set deck [divider "good divider" ""]
+    set values [gw::pool::simulate $deck {vout}]
+    list [dict keys $values] [dict get $values vout] [file exists [cache_file $deck]]
+} -match glob -result {vout 0.5* 1}
+
+test pool-cached {the same deck again is answered from the cache} -body {
+    set deck [divider "good divider" ""]
+    set before [dict get [gw::pool::counts] cached]
+    set values [gw::pool::simulate $deck {vout}]
+    list [dict get $values vout] [expr {[dict get [gw::pool::counts] cached] - $before}]
+} -match approx -result {0.5 1}
+
+test pool-failed-measure {a failed measurement raises, keeps deck and log, caches nothing} -body {
+    set deck [divider "never crosses" $never]
+    set code [catch {gw::pool::simulate $deck {vout tcross}} message options]
+    list $code [dict get $options -errorcode] [failed_files $deck] [file exists [cache_file $deck]] \
+        [expr {[gw::read_text [file join $build failed [gw::deck::sha256 $deck]].sp] eq $deck}]
+} -result {1 {GATEWEAR SIM} {1 1} 0 1}
+
+test pool-failed-measure-message {the error names the failed measurement} -body {
+    gw::pool::simulate [divider "never crosses" $never] {vout tcross}
+} -returnCodes error -match glob -result {ngspice run failed (*tcross*}
+
+test pool-rejected {a deck ngspice rejects fails the same way} -body {
+    set deck "* rejected deck
+v1 in 0 1
+r1 in out 1k
+xbad out 0 nosuch
+.control
+op
+.endc
+.end
+"
+    set code [catch {gw::pool::simulate $deck {vout}} message options]
+    list $code [dict get $options -errorcode] [failed_files $deck] [file exists [cache_file $deck]]
+} -result {1 {GATEWEAR SIM} {1 1} 0}
+
+test pool-optional {an optional measurement may be missing} -body {
+    set values [gw::pool::simulate [divider "optional crossing" $never] {vout tcross} {tcross}]
+    list [dict keys $values] [dict get $values vout]
+} -match glob -result {vout 0.5*}
+
+gw::pool::stop
+set gw::verbose $verbose
+file delete -force $build
+catch {file delete [file dirname $build]}
+cleanupTests

@@ -1,0 +1,70 @@
+# gatewear
+
+gatewear characterises the ASAP7 sequential cells and takes NBTI into account.
+It drives ngspice 45 with the kit's BSIM-CMG models and writes Liberty for the
+fresh library. It will also write Liberty for the aged library. Its ageing model
+is "A Novel Gate-Level NBTI Delay Degradation Model with Stacking Effect" by Luo
+et al., PATMOS 2007.
+
+## Set-up
+
+These two commands do all the set-up on a fresh machine:
+
+    apt-get update
+    apt-get install -y tcl8.6 tcl-thread tcllib tcllib-critcl make coreutils gzip
+
+The machine also needs ngspice, sta (OpenSTA), yosys and signoff on PATH. It
+needs $PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
+`tcllib-critcl` gives a compiled sha256, because the pure Tcl one is slow.
+
+## Running
+
+The main job characterises the default cells at TT:
+
+    bin/gatewear char -cells cells/sample.txt -corner TT -out lib/fresh
+
+It writes lib/fresh/tt/CELL.lib, lib/fresh/tt/CELL.result and the merged
+lib/fresh/tt/gatewear_tt.lib. Build files go to build/.
+
+To test, run the following:
+
+    tests/run
+
+`tests/run` runs the unit tests, the TT characterisation, `gatewear check` and
+signoff on signoff/ci.toml. It ends with a line `N passed, N failed`. `.ci/run`
+installs the packages and then calls `tests/run`. `make test` also calls it.
+
+| command | what it does |
+|---|---|
+| `gatewear char` | characterises the cells at one corner and writes Liberty |
+| `gatewear check` | our own constraint check: direct bisections, within 2 ps |
+| `gatewear stats` | runs per constraint table, from the results `char` wrote |
+| `gatewear merge` | merges cell Liberty files into one library (`make merge`) |
+| `gatewear stress` | planned: per-PMOS NBTI threshold shifts from the stress states |
+| `gatewear age` | planned: the aged netlists, the aged library and the g/h fit |
+| `gatewear derate` | planned: per-cell OpenSTA derates from the fresh and aged libraries |
+
+## Signoff
+
+The project needs the `signoff` tool (`signoff help`). Its last line decides:
+
+- Only `SIGNOFF PASS` means the library is signed off.
+- `SIGNOFF OPEN` means every open item is listed in signoff/pending.
+
+The limits files in signoff/ are exact copies of the locked ones. Do not edit them.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| bin | the `gatewear` command |
+| tcl | the Tcl package behind it |
+| cells | cell lists and the set-up for each cell |
+| templates | SPICE deck templates |
+| signoff | signoff configurations, locked limits, pending items |
+| samples | committed Liberty that signoff compares with a rebuild |
+| doc | design notes |
+| tests/unit | unit tests (`tclsh tests/unit/all.tcl`) |
+| tests/cases | input files for the unit tests |
+| tests/fixtures | fixed inputs for the tests |
+| tests/faults | faults planted to prove the checks catch them |
