@@ -80,4 +80,52 @@ search that never settles counts as a miss.
 Runs per table
 --------------
 
-RUNS_TABLE
+The table below was printed by ``bin/gatewear stats -cells cells/sample.txt
+-corner TT -lib lib/fresh`` after ``bin/gatewear char -cells cells/sample.txt
+-corner TT -out lib/fresh`` on the sample cells at TT. A search is one
+bisection at one table point; a DFFHQNx1 hold point takes two, one for each
+case. The average is about 8 runs a search, as budgeted.
+
+=========================== ================================ ====== ====== ==========
+cell                        table                            search runs   per search
+=========================== ================================ ====== ====== ==========
+DHLx2_ASAP7_75t_R           setup_falling rise                   49    396       8.08
+DHLx2_ASAP7_75t_R           setup_falling fall                   49    395       8.06
+DHLx2_ASAP7_75t_R           hold_falling rise                    49    396       8.08
+DHLx2_ASAP7_75t_R           hold_falling fall                    49    395       8.06
+DHLx2_ASAP7_75t_R           min_pulse_width when D rise           7     56       8.00
+DHLx2_ASAP7_75t_R           min_pulse_width when !D rise          7     56       8.00
+DHLx2_ASAP7_75t_R           CLK to Q (grid points run)           73      -          -
+DHLx2_ASAP7_75t_R           D to Q (grid points run)             73      -          -
+DFFHQNx1_ASAP7_75t_R        setup_rising rise                    49    393       8.02
+DFFHQNx1_ASAP7_75t_R        setup_rising fall                    49    395       8.06
+DFFHQNx1_ASAP7_75t_R        hold_rising rise                     98    787       8.03
+DFFHQNx1_ASAP7_75t_R        hold_rising fall                     98    788       8.04
+DFFHQNx1_ASAP7_75t_R        min_pulse_width when D rise           7     58       8.29
+DFFHQNx1_ASAP7_75t_R        min_pulse_width when D fall           7     57       8.14
+DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D rise          7     56       8.00
+DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D fall          7     57       8.14
+DFFHQNx1_ASAP7_75t_R        CLK to QN (grid points run)          73      -          -
+=========================== ================================ ====== ====== ==========
+
+The constraint check of the same run (``bin/gatewear check -cells
+cells/sample.txt -corner TT -lib lib/fresh``) found all 28 points within 2 ps.
+The largest difference was 1.5 ps, at the point between grid points of the
+DFFHQNx1 minimum pulse width with D high. At every point the 1 ps and 0.5 ps
+searches agreed within 0.25 ps, except the two DFFHQNx1 and DHLx2 hold points
+between grid points, which settled at 0.25 ps. The time step therefore moves
+these tables by far less than the 2 ps bound.
+
+Rules for parts not built yet
+-----------------------------
+
+The clock gate ICGx2 needs its own pass test, because its output is a gated
+clock rather than a stored value. A disabled run passes only when GCLK stays
+below 10 % of VDD over the whole window, and an enabled run only when GCLK
+gives a full-swing pulse of unclipped width with a CLK-to-GCLK delay at most
+1.1 times the delay with ample margin. Reading GCLK only at the end of the
+window would pass a glitch or a late pulse.
+
+CI runs ``gatewear check`` on the sample cells at TT only. The release target
+must run it, and the fit check, on every cell at every corner, fresh and aged,
+and leave out any cell that misses. Both items stand in ``signoff/pending``.

@@ -82,7 +82,11 @@ proc gw::pool::start {build_dir {count 2}} {
 
 proc gw::pool::stop {} {
     variable pool
-    if {$pool ne ""} { tpool::release $pool; set pool "" }
+    variable build
+    if {$pool eq ""} return
+    tpool::release $pool
+    set pool ""
+    file delete -force {*}[glob -nocomplain -directory [file join $build run] w*.[pid]]
 }
 
 proc gw::pool::cache_path {key} {
