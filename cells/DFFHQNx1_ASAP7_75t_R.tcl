@@ -40,3 +40,9 @@ pulse CLK -when !D -output QN \
 
 capacitance CLK {{D 0} {D 1}}
 capacitance D {{CLK 0} {CLK 1}}
+
+# Stress states: a clock edge writes the stored value Q, then CLK and D are set.
+state Q -probability D -output QN -order {CLK D} -write {
+    0 {init {CLK 0 D 0} steps {{CLK 1 QN}}}
+    1 {init {CLK 0 D 1} steps {{CLK 1 QN}}}
+}

@@ -36,3 +36,10 @@ pulse CLK -when !D -output Q \
 
 capacitance CLK {{D 0} {D 1}}
 capacitance D {{CLK 0} {CLK 1}}
+
+# Stress states: closing the latch writes the stored value Q, then CLK and D
+# are set. While CLK is high the latch is transparent and Q equals D.
+state Q -probability D -transparent {CLK 1} -output Q -order {CLK D} -write {
+    0 {init {CLK 1 D 0} steps {{CLK 0 Q}}}
+    1 {init {CLK 1 D 1} steps {{CLK 0 Q}}}
+}

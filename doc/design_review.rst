@@ -24,8 +24,9 @@ test or run that covers the finding, or the step that will bring it.
      - Shifts are keyed by full cell name and device
        (``DHLx2_ASAP7_75t_R/M12``), and ``age`` stops when a PMOS of any
        library cell has no shift.
-     - Stress and age steps (not built yet, pending rows ``plan:step:stress``
-       and ``plan:step:age``). The netlist reader already keys devices by cell.
+     - ``gatewear stress`` writes ``shift DHLx2_ASAP7_75t_R/M12 ...`` lines and
+       CI stresses both sample cells. The stop in ``age`` comes with the age step
+       (pending row ``plan:step:age``).
    * - R2
      - One constraint pass test for every cell: DHLx2 setup to the falling
        clock with D early shows a negative "clock-to-output" delay, so the
@@ -65,12 +66,16 @@ test or run that covers the finding, or the step that will bring it.
      - The stress check compares each state's condition and V_sg of DHLx2
        M12 and M13 with a hand-written operating-point deck at SP(D) 0.5 and
        0.9.
-     - Stress step (not built yet, pending row ``plan:fault:full_stress``).
+     - ``tests/cases/stress/compare_dhlx2.tcl`` against the hand-written deck
+       ``tests/cases/stress/dhlx2_states.sp`` in CI, and the ``full_stress``
+       fault of ``signoff/ci.toml``. Unit test of xi at 0.25 and 0.5 in
+       ``tests/unit/nbti.test``.
    * - R7
      - SDFHx1 with SE at 0 divides 0 by 0 in the stress mix.
      - medium
      - Zero-probability states are dropped first, and p_s = 0 gives no shift.
-     - Stress step (not built yet).
+     - ``tests/unit/nbti.test`` (p_s = 0, 0.001 and 1) and
+       ``tests/unit/stress.test`` (zero-probability states dropped).
    * - R8
      - The CI budget counted one constraint table per cell.
      - medium

@@ -12,7 +12,7 @@ proc gw::cell::load {name} {
         gw::fail CELL "no cell template for $name (looked for [file join cells $name.tcl])"
     }
     set current [dict create name $name family SEQ settle 20 pins {} group {} \
-        delays {} constraints {} pulses {} capacitance {} path $path]
+        delays {} constraints {} pulses {} capacitance {} state {} path $path]
     if {[catch {namespace eval dsl [list source $path]} message options]} {
         gw::fail CELL "template [file join cells $name.tcl]: $message"
     }
@@ -80,6 +80,15 @@ proc gw::cell::dsl::pulse {pin args} {
 
 proc gw::cell::dsl::capacitance {pin states} {
     dict set ::gw::cell::current capacitance $pin $states
+}
+
+# How a stress state is set up: the stored value is written by an input
+# sequence, then the inputs take their values in the given order. While the
+# -transparent condition holds, the stored value follows -probability's pin.
+proc gw::cell::dsl::state {stored args} {
+    set spec [gw::cell::options $args {probability transparent write order output}]
+    dict set spec stored $stored
+    dict set ::gw::cell::current state $spec
 }
 
 # Reads the cell list file: one full cell name a line, # starts a comment.

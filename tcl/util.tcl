@@ -30,8 +30,11 @@ proc gw::write_text {path text} {
     file rename -force $temporary $path
 }
 
+# A finite number. Tcl reads NaN and Inf as doubles, and neither may pass.
 proc gw::is_number {value} {
-    return [string is double -strict $value]
+    if {![string is double -strict $value]} { return 0 }
+    if {[catch {expr {double($value)}} number]} { return 0 }
+    return [expr {$number == $number && abs($number) < 1e300}]
 }
 
 proc gw::env_path {name} {

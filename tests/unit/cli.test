@@ -100,6 +100,41 @@ test cli-garbled-header {a garbled kit header line fails naming file and line} -
     unset -nocomplain flow_home
 } -result {1 {gatewear char: SCRATCH/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib:LINE: cannot parse line: time_unit  "1ps";} {}}
 
+# Runs gatewear stress in its own folder and returns {exit_code stderr shift_file_written}.
+proc run_stress {name args} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set errors [file join $folder stderr.txt]
+    set shifts [file join $folder shifts.tcl]
+    set command [list tclsh $::gatewear stress {*}$args -out $shifts -build [file join $folder build]]
+    set code 0
+    if {[catch {exec {*}$command 2> $errors} output options]} {
+        set error [dict get $options -errorcode]
+        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : "not run: $output"}]
+    }
+    return [list $code [string trim [gw::read_text $errors]] [file exists $shifts]]
+}
+
+test cli-stress-cell-nokit {stress on an unknown cell fails naming it} -body {
+    run_stress cell_nokit -cell nokit_cell -sp {D 0.5 CLK 0.5} -years 10
+} -result {1 {gatewear stress: no cell template for nokit_cell (looked for cells/nokit_cell.tcl)} 0}
+
+test cli-stress-pin-nokit {stress with -sp naming an unknown pin fails naming it} -body {
+    run_stress pin_nokit -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5 nokit_pin 0.5} -years 10
+} -result {2 {gatewear stress: -sp names nokit_pin, which is not an input of DHLx2_ASAP7_75t_R (inputs: CLK D)} 0}
+
+test cli-stress-probability-range {stress with a probability just above 1 fails naming it} -body {
+    run_stress probability -cell DHLx2_ASAP7_75t_R -sp {D 1.01 CLK 0.5} -years 10
+} -result {2 {gatewear stress: -sp gives D the probability '1.01', which is not a number from 0 to 1} 0}
+
+test cli-stress-missing-value {stress with a pin left without its value fails showing -sp} -body {
+    run_stress value -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK} -years 10
+} -result {2 {gatewear stress: -sp must be pin and probability pairs, got 'D 0.5 CLK'} 0}
+
+test cli-stress-no-years {stress without -years is a usage error naming it} -body {
+    run_stress years -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5}
+} -result {2 {gatewear stress: option -years is required} 0}
+
 file delete -force $scratch
 catch {file delete [file dirname $scratch]}
 cleanupTests
