@@ -270,12 +270,28 @@ proc gw::char::table_from_grid {grid quantity slews loads} {
     return [dict create index_1 $slews index_2 $loads values $rows]
 }
 
+# Direct runs that bilinear interpolation of the table misses by more than
+# half the arc bound. Returns the slew (axis 0) or load (axis 1) of each.
+proc gw::char::misses {grid quantity table slews loads axis} {
+    variable refine_pct
+    variable refine_ps
+    set result {}
+    foreach slew $slews {
+        foreach load $loads {
+            set direct [dict get $grid [key $slew $load] $quantity]
+            set predicted [gw::table::lookup $table $slew $load]
+            if {[gw::table::exceeds $predicted $direct $refine_pct $refine_ps]} {
+                lappend result [lindex [list $slew $load] $axis]
+            }
+        }
+    }
+    return $result
+}
+
 # Delay arc: fill the kit's grid, then add midpoints where bilinear
 # interpolation misses a direct run by more than half the arc bound.
 proc gw::char::delay_arc {context arc} {
     variable refine_rounds
-    variable refine_pct
-    variable refine_ps
     set pin [dict get $arc pin]
     set related [dict get $arc related_pin]
     set type [dict get $arc type]
@@ -286,7 +302,6 @@ proc gw::char::delay_arc {context arc} {
         dict set indexes $quantity [kit_index $context $pin $related $type $quantity $when]
     }
     set grid [dict create]
-    set runs 0
     set added [dict create]
     for {set round 0} {$round <= $refine_rounds} {incr round} {
         foreach quantity $quantities {
@@ -306,24 +321,12 @@ proc gw::char::delay_arc {context arc} {
             run_delay_points $context $arc grid $mid_slews $edge_loads
             run_delay_points $context $arc grid $edge_slews $mid_loads
             set new_slews $slews
-            set new_loads $loads
-            foreach slew $mid_slews {
-                foreach load $edge_loads {
-                    set direct [dict get $grid [key $slew $load] $quantity]
-                    set predicted [gw::table::lookup $table $slew $load]
-                    if {[gw::table::exceeds $predicted $direct $refine_pct $refine_ps]} {
-                        set new_slews [gw::table::insert $new_slews $slew]
-                    }
-                }
+            foreach slew [misses $grid $quantity $table $mid_slews $edge_loads 0] {
+                set new_slews [gw::table::insert $new_slews $slew]
             }
-            foreach load $mid_loads {
-                foreach slew $edge_slews {
-                    set direct [dict get $grid [key $slew $load] $quantity]
-                    set predicted [gw::table::lookup $table $slew $load]
-                    if {[gw::table::exceeds $predicted $direct $refine_pct $refine_ps]} {
-                        set new_loads [gw::table::insert $new_loads $load]
-                    }
-                }
+            set new_loads $loads
+            foreach load [misses $grid $quantity $table $edge_slews $mid_loads 1] {
+                set new_loads [gw::table::insert $new_loads $load]
             }
             if {$new_slews ne $slews || $new_loads ne $loads} {
                 set changed 1

@@ -90,34 +90,3 @@ proc gw::deck::half_time {ramp} {
 proc gw::deck::ramp_length {context slew} {
     return [lindex [ramp $context $slew rise] end 0]
 }
-
-# Piecewise-linear source for one pin. Each event is {t50 value slew}: the
-# input crosses half swing at t50 (ps) on its way to value (0 or 1).
-proc gw::deck::pwl {context initial events} {
-    set vdd [dict get $context vdd]
-    set level [expr {$initial ? $vdd : 0.0}]
-    set points [list 0 $level]
-    set last_time 0.0
-    foreach event [lsort -real -index 0 $events] {
-        lassign $event t50 value slew
-        if {$value == $initial} continue
-        set edge [expr {$value ? "rise" : "fall"}]
-        set shape [ramp $context $slew $edge]
-        set start [expr {$t50 - [half_time $shape]}]
-        if {$start <= $last_time} {
-            gw::fail DECK "input events overlap at [format %.3f $t50] ps"
-        }
-        foreach point $shape {
-            lassign $point time fraction
-            set v [expr {$value ? $fraction * $vdd : (1.0 - $fraction) * $vdd}]
-            lappend points [format %.6g [expr {($start + $time) * 1e-12}]] [format %.6g $v]
-        }
-        set last_time [expr {$start + [lindex $shape end 0]}]
-        set initial $value
-    }
-    return "pwl([join $points { }])"
-}
-
-proc gw::deck::ps {value} {
-    return [format %.6gp $value]
-}

@@ -8,14 +8,9 @@ namespace eval gw::nbti {
     }
 }
 
-proc gw::nbti::Fail {code message} {
-    return -level 2 -code error -errorcode [list GATEWEAR NBTI $code] $message
-}
+interp alias {} ::gw::nbti::Fail {} ::gw::fail_module NBTI
 
-proc gw::nbti::IsNumber {v} {
-    if {![string is double -strict $v]} { return 0 }
-    expr {$v == $v && abs($v) <= 1.7976931348623157e308}
-}
+interp alias {} ::gw::nbti::IsNumber {} ::gw::is_number
 
 proc gw::nbti::CheckNumber {what v} {
     if {![IsNumber $v]} {

@@ -13,14 +13,9 @@ namespace eval gw::search {
     namespace export bisect guess
 }
 
-proc gw::search::Fail {code message} {
-    return -level 2 -code error -errorcode [list GATEWEAR SEARCH $code] $message
-}
+interp alias {} ::gw::search::Fail {} ::gw::fail_module SEARCH
 
-proc gw::search::IsNumber {v} {
-    if {![string is double -strict $v]} { return 0 }
-    expr {$v == $v && abs($v) <= 1.7976931348623157e308}
-}
+interp alias {} ::gw::search::IsNumber {} ::gw::is_number
 
 # Call the probe once at x in bisect's caller's context, counting the step in
 # the caller's variable stepsVar and checking the result.  ctx is

@@ -13,16 +13,9 @@ namespace eval gw::table {
 }
 
 # Raise a table error.
-proc gw::table::Fail {code message} {
-    return -level 2 -code error -errorcode [list GATEWEAR TABLE $code] $message
-}
+interp alias {} ::gw::table::Fail {} ::gw::fail_module TABLE
 
-# 1 if v is a finite number.
-proc gw::table::IsNumber {v} {
-    if {![string is double -strict $v]} { return 0 }
-    # Rejects NaN and infinities, which [string is double] accepts.
-    expr {$v == $v && abs($v) <= 1.7976931348623157e308}
-}
+interp alias {} ::gw::table::IsNumber {} ::gw::is_number
 
 # Validate a list of numbers; what names it in messages.
 proc gw::table::CheckNumbers {what list} {

@@ -4,7 +4,13 @@ namespace eval gw {
 }
 
 proc gw::fail {code message} {
-    return -code error -level 2 -errorcode [list GATEWEAR $code] $message
+    return -code error -level 2 -errorcode [list GATEWEAR {*}$code] $message
+}
+
+# Same as gw::fail for a module with its own error codes: the alias
+# gw::MODULE::Fail adds the module name (GATEWEAR TABLE ORDER).
+proc gw::fail_module {module code message} {
+    return -code error -level 2 -errorcode [list GATEWEAR $module $code] $message
 }
 
 proc gw::say {message} {

@@ -8,31 +8,30 @@ et al., PATMOS 2007.
 
 ## Set-up
 
-These two commands do all the set-up on a fresh machine:
+Two commands do all the set-up on a fresh machine. The first installs what
+gatewear uses and runs the main job, the TT characterisation of the default
+cells:
 
-    apt-get update
-    apt-get install -y tcl8.6 tcl-thread tcllib tcllib-critcl make coreutils gzip
+    apt-get update && apt-get install -y tcl8.6 tcl-thread tcllib tcllib-critcl make coreutils gzip && bin/gatewear char -cells cells/sample.txt -corner TT -out lib/fresh
 
-The machine also needs ngspice, sta (OpenSTA), yosys and signoff on PATH. It
-needs $PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
+The second installs the same packages and passes the tests:
+
+    .ci/run
+
+`.ci/run` calls the test command `tests/run`, which runs the unit tests, the
+TT characterisation, `gatewear check`, `gatewear stress` with its
+hand-written check, and signoff on signoff/ci.toml. It ends with a line
+`N passed, N failed`.
+
+The machine also needs ngspice, sta (OpenSTA), yosys and signoff on PATH, and
+$PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
 `tcllib-critcl` gives a compiled sha256, because the pure Tcl one is slow.
+`char` writes lib/fresh/tt/CELL.lib and the merged lib/fresh/tt/gatewear_tt.lib.
+Build files go to build/.
 
-## Running
+The NBTI shifts of the sample cells after ten years:
 
-The main job characterises the default cells at TT:
-
-    bin/gatewear char -cells cells/sample.txt -corner TT -out lib/fresh
-
-It writes lib/fresh/tt/CELL.lib, lib/fresh/tt/CELL.result and the merged
-lib/fresh/tt/gatewear_tt.lib. Build files go to build/.
-
-To test, run the following:
-
-    tests/run
-
-`tests/run` runs the unit tests, the TT characterisation, `gatewear check` and
-signoff on signoff/ci.toml. It ends with a line `N passed, N failed`. `.ci/run`
-installs the packages and then calls `tests/run`. `make test` also calls it.
+    bin/gatewear stress -cells cells/sample.txt -sp "D 0.5 CLK 0.5" -years 10 -out lib/stress/shifts.tcl
 
 | command | what it does |
 |---|---|
@@ -40,7 +39,7 @@ installs the packages and then calls `tests/run`. `make test` also calls it.
 | `gatewear check` | our own constraint check: direct bisections, within 2 ps |
 | `gatewear stats` | runs per constraint table, from the results `char` wrote |
 | `gatewear merge` | merges cell Liberty files into one library (`make merge`) |
-| `gatewear stress` | planned: per-PMOS NBTI threshold shifts from the stress states |
+| `gatewear stress` | per-PMOS NBTI threshold shifts from one operating point per input state |
 | `gatewear age` | planned: the aged netlists, the aged library and the g/h fit |
 | `gatewear derate` | planned: per-cell OpenSTA derates from the fresh and aged libraries |
 
