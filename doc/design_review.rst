@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
-Each finding below came with a failing case worked through the plan, and the
-plan was changed where the case held. A second set of cases came later from a
-reading of the plan and the specification (D1 to D3). The last column names the
-test or run that covers the finding, or the step that will bring it.
+This table keeps the findings on the plan: R1 to R13 from the design review
+held before design work, and D1 to D3 from a second reading of the plan and the
+specification. Each finding came with a failing case worked through the plan,
+and the plan was changed where the case held. The last column names the test
+or run that covers the finding, or the step that will bring it.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
-# gw::kit: reads the ASAP7 kit files (Liberty headers, cell index lines, LEF sizes).
-# Cell tables are read for their templates and index lines only, never their values.
+# kit readers: Liberty headers, cell index lines and LEF sizes
+
 namespace eval gw::kit {
     namespace export library_file read_header driver_ramp cell_indexes cell_pins lef_area
     variable dates {SEQ 220123 INVBUF 220122 SIMPLE 211120}

@@ -1,4 +1,4 @@
-# gw::nbti -- PMOS threshold shift under NBTI stress (Luo et al., PATMOS 2007, Section 2)
+# NBTI threshold shift of one PMOS (Luo et al., PATMOS 2007, Section 2)
 
 namespace eval gw::nbti {
     namespace export load_constants temperature xi eta condition shift traditional

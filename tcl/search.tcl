@@ -1,13 +1,4 @@
-# gw::search -- threshold bisection for setup, hold, recovery, removal and
-# minimum pulse width.
-#
-# The swept quantity x (an offset or pulse width in ps) passes for every x at
-# or above an unknown threshold and fails below it.  The probe is a command
-# prefix called as {*}$probe $x in the caller's context; it returns 1 (pass)
-# or 0 (fail).  These are plain procs (no vwait/update), so bisect may run
-# inside a coroutine whose probe yields while a simulation runs.
-# Errors carry an errorcode beginning {GATEWEAR SEARCH}; errors raised by the
-# probe itself propagate unchanged.
+# threshold bisection for setup, hold, recovery, removal and pulse width
 
 namespace eval gw::search {
     namespace export bisect guess

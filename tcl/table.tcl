@@ -1,12 +1,4 @@
-# gw::table -- Liberty NLDM lookup tables.
-#
-# A 2-D table is a dict
-#     {index_1 {x0 x1 ...} index_2 {y0 y1 ...} values {{row for x0} {row for x1} ...}}
-# laid out exactly as Liberty does (for delay tables index_1 is input slew and
-# index_2 is output load).  A 1-D table has no index_2 key and a flat row:
-#     {index_1 {x0 x1 ...} values {v0 v1 ...}}
-# Other keys are ignored.  Every error is raised with an errorcode beginning
-# {GATEWEAR TABLE}.
+# NLDM tables as Liberty lays them out: {index_1 {...} index_2 {...} values {{row} ...}}
 
 namespace eval gw::table {
     namespace export check lookup midpoints insert exceeds worst format_row
