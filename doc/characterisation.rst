@@ -108,6 +108,11 @@ DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D fall          7     57      
 DFFHQNx1_ASAP7_75t_R        CLK to QN (grid points run)          73      -          -
 =========================== ================================ ====== ====== ==========
 
+From an empty build folder, ``char`` on the two cells took 23.1 minutes
+(1388 s, 4674 ngspice runs) with two jobs on this machine, and ``check`` 3.0
+minutes. Those figures come from the clean-clone run of ``.ci/run`` at commit
+2bca37d, whose whole test command took 26.4 minutes.
+
 The constraint check of the same run (``bin/gatewear check -cells
 cells/sample.txt -corner TT -lib lib/fresh``) found all 28 points within 2 ps.
 The largest difference was 1.5 ps, at the point between grid points of the
