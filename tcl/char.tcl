@@ -538,9 +538,6 @@ proc gw::char::constraint_table {context spec edge case data_slews clock_slews} 
     return [list $rows $steps]
 }
 
-proc gw::char::constraint_table_name {edge} {
-    return ${edge}_constraint
-}
 
 proc gw::char::store {arrayName key command} {
     set value [uplevel #0 $command]
