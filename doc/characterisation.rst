@@ -77,6 +77,14 @@ and 0.125 ps, until two results in a row agree within 0.25 ps. The table value
 (interpolated between grid points) must lie within 2 ps of that result. A
 search that never settles counts as a miss.
 
+Because the check reuses our own deck generator, one point is also checked by
+a deck written out by hand. ``tests/cases/constraint/dhlx2_setup.sp`` drives
+three copies of DHLx2 from one falling CLK edge (80 ps, straight ramps) with D
+rising (10 ps) far ahead, 3 ps earlier than the table's ``setup_falling``
+rise value, and 3 ps later. The first two must capture D and the last must
+not. ``tests/cases/constraint/discriminates.tcl`` shows that the same check
+fails when that table entry is doubled, halved, or taken from the fall table.
+
 Runs per table
 --------------
 

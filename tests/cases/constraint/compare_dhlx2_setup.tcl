@@ -1,0 +1,68 @@
+#!/usr/bin/env tclsh
+# Checks one point of DHLx2's setup_falling rise table with the hand-written
+# deck dhlx2_setup.sp: 3 ps above the table value the latch must capture D,
+# and 3 ps below it must not. A table off by a factor of 2, or taken from the
+# other edge, fails one of the two.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname [file dirname $here]]]
+lappend auto_path [file join $root tcl]
+package require gatewear
+
+set cell DHLx2_ASAP7_75t_R
+set lib [expr {[llength $argv] ? [lindex $argv 0] : [file join $root lib fresh]}]
+set data_slew 10
+set clock_slew 80
+
+# table value at the point
+set path [file join $lib tt $cell.result]
+if {![file exists $path]} { puts "constraint hand check: no result $path"; exit 1 }
+set table ""
+foreach timing [dict get [gw::read_text $path] timings] {
+    if {[dict get $timing timing_type] eq "setup_falling"} {
+        set table [dict get $timing tables rise_constraint]
+    }
+}
+if {$table eq ""} { puts "constraint hand check: $path has no setup_falling table"; exit 1 }
+set row [lsearch -exact -real [dict get $table index_1] $data_slew]
+set column [lsearch -exact -real [dict get $table index_2] $clock_slew]
+if {$row < 0 || $column < 0} { puts "constraint hand check: the table has no point at $data_slew ps, $clock_slew ps"; exit 1 }
+set value [lindex [dict get $table values] $row $column]
+
+# hand deck run
+set folder [file join $root build hand setup_dhlx2]
+file delete -force $folder
+file mkdir $folder
+gw::write_text [file join $folder prepared.sp] [dict get [gw::netlist::prepare $cell] text]
+file link -symbolic [file join $folder model.pm] [gw::deck::model_file tt]
+gw::write_text [file join $folder .spiceinit] "osdi [gw::deck::osdi_file]\nset num_threads=1\n"
+gw::write_text [file join $folder offset.inc] ".param table_offset=[format %.4f $value]p\n"
+file copy [file join $here dhlx2_setup.sp] $folder
+catch {exec sh -c {cd "$1" && ngspice -b dhlx2_setup.sp 2>&1} sh $folder} log
+set runs [dict create]
+foreach line [split $log \n] {
+    if {[regexp {^(ample|above|below) vend (\S+) dq ?(\S*)$} $line -> name vend dq]} {
+        dict set runs $name [list $vend $dq]
+    }
+}
+foreach name {ample above below} {
+    if {![dict exists $runs $name]} { puts "constraint hand check: the hand deck printed no $name result"; exit 1 }
+}
+
+# latch_setup pass test: Q ends within 10 % of VDD and the D-to-Q delay is at
+# most 1.1 times that of the ample case
+proc passes {run reference} {
+    lassign $run vend dq
+    if {abs($vend - 0.7) > 0.07} { return 0 }
+    if {![string is double -strict $dq]} { return 0 }
+    return [expr {$dq <= 1.1 * $reference}]
+}
+lassign [dict get $runs ample] vend reference
+if {![passes [list $vend $reference] $reference]} {
+    puts "constraint hand check: the ample case does not capture D"; exit 1
+}
+set above [passes [dict get $runs above] $reference]
+set below [passes [dict get $runs below] $reference]
+puts [format "constraint hand check: table %.3f ps at D %s ps, CLK %s ps; 3 ps above %s, 3 ps below %s" \
+    $value $data_slew $clock_slew [expr {$above ? "passes" : "fails"}] [expr {$below ? "passes" : "fails"}]]
+exit [expr {!$above || $below}]

@@ -19,8 +19,9 @@ The second installs the same packages and passes the tests:
     .ci/run
 
 `.ci/run` calls the test command `tests/run`, which runs the unit tests, the
-TT characterisation, `gatewear check`, `gatewear stress` with its
-hand-written check, and signoff on signoff/ci.toml. It ends with a line
+TT characterisation, `gatewear check`, a hand-written deck for one setup
+point, `gatewear stress` with its hand-written check, and signoff on
+signoff/ci.toml. It ends with a line
 `N passed, N failed`.
 
 The machine also needs ngspice, sta (OpenSTA), yosys and signoff on PATH, and
