@@ -135,6 +135,18 @@ test cli-stress-no-years {stress without -years is a usage error naming it} -bod
     run_stress years -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5}
 } -result {2 {gatewear stress: option -years is required} 0}
 
+test cli-check-no-result {check without a characterisation result fails naming the file} -body {
+    set folder [file join $::scratch check]
+    file mkdir $folder
+    set errors [file join $folder stderr.txt]
+    set code 0
+    if {[catch {exec tclsh $::gatewear check -cells [cells_file check {DHLx2_ASAP7_75t_R}] -corner TT \
+            -lib [file join $folder lib] -build [file join $folder build] 2> $errors} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    list $code [string map [list $folder FOLDER] [string trim [gw::read_text $errors]]]
+} -result {1 {gatewear check: no characterisation result FOLDER/lib/tt/DHLx2_ASAP7_75t_R.result}}
+
 file delete -force $scratch
 catch {file delete [file dirname $scratch]}
 cleanupTests
