@@ -347,6 +347,14 @@ proc gw::char::delay_arc {context arc} {
     return [dict create arc $arc tables $tables added $added points [dict size $grid]]
 }
 
+# Deck with one transient, from templates/constraint.sp.
+proc gw::char::single_run {context title points output load step end lines} {
+    return [gw::deck::fill [gw::deck::template constraint] [dict create \
+        head [gw::deck::head $title $context] sources [source_lines $points] \
+        output $output load [format %.6g [expr {$load * 1e-15}]] \
+        step [ps $step] stop [ps $end] measures [join $lines \n]]]
+}
+
 # Smallest load of the output's delay tables, used for constraint and capacitance runs.
 proc gw::char::small_load {context output} {
     foreach entry [dict get $context tables] {
@@ -437,10 +445,7 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
         lappend names vmax vmin
     }
     set title "[dict get $context cell] [dict get $spec type] $test, $data_pin [format %g $data_slew] ps to $data_value, $clock_pin [format %g $clock_slew] ps, offset [format %.4f $offset] ps"
-    set deck [gw::deck::fill [gw::deck::template constraint] [dict create \
-        head [gw::deck::head $title $context] sources [source_lines $points] \
-        output $out load [format %.6g [expr {$load * 1e-15}]] \
-        step [ps $step] stop [ps $end] measures [join $lines \n]]]
+    set deck [single_run $context $title $points $out $load $step $end $lines]
     return [list $deck $names $optional]
 }
 
@@ -576,10 +581,7 @@ proc gw::char::pulse_deck {context spec edge slew width step} {
         "meas tran dq trig v([string tolower $pin]) val=$level_in td=[ps $from_time] $input_edge=1 targ v($out) val=[threshold $context output_threshold_pct_$out_edge] td=[ps $from_time] $out_edge=1" \
         {echo "gwres dq $&dq"}]
     set title "[dict get $context cell] min_pulse_width $edge when [dict get $spec when], $pin [format %g $slew] ps, width [format %.4f $width] ps"
-    set deck [gw::deck::fill [gw::deck::template constraint] [dict create \
-        head [gw::deck::head $title $context] sources [source_lines $points] \
-        output $out load [format %.6g [expr {$load * 1e-15}]] \
-        step [ps $step] stop [ps $end] measures [join $lines \n]]]
+    set deck [single_run $context $title $points $out $load $step $end $lines]
     return [list $deck {vend dq} {dq}]
 }
 
@@ -650,10 +652,7 @@ proc gw::char::capacitance_deck {context pin state} {
         lappend lines "meas tran $name integ i($source) from=[ps $from] to=[ps $to]" "echo \"gwres $name \$&$name\""
     }
     set title "[dict get $context cell] capacitance of $pin with [join $state { }]"
-    set deck [gw::deck::fill [gw::deck::template constraint] [dict create \
-        head [gw::deck::head $title $context] sources [source_lines $points] \
-        output [string tolower $output] load [format %.6g [expr {$load * 1e-15}]] \
-        step [ps $::gw::char::time_step] stop [ps $end] measures [join $lines \n]]]
+    set deck [single_run $context $title $points [string tolower $output] $load $::gw::char::time_step $end $lines]
     return [list $deck {qr qf}]
 }
 

@@ -1,5 +1,7 @@
 # kit readers: Liberty headers, cell index lines and LEF sizes
 
+interp alias {} ::gw::kit::Fail {} ::gw::fail_module KIT
+
 namespace eval gw::kit {
     namespace export library_file read_header driver_ramp cell_indexes cell_pins lef_area
     variable dates {SEQ 220123 INVBUF 220122 SIMPLE 211120}
@@ -9,22 +11,16 @@ namespace eval gw::kit {
 # Path of the RVT Liberty file of a family (SEQ, INVBUF, SIMPLE) at corner TT, SS or FF.
 proc gw::kit::library_file {corner {family SEQ}} {
     variable dates
-    set c [string toupper $corner]
+    set c [string toupper [gw::corner_name $corner]]
     set f [string toupper $family]
-    if {$c ni {TT SS FF}} {
-        return -code error -errorcode {GATEWEAR KIT CORNER} "unknown corner \"$corner\": expected TT, SS or FF"
-    }
     if {![dict exists $dates $f]} {
-        return -code error -errorcode {GATEWEAR KIT FAMILY} "unknown library family \"$family\": expected [join [dict keys $dates] {, }]"
+        Fail FAMILY "unknown library family \"$family\": expected [join [dict keys $dates] {, }]"
     }
-    if {![info exists ::env(FLOW_HOME)]} {
-        return -code error -errorcode {GATEWEAR KIT FILE} "FLOW_HOME is not set, so the $f $c library cannot be found"
-    }
-    set base [file join $::env(FLOW_HOME) platforms asap7 lib NLDM asap7sc7p5t_${f}_RVT_${c}_nldm_[dict get $dates $f].lib]
+    set base [file join [gw::env_path FLOW_HOME] platforms asap7 lib NLDM asap7sc7p5t_${f}_RVT_${c}_nldm_[dict get $dates $f].lib]
     foreach path [list $base $base.gz] {
         if {[file exists $path]} { return $path }
     }
-    return -code error -errorcode {GATEWEAR KIT FILE} "no $f library for corner $corner: $base(.gz) does not exist"
+    Fail FILE "no $f library for corner $corner: $base(.gz) does not exist"
 }
 
 # Header of a Liberty file: everything before the first cell group, as a dict.
@@ -32,7 +28,7 @@ proc gw::kit::read_header {path} {
     set groups [Tree [Scan $path [split [Read $path] \n] 1 header]]
     lassign [lindex $groups 0] kind name largs body
     if {$kind ne "group" || $name ne "library"} {
-        return -code error -errorcode {GATEWEAR KIT SYNTAX} "$path: no library group at the top of the file"
+        Fail SYNTAX "$path: no library group at the top of the file"
     }
     set h [dict create library [Bare [lindex $largs 0]] voltage_map {} templates {} driver_waveforms {}]
     foreach item $body {
@@ -75,11 +71,11 @@ proc gw::kit::read_header {path} {
 # Normalized driver waveform for a 10-90 slew in ps, as {time_ps fraction} pairs.
 # The row of the largest index_1 <= slew (else the first row) is scaled to the slew.
 proc gw::kit::driver_ramp {header slew {edge ""}} {
-    if {![string is double -strict $slew] || $slew <= 0} {
-        return -code error -errorcode {GATEWEAR KIT SLEW} "driver ramp slew \"$slew\" is not a positive number of ps"
+    if {![gw::is_number $slew] || $slew <= 0} {
+        Fail SLEW "driver ramp slew \"$slew\" is not a positive number of ps"
     }
     if {$edge ni {"" rise fall}} {
-        return -code error -errorcode {GATEWEAR KIT EDGE} "driver ramp edge \"$edge\": expected rise or fall"
+        Fail EDGE "driver ramp edge \"$edge\": expected rise or fall"
     }
     set found {}
     foreach w [dict get $header driver_waveforms] {
@@ -88,7 +84,7 @@ proc gw::kit::driver_ramp {header slew {edge ""}} {
         if {$name eq "" && $found eq ""} { set found $w }
     }
     if {$found eq ""} {
-        return -code error -errorcode {GATEWEAR KIT WAVEFORM} "library [dict get $header library] has no driver waveform for edge \"$edge\""
+        Fail WAVEFORM "library [dict get $header library] has no driver waveform for edge \"$edge\""
     }
     set index [dict get $found index_1]
     set row 0
@@ -117,12 +113,12 @@ proc gw::kit::lef_area {lefpath cell} {
     set name [Quote $cell]
     if {![regexp -indices [format {(?n)^[ \t]*MACRO[ \t]+%s[ \t]*$} $name] $text start]
             || ![regexp -indices -start [lindex $start 1] [format {(?n)^[ \t]*END[ \t]+%s[ \t]*$} $name] $text end]} {
-        return -code error -errorcode {GATEWEAR KIT MACRO} "no macro $cell in LEF file $lefpath"
+        Fail MACRO "no macro $cell in LEF file $lefpath"
     }
     set body [string range $text [lindex $start 1] [lindex $end 0]]
     if {![regexp {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> w h]
-            || ![string is double -strict $w] || ![string is double -strict $h]} {
-        return -code error -errorcode {GATEWEAR KIT MACRO} "macro $cell in LEF file $lefpath has no SIZE w BY h line"
+            || ![gw::is_number $w] || ![gw::is_number $h]} {
+        Fail MACRO "macro $cell in LEF file $lefpath has no SIZE w BY h line"
     }
     expr {$w * $h}
 }
@@ -130,7 +126,7 @@ proc gw::kit::lef_area {lefpath cell} {
 # Whole text of a file, read through zcat when it ends in .gz.
 proc gw::kit::Read {path} {
     if {![file readable $path]} {
-        return -code error -errorcode {GATEWEAR KIT FILE} "cannot read kit file $path"
+        Fail FILE "cannot read kit file $path"
     }
     if {[file extension $path] eq ".gz"} { return [exec zcat -- $path] }
     set f [open $path]
@@ -144,7 +140,7 @@ proc gw::kit::Cell {path cell} {
     set text [Read $path]
     set re [format {(?n)^[ \t]*cell\s*\(\s*"?%s"?\s*\)\s*\{} [Quote $cell]]
     if {![regexp -indices $re $text at]} {
-        return -code error -errorcode {GATEWEAR KIT CELL} "no cell $cell in Liberty file $path"
+        Fail CELL "no cell $cell in Liberty file $path"
     }
     set before [string range $text 0 [lindex $at 0]-1]
     set first [expr {[string length $before] - [string length [string map {\n ""} $before]] + 1}]
@@ -224,7 +220,7 @@ proc gw::kit::Scan {path lines first mode {skip {}}} {
         set buf ""
         if {$text eq ""} continue
         if {$text eq "\}"} {
-            if {![llength $stack]} { Fail $path $at "\} closes no group" }
+            if {![llength $stack]} { Syntax $path $at "\} closes no group" }
             set stack [lrange $stack 0 end-1]
             lappend out [list $at close "" ""]
             if {$mode eq "group" && ![llength $stack]} { return $out }
@@ -243,11 +239,11 @@ proc gw::kit::Scan {path lines first mode {skip {}}} {
             lappend stack [list $name $at]
             lappend out [list $at open $name $args]
         } else {
-            Fail $path $at "cannot parse line: [string range $text 0 79]"
+            Syntax $path $at "cannot parse line: [string range $text 0 79]"
         }
     }
-    if {$comment} { Fail $path $n "comment not closed at end of file" }
-    if {$buf ne ""} { Fail $path $at "line continuation runs past end of file" }
+    if {$comment} { Syntax $path $n "comment not closed at end of file" }
+    if {$buf ne ""} { Syntax $path $at "line continuation runs past end of file" }
     if {[llength $stack]} { Unterminated $path [lindex $stack end] }
     return $out
 }
@@ -290,7 +286,7 @@ proc gw::kit::Args {path line text} {
     set rest [string trim $text]
     while {$rest ne ""} {
         if {![regexp {^("[^"]*"|[^\s,"(){};]+)\s*(?:,\s*(\S.*))?$} $rest -> arg rest]} {
-            Fail $path $line "cannot parse arguments: [string range $text 0 79]"
+            Syntax $path $line "cannot parse arguments: [string range $text 0 79]"
         }
         lappend out $arg
     }
@@ -361,11 +357,11 @@ proc gw::kit::Quote {name} {
     regsub -all {\W} $name {\\&}
 }
 
-proc gw::kit::Fail {path line message} {
-    return -code error -errorcode {GATEWEAR KIT SYNTAX} "$path:$line: $message"
+proc gw::kit::Syntax {path line message} {
+    Fail SYNTAX "$path:$line: $message"
 }
 
 proc gw::kit::Unterminated {path open} {
     lassign $open name line
-    Fail $path $line "group $name is not closed"
+    Syntax $path $line "group $name is not closed"
 }

@@ -32,9 +32,7 @@ proc gw::nbti::load_constants {path} {
     if {![file readable $path]} {
         Fail FILE "constants file $path does not exist or cannot be read"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [gw::read_text $path]
 
     # The file is evaluated in a safe child so it can only set variables.
     set child [interp create -safe]
@@ -69,11 +67,7 @@ proc gw::nbti::load_constants {path} {
 }
 
 proc gw::nbti::temperature {corner constants} {
-    set c [string toupper $corner]
-    if {$c ni {TT SS FF}} {
-        Fail CORNER "unknown corner \"$corner\": expected TT, SS or FF"
-    }
-    Value $constants T_$c
+    Value $constants T_[string toupper [gw::corner_name $corner]]
 }
 
 # xi(0) is taken as 0 rather than the limit 1, so an unstressed PMOS does not age.

@@ -4,7 +4,7 @@ namespace eval gw {
 }
 
 proc gw::fail {code message} {
-    return -code error -level 2 -errorcode [list GATEWEAR {*}$code] $message
+    return -code error -level 2 -errorcode [list GATEWEAR $code] $message
 }
 
 # Same as gw::fail for a module with its own error codes: the alias

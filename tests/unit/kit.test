@@ -59,7 +59,7 @@ test kit-header-gz {gzipped INVBUF header reads through zcat} -body {
 
 test kit-library-file-nokit {unknown corner names it} -body {
     gw::kit::library_file nokit
-} -returnCodes error -match glob -result {*"nokit"*}
+} -returnCodes error -match glob -result {*'nokit'*}
 
 test kit-fixture-good {hand-made header parses and stops at its cell} -body {
     set h [gw::kit::read_header [file join $cases good_header.lib]]

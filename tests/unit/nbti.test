@@ -58,7 +58,7 @@ test nbti-temperature-corners {each corner stresses at its own temperature} -bod
 
 test nbti-temperature-unknown-corner {an unknown corner fails} -body {
     gw::nbti::temperature XX $K
-} -returnCodes error -result {unknown corner "XX": expected TT, SS or FF}
+} -returnCodes error -result {unknown corner 'XX' (the kit has TT, SS and FF)}
 
 # xi
 test nbti-xi-small {xi(0.001) is about 0.998} -body {

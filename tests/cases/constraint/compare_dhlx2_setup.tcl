@@ -30,15 +30,9 @@ if {$row < 0 || $column < 0} { puts "constraint hand check: the table has no poi
 set value [lindex [dict get $table values] $row $column]
 
 # hand deck run
-set folder [file join $root build hand setup_dhlx2]
-file delete -force $folder
-file mkdir $folder
-gw::write_text [file join $folder prepared.sp] [dict get [gw::netlist::prepare $cell] text]
-file link -symbolic [file join $folder model.pm] [gw::deck::model_file tt]
-gw::write_text [file join $folder .spiceinit] "osdi [gw::deck::osdi_file]\nset num_threads=1\n"
-gw::write_text [file join $folder offset.inc] ".param table_offset=[format %.4f $value]p\n"
-file copy [file join $here dhlx2_setup.sp] $folder
-catch {exec sh -c {cd "$1" && ngspice -b dhlx2_setup.sp 2>&1} sh $folder} log
+source [file join $root tests cases hand_deck.tcl]
+set log [hand_deck_run $root $cell [file join $here dhlx2_setup.sp] setup_dhlx2 \
+    [dict create offset.inc ".param table_offset=[format %.4f $value]p\n"]]
 set runs [dict create]
 foreach line [split $log \n] {
     if {[regexp {^(ample|above|below) vend (\S+) dq ?(\S*)$} $line -> name vend dq]} {

@@ -13,18 +13,8 @@ set limit_v 0.005
 set build [file join $root build]
 
 # hand deck run
-set folder [file join $build hand stress_dhlx2]
-file delete -force $folder
-file mkdir $folder
-set prepared [gw::netlist::prepare $cell]
-gw::write_text [file join $folder prepared.sp] [dict get $prepared text]
-file link -symbolic [file join $folder model.pm] [gw::deck::model_file tt]
-gw::write_text [file join $folder .spiceinit] "osdi [gw::deck::osdi_file]\nset num_threads=1\n"
-file copy [file join $here dhlx2_states.sp] $folder
-if {[catch {exec sh -c {cd "$1" && ngspice -b dhlx2_states.sp 2>&1} sh $folder} log]} {
-    puts "stress check: the hand-written deck failed: [lrange [split $log \n] end-5 end]"
-    exit 1
-}
+source [file join $root tests cases hand_deck.tcl]
+set log [hand_deck_run $root $cell [file join $here dhlx2_states.sp] stress_dhlx2]
 # state k of the hand deck: its inputs, stored value, and M12, M13 terminal voltages
 set hand_states {
     1 {CLK 1 D 0 Q 0}

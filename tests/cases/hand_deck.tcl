@@ -1,0 +1,16 @@
+# Runs a hand-written deck in its own folder under build/hand, beside the
+# prepared cell netlist (prepared.sp), the corner's models (model.pm) and a
+# .spiceinit that loads the OSDI models. Extra files are written there first.
+# Returns what ngspice printed.
+proc hand_deck_run {root cell deck name {extra {}}} {
+    set folder [file join $root build hand $name]
+    file delete -force $folder
+    file mkdir $folder
+    gw::write_text [file join $folder prepared.sp] [dict get [gw::netlist::prepare $cell] text]
+    file link -symbolic [file join $folder model.pm] [gw::deck::model_file tt]
+    gw::write_text [file join $folder .spiceinit] "osdi [gw::deck::osdi_file]\nset num_threads=1\n"
+    dict for {file text} $extra { gw::write_text [file join $folder $file] $text }
+    file copy $deck $folder
+    catch {exec sh -c {cd "$1" && ngspice -b "$2" 2>&1} sh $folder [file tail $deck]} log
+    return $log
+}
