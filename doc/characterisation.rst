@@ -42,12 +42,46 @@ more than 2.5 % or 1 ps. On the sample cells at TT no point had to be added.
 Constraints
 -----------
 
-Setup, hold and minimum pulse width are found by bisection on the offset (or
-the pulse width), one ngspice run a step. Each search starts from the
-neighbours already found: the first row of a table extrapolates along the row,
-and later rows add the step the row above made between the same columns. The
-bracket starts 16 ps wide, may double eight times, and the search stops at
-0.25 ps or fails after 24 runs. The table holds the passing edge.
+Setup, hold and minimum pulse width are found by a search on the offset (or
+the pulse width), one ngspice run a step. A larger offset is always the easier
+one, so the search keeps a bracket whose lower edge fails and whose upper edge
+passes, and stops when the two are 0.25 ps apart. The table holds the passing
+edge. A search that has not closed after 24 runs is an error.
+
+Every run answers with a verdict and a signed margin in the unit of its pass
+test. For a delay test the margin is 1.1 times the reference delay less the
+measured delay (ps), and for a quiet test it is 10 % of VDD less the largest
+excursion of the output from its stored rail (V). A run that fails for any
+other reason (the output never reaches the expected rail, or reaches it and
+comes back) has no margin. The search uses the margins as follows:
+
+1. The first run is at the guess. The second goes 0.25 ps toward the side
+   that the first verdict points to, and the step then grows fourfold (1, 4,
+   16 ps and so on) until the verdict changes.
+2. Runs never go past the ample offset of the reference run, on either side
+   (for a pulse, past zero or the wide pulse). When the verdict has not
+   changed at that limit, the search stops with a message naming the case.
+3. While the bracket is wider than 1 ps the next run is at its midpoint.
+   Inside 1 ps the run is placed by regula falsi with the Illinois
+   correction when both edges have a margin, and at the midpoint otherwise.
+4. Every run lies on the 0.25 ps grid through the guess. A failing run with a
+   margin of zero or more is taken as having none, because such a run crossed
+   in time and then came back, and its margin says nothing about the edge.
+
+The verdicts alone decide the bracket, so a margin that is not smooth costs
+runs but cannot move the result. The quiet margin is the reason for the
+midpoints over a wide bracket. It is a few tens of millivolts when passing and
+about 0.6 V when failing, so a secant over a wide bracket would creep from the
+passing edge.
+
+Each search starts from the results around it. Along the first row and down
+the first column of a table the guess is extrapolated from the points before
+it on the same row or column: a parabola through the last three, a line
+through two, or the last value. The kit's slew index doubles from point to
+point, so we extrapolate in the index rather than in the slew. Inside the
+table the guess is the left neighbour plus the step that the row above made
+between the same two columns. A pulse table extrapolates a straight line in
+the slew.
 
 The pass test of each constraint is named in the cell template:
 
@@ -65,8 +99,47 @@ latch_hold    Q stays within 10 % of the stored rail over the whole window
 
 A flop's hold is the larger of ``flop_hold`` and ``flop_capture``, because a
 clock edge that writes a new value needs D held longer than one that does not.
-Constraint runs use the smallest load of the output's delay table and a fixed
-1 ps time step.
+``char`` writes the table of every case beside the library
+(``lib/fresh/tt/CELL.cases``), because ``gatewear check`` and the aged search
+start each case from its own value rather than from the larger of the two.
+
+The reference run of a delay test places the data edge at the ample offset.
+The edge that the delay is not measured from (the data edge of a flop, the
+clock edge of a latch) has long settled by then, so it is driven at the 10 ps
+auxiliary slew. The reference deck is then the same along a row or column of
+the table, and the cache runs it once, 42 reference runs for the sample cells
+where each point had its own before.
+
+Constraint and pulse runs use the smallest load of the output's delay table, a
+2 ps time step and ``.option gminsteps=5``. ``gatewear check`` settles the time
+step on its own, and the tables stay within 0.5 ps of the 1 ps tables (see
+below).
+
+Pulses narrower than their ramps
+--------------------------------
+
+A pulse narrower than its own ramps turns back before it reaches the far
+rail, and there the pulse test is not monotonic in the width. The DFFHQNx1 low
+pulse at a 320 ps slew passes at 190 and 200 ps, fails from 210 to 250 ps (QN
+comes up to 124 ps after the CLK edge against a limit of 108.6 ps), and passes
+from 260 ps on. Between the two, the pulse dips to 0.28 V and 0.17 V. The same
+pattern shows at 160 ps, where a 104 ps pulse passes and 108 to 124 ps fail. A
+search that starts in such an island returns its lower edge, while a pulse
+between that value and the band's top does not meet the test.
+
+The table must hold the width from which every wider pulse passes. So when a
+pulse search closes on a width that does not reach 90 % of the swing, the
+widths at steps of 5 % above it are run too, up to 1.5 times the result or up
+to the width that reaches 90 % of the swing. A failure there starts the search
+again, with that width as its lower limit. This costs up to eight runs a point
+at the larger slews. A failing band narrower than 5 % of the width, or one
+more than 1.5 times above an island, would still be missed. Scans at 2 to 8 ps
+spacing on the DFFHQNx1 and DHLx2 pulse tables at 80, 160 and 320 ps found
+islands only on the DFFHQNx1 low pulses, each with its band within 1.25 times
+the island.
+
+Where a constraint run's time goes
+----------------------------------
 
 Our own constraint check
 ------------------------

@@ -2,8 +2,8 @@ Design review
 =============
 
 This table keeps the findings on the plan: R1 to R13 from the design review
-held before design work, and D1 to D3 from a second reading of the plan and the
-specification. Each finding came with a failing case worked through the plan,
+held before design work, D1 to D3 from a second reading of the plan and the
+specification, and S1 to S5 from the review of the faster constraint search. Each finding came with a failing case worked through the plan,
 and the plan was changed where the case held. The last column names the test
 or run that covers the finding, or the step that will bring it.
 
@@ -139,3 +139,53 @@ or run that covers the finding, or the step that will bring it.
      - The release target must run ``gatewear check`` (and the fit check) on
        every cell and corner, fresh and aged, and withhold a cell that misses.
      - Not built yet (pending row ``plan:step:release_checks``).
+   * - S1
+     - The search budget counted 420 searches. The sample cells have 490
+       constraint searches (each DFFHQNx1 hold point has two cases) and 42
+       pulse searches, so a model of the new search put CI at 38 to 42
+       minutes.
+     - medium
+     - The budget is counted over 532 searches, split into first rows, later
+       rows and pulses, and measured on the sample cells before it is relied
+       on. The CI budget on this machine is 45 minutes.
+     - ``gatewear stats -max 4.5`` in ``tests/run``, and the runs-per-table
+       table in ``doc/characterisation.rst``.
+   * - S2
+     - The growing step had no bound. With a wrong ``expect`` the sign never
+       changes, and run 13 would simulate 1.4 us.
+     - high
+     - The step stops at the ample offset of the reference run (the wide
+       pulse for a pulse search). One run is made there, and the search then
+       stops with a message naming the case.
+     - ``tests/unit/search.test``: ``search-never-passes``,
+       ``search-never-fails``, ``search-limit-run-count``.
+   * - S3
+     - A failing delay run can carry a positive margin. DHLx2 latch setup at
+       5 ps crosses at 26.6 ps and falls back, and a secant through it lands
+       24 ps outside a 1 ps bracket.
+     - high
+     - A run that fails on anything but its delay has no margin, a failing
+       run with a margin of zero or more is taken as having none, and an
+       estimate outside the bracket is replaced by the midpoint.
+     - ``tests/unit/search.test``: ``search-positive-fail`` and
+       ``search-positive-fail-taken-as-none``; ``tests/unit/judge.test``:
+       ``judge-delay-returned``.
+   * - S4
+     - On a quiet test the secant creeps, because the margin is at most
+       +0.07 V passing and -0.63 V failing. A first-row DHLx2 hold point 2 ps
+       off took 12 runs against 8 by halving.
+     - medium
+     - Midpoints while the bracket is wider than 1 ps, the secant only inside
+       it, and every run on the 0.25 ps grid through the guess.
+     - ``tests/unit/search.test``: ``search-quiet`` (30 ps off, 15 runs) and
+       ``search-guess-30-above``, ``search-guess-30-below``.
+   * - S5
+     - A two-case hold point seeded both cases from the larger value. Where
+       ``flop_capture`` lies 3 ps above ``flop_hold``, the aged
+       ``flop_hold`` search takes 11 runs instead of 2.
+     - medium
+     - ``char`` writes every case table beside the library (``CELL.cases``),
+       and ``gatewear check`` starts each case from its own value. A missing
+       case file stops it. The aged search will read the same file.
+     - ``tests/unit/cases.test`` and ``cli-check-no-cases`` in
+       ``tests/unit/cli.test``; ``gatewear check`` in ``tests/run``.

@@ -4,12 +4,16 @@ namespace eval gw::char {
     variable settle_quiet 40.0
     variable settle_output 120.0
     variable time_step 1.0
+    variable constraint_step 2.0
     variable refine_rounds 4
     variable refine_pct 2.5
     variable refine_ps 1.0
     variable ratio_limit 1.1
     variable rail_fraction 0.1
     variable capacitance_slew 10.0
+    variable full_swing 0.9
+    variable confirm_ratio 1.05
+    variable confirm_span 1.5
 }
 
 proc gw::char::context {cell corner} {
@@ -457,27 +461,49 @@ proc gw::char::ramp_length {context slew} {
     return [gw::deck::ramp_length $context $slew]
 }
 
-# Pass test of one run. A delay test wants the output at the expected rail at
-# the end and a delay at most 1.1 times the reference; a quiet test wants the
-# output within 10 % of the expected rail over the whole window.
+# Pass test of one run, as {pass MARGIN} or {fail MARGIN}. A delay test wants
+# the output at the expected rail at the end and a delay at most 1.1 times the
+# reference, and its margin is the delay left (ps). A quiet test wants the
+# output within 10 % of the expected rail over the whole window, and its
+# margin is the swing left (V). A delay run that fails on the end value or
+# never crosses has no margin (none).
 proc gw::char::judge {context judge expect values reference} {
     variable ratio_limit
     variable rail_fraction
     set vdd [dict get $context vdd]
     set rail [expr {$expect ? $vdd : 0.0}]
     if {$judge eq "delay"} {
-        if {abs([dict get $values vend] - $rail) > $rail_fraction * $vdd} { return 0 }
-        if {![dict exists $values dq]} { return 0 }
-        return [expr {[dict get $values dq] <= $ratio_limit * $reference}]
+        if {abs([dict get $values vend] - $rail) > $rail_fraction * $vdd} { return {fail none} }
+        if {![dict exists $values dq]} { return {fail none} }
+        set delay [dict get $values dq]
+        set margin [expr {($ratio_limit * $reference - $delay) * 1e12}]
+        if {$delay <= $ratio_limit * $reference} {
+            return [list pass [expr {max($margin, 0.0)}]]
+        }
+        return [list fail $margin]
     }
     if {$expect} {
-        return [expr {[dict get $values vmin] >= (1.0 - $rail_fraction) * $vdd}]
+        set low [dict get $values vmin]
+        set margin [expr {$rail_fraction * $vdd - ($vdd - $low)}]
+        set pass [expr {$low >= (1.0 - $rail_fraction) * $vdd}]
+    } else {
+        set high [dict get $values vmax]
+        set margin [expr {$rail_fraction * $vdd - $high}]
+        set pass [expr {$high <= $rail_fraction * $vdd}]
     }
-    return [expr {[dict get $values vmax] <= $rail_fraction * $vdd}]
+    if {$pass} { return [list pass [expr {max($margin, 0.0)}]] }
+    return [list fail $margin]
 }
 
+# Delay of the run with ample margin. The edge the delay is not measured from
+# settles long before the other and plays no part, so it is driven at the
+# auxiliary slew. The reference deck is then the same along a row or column
+# of the table, and the cache runs it once.
 proc gw::char::constraint_reference {context spec case data_slew clock_slew step} {
-    if {[dict get [test_kind [dict get $case test]] judge] ne "delay"} { return "" }
+    variable aux_slew
+    set kind [test_kind [dict get $case test]]
+    if {[dict get $kind judge] ne "delay"} { return "" }
+    if {[dict get $kind from] eq "clock"} { set data_slew $aux_slew } else { set clock_slew $aux_slew }
     set offset [ample $context $data_slew $clock_slew]
     lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional
     set values [gw::pool::simulate $deck $names $optional]
@@ -497,52 +523,73 @@ proc gw::char::constraint_probe {context spec case data_slew clock_slew step ref
     return [judge $context $judge [dict get $case expect] $values $reference]
 }
 
-# Bisection of one constraint point over every case of the edge. The table
-# takes the largest result, because the constraint must hold in every case.
-proc gw::char::constraint_point {context spec edge data_slew clock_slew guess {step ""} {cases ""}} {
-    if {$step eq ""} { set step $::gw::char::time_step }
-    if {$cases eq ""} { set cases [dict get $spec $edge] }
-    set values {}
-    set steps 0
-    foreach case $cases {
-        set reference [constraint_reference $context $spec $case $data_slew $clock_slew $step]
-        set probe [list gw::char::constraint_probe $context $spec $case $data_slew $clock_slew $step $reference]
-        set result [gw::search::bisect $probe $guess]
-        lappend values [dict get $result value]
-        incr steps [dict get $result steps]
-    }
-    return [list [tcl::mathfunc::max {*}$values] $steps]
+proc gw::char::case_name {context spec edge case data_slew clock_slew} {
+    return "[dict get $context cell] [dict get $spec type] $edge [dict get $case test] at [format %g $data_slew] ps and [format %g $clock_slew] ps"
 }
 
-# One constraint table of one case, row after row. The first row starts each
-# search from a straight line through the two previous results; later rows add
-# the step the previous row made between the same two columns.
+# Search of one case at one point. Runs stay within the ample offset of the
+# reference run on either side. Returns {value runs}.
+proc gw::char::case_search {context spec edge case data_slew clock_slew guess step} {
+    set reference [constraint_reference $context $spec $case $data_slew $clock_slew $step]
+    set ample [ample $context $data_slew $clock_slew]
+    set probe [list gw::char::constraint_probe $context $spec $case $data_slew $clock_slew $step $reference]
+    set result [gw::search::threshold $probe $guess -lower [expr {-$ample}] -upper $ample \
+        -what [case_name $context $spec $edge $case $data_slew $clock_slew]]
+    return [list [dict get $result value] [dict get $result runs]]
+}
+
+# Every case of the edge at one point, each from its own guess. The table
+# takes the largest result, because the constraint must hold in every case.
+# Returns {largest runs values}.
+proc gw::char::constraint_point {context spec edge data_slew clock_slew guesses {step ""}} {
+    if {$step eq ""} { set step $::gw::char::constraint_step }
+    set cases [dict get $spec $edge]
+    if {[llength $guesses] != [llength $cases]} {
+        gw::fail CHAR "[dict get $context cell] [dict get $spec type] $edge: [llength $guesses] guesses for [llength $cases] cases"
+    }
+    set values {}
+    set runs 0
+    foreach case $cases guess $guesses {
+        lassign [case_search $context $spec $edge $case $data_slew $clock_slew $guess $step] value count
+        lappend values $value
+        incr runs $count
+    }
+    return [list [tcl::mathfunc::max {*}$values] $runs $values]
+}
+
+# One constraint table of one case, row after row. Each search starts from
+# the results around it: along the first row and down the first column by
+# extrapolation, inside the table by adding the step the row above made
+# between the same two columns. Returns the rows of results and the rows of
+# run counts.
 proc gw::char::constraint_table {context spec edge case data_slews clock_slews} {
     set rows {}
-    set steps {}
+    set counts {}
     set above {}
+    set column {}
     foreach data_slew $data_slews {
-        set xs {}
         set ys {}
-        foreach clock_slew $clock_slews column [lsearch -all $clock_slews *] {
+        set row_counts {}
+        foreach clock_slew $clock_slews index [lsearch -all $clock_slews *] {
             if {[llength $above] == 0} {
-                set guess [gw::search::guess $xs $ys $clock_slew 10.0]
-            } elseif {$column == 0} {
-                set guess [lindex $above 0]
+                set guess [gw::search::extrapolate $ys 10.0]
+            } elseif {$index == 0} {
+                set guess [gw::search::extrapolate $column 10.0]
             } else {
-                set guess [expr {[lindex $ys end] + [lindex $above $column] - [lindex $above $column-1]}]
+                set guess [expr {[lindex $ys end] + [lindex $above $index] - [lindex $above $index-1]}]
             }
-            lassign [constraint_point $context $spec $edge $data_slew $clock_slew $guess "" [list $case]] value count
-            lappend xs $clock_slew
+            lassign [case_search $context $spec $edge $case $data_slew $clock_slew $guess \
+                $::gw::char::constraint_step] value count
             lappend ys $value
-            lappend steps $count
+            lappend row_counts $count
         }
         lappend rows $ys
+        lappend counts $row_counts
+        lappend column [lindex $ys 0]
         set above $ys
     }
-    return [list $rows $steps]
+    return [list $rows $counts]
 }
-
 
 proc gw::char::store {arrayName key command} {
     set value [uplevel #0 $command]
@@ -586,7 +633,7 @@ proc gw::char::pulse_deck {context spec edge slew width step} {
 }
 
 proc gw::char::pulse_reference {context spec edge slew step} {
-    set width [expr {2.0 * [ramp_length $context $slew] + 300.0}]
+    set width [wide_pulse $context $slew]
     lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional
     set values [gw::pool::simulate $deck $names $optional]
     set vdd [dict get $context vdd]
@@ -600,32 +647,77 @@ proc gw::char::pulse_reference {context spec edge slew step} {
 # A pulse passes when it writes the expected value with a delay at most 1.1
 # times that of a wide pulse. A width of zero or less is no pulse and fails.
 proc gw::char::pulse_probe {context spec edge slew step reference width} {
-    if {$width <= 0} { return 0 }
+    if {$width <= 0} { return {fail none} }
     lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional
     set values [gw::pool::simulate $deck $names $optional]
     return [judge $context delay [dict get $spec $edge expect] $values $reference]
 }
 
+proc gw::char::wide_pulse {context slew} {
+    return [expr {2.0 * [ramp_length $context $slew] + 300.0}]
+}
+
+# Share of the full swing that a pulse of this width reaches at this slew.
+# A pulse narrower than its own ramps turns back before the far rail.
+proc gw::char::pulse_swing {context slew width} {
+    lassign [ramp_parts $context $slew] half
+    set points [wave $context 0 [list [list $half 1 $slew] [list [expr {$half + $width}] 0 $slew]]]
+    set top 0.0
+    foreach {time value} $points { set top [expr {max($top, $value)}] }
+    return [expr {$top / [dict get $context vdd]}]
+}
+
+# Widths above a pulse result that must pass as well. A pulse that does not
+# reach 90 % of the swing can pass below a band of widths that fail, because
+# the delay is then taken from a clock edge that starts part way up. On the
+# DFFHQNx1 low pulse at 320 ps, 190 and 200 ps pass, 210 to 250 ps fail and
+# 260 ps passes. Every such island seen had a lower edge at which the narrower
+# pulse did not write the cell at all, while the wider one wrote it well
+# inside the delay limit. So a result of that kind is run again at steps of
+# 5 % up to 1.5 times its width, or until the pulse reaches 90 % of the swing.
+# An edge at which the delay limit binds needs no such runs.
+proc gw::char::confirm_widths {context slew wide result} {
+    variable full_swing
+    variable confirm_ratio
+    variable confirm_span
+    if {[dict get $result lo_margin] ne "none"} { return {} }
+    set value [dict get $result value]
+    set top [expr {min($value * $confirm_span, $wide)}]
+    set widths {}
+    set width $value
+    while {[pulse_swing $context $slew $width] < $full_swing} {
+        set width [expr {$width * $confirm_ratio}]
+        if {$width > $top} break
+        lappend widths [format %.4f $width]
+    }
+    return $widths
+}
+
+# Pulse widths run from zero, which fails without a run, to the wide pulse of
+# the reference. Returns {value runs}.
 proc gw::char::pulse_point {context spec edge slew guess {step ""}} {
-    if {$step eq ""} { set step $::gw::char::time_step }
+    if {$step eq ""} { set step $::gw::char::constraint_step }
     set reference [pulse_reference $context $spec $edge $slew $step]
     set probe [list gw::char::pulse_probe $context $spec $edge $slew $step $reference]
-    set result [gw::search::bisect $probe $guess]
-    return [list [dict get $result value] [dict get $result steps]]
+    set wide [wide_pulse $context $slew]
+    set result [gw::search::confirmed $probe $guess [list gw::char::confirm_widths $context $slew $wide] \
+        -lower 0.0 -upper $wide \
+        -what "[dict get $context cell] min_pulse_width $edge when [dict get $spec when] at [format %g $slew] ps"]
+    return [list [dict get $result value] [dict get $result runs]]
 }
 
 proc gw::char::pulse_table {context spec edge slews} {
     set xs {}
     set ys {}
-    set steps {}
+    set counts {}
     foreach slew $slews {
         set guess [gw::search::guess $xs $ys $slew 20.0]
         lassign [pulse_point $context $spec $edge $slew $guess] value count
         lappend xs $slew
         lappend ys $value
-        lappend steps $count
+        lappend counts $count
     }
-    return [list $ys $steps]
+    return [list $ys $counts]
 }
 
 # Input capacitance: the charge drawn through the input source over a full
@@ -733,11 +825,22 @@ proc gw::char::result {key} {
     return $results($key)
 }
 
-# Collects the finished parts of one cell into the form the Liberty writer takes.
+# Sums the run counts of the first row and of the later rows of one table.
+proc gw::char::row_counts {counts} {
+    set first [lindex $counts 0]
+    set later [concat {*}[lrange $counts 1 end]]
+    return [list [llength $first] [tcl::mathop::+ 0 {*}$first] [llength $later] [tcl::mathop::+ 0 {*}$later]]
+}
+
+# Collects the finished parts of one cell into the form the Liberty writer
+# takes. The result also holds every case table on its own (cases), because
+# the aged search and the check start each case from its own value, and the
+# run counts of each table (stats).
 proc gw::char::assemble {context} {
     set cell [dict get $context cell]
     set timings {}
-    set stats [dict create runs_per_point {}]
+    set cases {}
+    set stats [dict create delay {} constraint {} pulse {}]
     set number -1
     foreach arc [dict get $context spec delays] {
         incr number
@@ -758,15 +861,21 @@ proc gw::char::assemble {context} {
             lassign [kit_index $context [dict get $spec pin] [dict get $spec related_pin] \
                 [dict get $spec type] ${edge}_constraint] data_slews clock_slews
             set rows {}
-            set steps {}
-            foreach index [lsearch -all [dict get $spec $edge] *] {
-                lassign [result $cell,constraint,$number,$edge,$index] case_rows case_steps
+            set sums {0 0 0 0}
+            set references 0
+            foreach case [dict get $spec $edge] index [lsearch -all [dict get $spec $edge] *] {
+                lassign [result $cell,constraint,$number,$edge,$index] case_rows case_counts
                 set rows [expr {$index == 0 ? $case_rows : [larger $rows $case_rows]}]
-                lappend steps {*}$case_steps
+                set sums [lmap total $sums count [row_counts $case_counts] { expr {$total + $count} }]
+                set kind [test_kind [dict get $case test]]
+                if {[dict get $kind judge] eq "delay"} {
+                    incr references [llength [expr {[dict get $kind from] eq "clock" ? $clock_slews : $data_slews}]]
+                }
+                lappend cases [dict create timing_type [dict get $spec type] when "" edge $edge \
+                    test [dict get $case test] index_1 $data_slews index_2 $clock_slews values $case_rows]
             }
             dict set tables ${edge}_constraint [dict create index_1 $data_slews index_2 $clock_slews values $rows]
-            dict lappend stats constraint [list "[dict get $spec type] $edge" [llength $steps] \
-                [tcl::mathop::+ {*}$steps]]
+            dict lappend stats constraint [list "[dict get $spec type] $edge" {*}$sums $references]
         }
         lappend timings [dict create pin [dict get $spec pin] related_pin [dict get $spec related_pin] \
             timing_type [dict get $spec type] timing_sense "" when "" tables $tables]
@@ -781,8 +890,10 @@ proc gw::char::assemble {context} {
             lassign [kit_index $context $pin $pin min_pulse_width ${edge}_constraint [dict get $spec when]] slews
             lassign [result $cell,pulse,$number,$edge] values counts
             dict set tables ${edge}_constraint [dict create index_1 $slews values $values]
+            lappend cases [dict create timing_type min_pulse_width when [dict get $spec when] edge $edge \
+                test pulse index_1 $slews values $values]
             dict lappend stats pulse [list "min_pulse_width when [dict get $spec when] $edge" [llength $counts] \
-                [tcl::mathop::+ {*}$counts]]
+                [tcl::mathop::+ 0 {*}$counts] [llength $counts]]
         }
         lappend timings [dict create pin $pin related_pin $pin timing_type min_pulse_width \
             timing_sense "" when [dict get $spec when] tables $tables]
@@ -798,5 +909,56 @@ proc gw::char::assemble {context} {
         dict set pins $pin $spec
     }
     return [dict create cell $cell corner [dict get $context corner] area [dict get $context area] \
-        pins $pins group [dict get $context spec group] timings $timings stats $stats]
+        pins $pins group [dict get $context spec group] timings $timings cases $cases stats $stats]
+}
+
+# The case tables are written beside the library, one dict a line.
+proc gw::char::write_cases {path result command} {
+    set lines [list "# Constraint and pulse results of every case of [dict get $result cell] at [dict get $result corner]" \
+        "# Generated by $command"]
+    foreach case [dict get $result cases] { lappend lines [list {*}$case] }
+    gw::write_text $path "[join $lines \n]\n"
+}
+
+proc gw::char::read_cases {path} {
+    if {![file exists $path]} {
+        gw::fail FILE "no case file $path (char writes it beside the library)"
+    }
+    set cases {}
+    set number 0
+    foreach line [split [gw::read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[catch {dict size $line}]} { gw::fail FORMAT "$path line $number: not a case entry" }
+        foreach key {timing_type when edge test index_1 values} {
+            if {![dict exists $line $key]} { gw::fail FORMAT "$path line $number: no $key" }
+        }
+        set values [concat {*}[dict get $line values]]
+        set indexes [dict get $line index_1]
+        if {[dict exists $line index_2]} { lappend indexes {*}[dict get $line index_2] }
+        foreach value [concat $values $indexes] {
+            if {![gw::is_number $value]} { gw::fail FORMAT "$path line $number: \"$value\" is not a number" }
+        }
+        lappend cases $line
+    }
+    if {[llength $cases] == 0} { gw::fail FORMAT "$path holds no case" }
+    return $cases
+}
+
+# Value of one case table at a point, interpolated as the Liberty table is.
+proc gw::char::case_value {cases timing_type when edge test x {y ""}} {
+    set found {}
+    foreach case $cases {
+        if {[dict get $case timing_type] eq $timing_type && [dict get $case when] eq $when
+            && [dict get $case edge] eq $edge && [dict get $case test] eq $test} {
+            lappend found $case
+        }
+    }
+    set name "$timing_type[expr {$when ne "" ? " when $when" : ""}] $edge $test"
+    if {[llength $found] != 1} {
+        gw::fail CHECK "[llength $found] case tables for $name, expected one"
+    }
+    set table [dict filter [lindex $found 0] key index_1 index_2 values]
+    if {$y eq ""} { return [gw::table::lookup $table $x] }
+    return [gw::table::lookup $table $x $y]
 }

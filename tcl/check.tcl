@@ -54,18 +54,29 @@ proc gw::check::find_spec {context timing} {
     gw::fail CHECK "[dict get $context cell]: no template entry for [dict get $timing timing_type]"
 }
 
-proc gw::check::search_point {context spec edge first second guess step} {
-    if {$second eq ""} {
-        return [lindex [gw::char::pulse_point $context $spec $edge $first $guess $step] 0]
+# Guesses of one point, one a case, from the case tables that char wrote.
+proc gw::check::guesses {cases spec timing edge x y} {
+    if {$y eq ""} {
+        return [list [gw::char::case_value $cases min_pulse_width [dict get $timing when] $edge pulse $x]]
     }
-    return [lindex [gw::char::constraint_point $context $spec $edge $first $second $guess $step] 0]
+    lmap case [dict get $spec $edge] {
+        gw::char::case_value $cases [dict get $timing timing_type] "" $edge [dict get $case test] $x $y
+    }
+}
+
+proc gw::check::search_point {context spec edge first second guesses step} {
+    if {$second eq ""} {
+        return [lindex [gw::char::pulse_point $context $spec $edge $first [lindex $guesses 0] $step] 0]
+    }
+    return [lindex [gw::char::constraint_point $context $spec $edge $first $second $guesses $step] 0]
 }
 
 # One coroutine per point. Each row is {status cell table where x y table direct step}.
+# work holds a context, its characterisation result and its case tables for each cell.
 proc gw::check::constraints {work} {
     variable rows
     set rows {}
-    foreach {context result} $work {
+    foreach {context result cases} $work {
         foreach timing [dict get $result timings] {
             foreach edge {rise fall} {
                 if {![dict exists $timing tables ${edge}_constraint]} continue
@@ -75,8 +86,9 @@ proc gw::check::constraints {work} {
                 foreach point [points $table] {
                     lassign $point where x y
                     set expected [expr {$y eq "" ? [gw::table::lookup $table $x] : [gw::table::lookup $table $x $y]}]
+                    set start [guesses $cases $spec $timing $edge $x $y]
                     gw::pool::spawn "[dict get $context cell] $name $where" [list gw::check::one \
-                        $context $spec $edge $name $where $x $y $expected]
+                        $context $spec $edge $name $where $x $y $expected $start]
                 }
             }
         }
@@ -88,9 +100,9 @@ proc gw::check::constraints {work} {
     return [lsort -index 1 $rows]
 }
 
-proc gw::check::one {context spec edge name where x y expected} {
+proc gw::check::one {context spec edge name where x y expected start} {
     variable rows
-    set search [list gw::check::search_point $context $spec $edge $x $y $expected]
+    set search [list gw::check::search_point $context $spec $edge $x $y $start]
     lassign [converge $search] direct step
     lappend rows [list [verdict $expected $direct] [dict get $context cell] $name $where $x $y \
         [format %.3f $expected] [format %.3f $direct] $step]

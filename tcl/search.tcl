@@ -1,101 +1,225 @@
-# threshold bisection for setup, hold, recovery, removal and pulse width
+# threshold search for setup, hold, recovery, removal and pulse width
+#
+# A larger offset is the easier one. Each run returns a verdict and a signed
+# margin, and the search keeps a bracket whose lower edge fails and whose
+# upper edge passes until the two are one grid step apart.
 
 namespace eval gw::search {
-    namespace export bisect guess
+    namespace export threshold confirmed guess extrapolate
 }
 
 interp alias {} ::gw::search::Fail {} ::gw::fail_module SEARCH
 
 interp alias {} ::gw::search::IsNumber {} ::gw::is_number
 
-# Call the probe once at x in bisect's caller's context, counting the step in
-# the caller's variable stepsVar and checking the result.  ctx is
-# {probe maxSteps description}; the caller's lo and hi go into messages.
-proc gw::search::Call {ctx stepsVar x} {
-    upvar 1 $stepsVar steps lo lo hi hi
-    lassign $ctx probe maxSteps what
-    if {$steps >= $maxSteps} {
-        Fail STEPS "bisect: no result after $steps steps ($what, bracket $lo .. $hi, next probe at $x)"
+# A probe answers {pass MARGIN} or {fail MARGIN}. MARGIN is a finite number in
+# the test's own unit, or the word none for a run that failed for a reason
+# other than its margin. A failing run with a margin of zero or more is taken
+# as none, because its margin says nothing about where the edge lies.
+proc gw::search::Verdict {result x what} {
+    if {[catch {llength $result} length] || $length != 2} {
+        Fail PROBE "probe at $x ($what) returned \"$result\", expected a verdict and a margin"
     }
-    incr steps
-    set r [uplevel 2 [list {*}$probe $x]]
-    if {$r ne "1" && $r ne "0"} {
-        Fail PROBE "bisect: probe returned \"$r\" at $x, expected 1 or 0"
+    lassign $result verdict margin
+    if {$verdict ni {pass fail}} {
+        Fail PROBE "probe at $x ($what) returned the verdict \"$verdict\", expected pass or fail"
     }
-    return $r
+    if {$margin eq "none"} {
+        if {$verdict eq "pass"} {
+            Fail PROBE "probe at $x ($what) passed with no margin"
+        }
+        return [list 0 none]
+    }
+    if {![IsNumber $margin]} {
+        Fail PROBE "probe at $x ($what) returned the margin \"$margin\", expected a number or none"
+    }
+    if {$verdict eq "pass"} {
+        if {$margin < 0} {
+            Fail PROBE "probe at $x ($what) passed with the negative margin $margin"
+        }
+        return [list 1 $margin]
+    }
+    if {$margin >= 0} { return [list 0 none] }
+    return [list 0 $margin]
 }
 
-# gw::search::bisect probe guess ?-bracket 16? ?-resolution 0.25?
-#                    ?-doublings 8? ?-steps 24?
-# Returns {value <passing edge hi> lo <failing edge> steps <probe calls>}.
-proc gw::search::bisect {probe guess args} {
-    set opt [dict create -bracket 16 -resolution 0.25 -doublings 8 -steps 24]
+# Grid point k through the guess, without the rounding noise of the sum.
+proc gw::search::At {guess resolution k} {
+    return [expr {double([format %.10g [expr {$guess + $k * $resolution}]])}]
+}
+
+# A bracket is closed when it is no wider than the resolution.
+proc gw::search::closed {lo hi resolution} {
+    expr {$hi - $lo <= $resolution * (1.0 + 1e-9)}
+}
+
+proc gw::search::Options {args} {
+    set options [dict create -resolution 0.25 -inner 1.0 -growth 4 -runs 24 \
+        -lower "" -upper "" -what ""]
     if {[llength $args] % 2} {
-        Fail ARG "bisect: options must be option/value pairs: $args"
+        Fail ARG "threshold: options must be option and value pairs: $args"
     }
     foreach {name value} $args {
-        if {![dict exists $opt $name]} {
-            Fail ARG "bisect: unknown option \"$name\", expected one of [join [dict keys $opt] {, }]"
+        if {![dict exists $options $name]} {
+            Fail ARG "threshold: unknown option \"$name\", expected one of [join [dict keys $options] {, }]"
         }
-        dict set opt $name $value
+        dict set options $name $value
     }
+    foreach name {-resolution -inner -growth} {
+        set value [dict get $options $name]
+        if {![IsNumber $value] || $value <= 0} {
+            Fail ARG "threshold: $name must be a positive number, got \"$value\""
+        }
+    }
+    if {[dict get $options -growth] < 1} {
+        Fail ARG "threshold: -growth must be at least 1"
+    }
+    set runs [dict get $options -runs]
+    if {![string is entier -strict $runs] || $runs < 1} {
+        Fail ARG "threshold: -runs must be a positive integer, got \"$runs\""
+    }
+    foreach name {-lower -upper} {
+        if {![IsNumber [dict get $options $name]]} {
+            Fail ARG "threshold: $name must be a number, got \"[dict get $options $name]\""
+        }
+    }
+    if {[dict get $options -lower] >= [dict get $options -upper]} {
+        Fail ARG "threshold: -lower [dict get $options -lower] is not below -upper [dict get $options -upper]"
+    }
+    return $options
+}
+
+# gw::search::threshold probe guess -lower L -upper U ?-resolution 0.25?
+#     ?-inner 1.0? ?-growth 4? ?-runs 24? ?-what TEXT?
+#
+# Runs lie on the grid of -resolution through the guess, between -lower and
+# -upper (the ample offset of the reference run, or the wide pulse). Returns
+# {value PASSING lo FAILING runs N margin M lo_margin M trace {{x verdict margin} ...}},
+# where lo_margin is none when the failing edge had no margin.
+proc gw::search::threshold {probe guess args} {
+    set options [Options {*}$args]
     if {![IsNumber $guess]} {
-        Fail ARG "bisect: guess is not a number: \"$guess\""
+        Fail ARG "threshold: guess is not a number: \"$guess\""
     }
-    set bracket [dict get $opt -bracket]
-    set resolution [dict get $opt -resolution]
-    set doublings [dict get $opt -doublings]
-    set maxSteps [dict get $opt -steps]
-    foreach {name v} [list -bracket $bracket -resolution $resolution] {
-        if {![IsNumber $v] || $v <= 0} {
-            Fail ARG "bisect: $name must be a positive number, got \"$v\""
-        }
-    }
-    if {![string is entier -strict $doublings] || $doublings < 0} {
-        Fail ARG "bisect: -doublings must be a non-negative integer, got \"$doublings\""
-    }
-    if {![string is entier -strict $maxSteps] || $maxSteps < 1} {
-        Fail ARG "bisect: -steps must be a positive integer, got \"$maxSteps\""
+    set resolution [dict get $options -resolution]
+    set inner [dict get $options -inner]
+    set growth [dict get $options -growth]
+    set limit [dict get $options -runs]
+    set what [dict get $options -what]
+    if {$what eq ""} { set what "guess $guess" }
+
+    # grid indexes of the outermost runs allowed
+    set kmin [expr {entier(ceil(([dict get $options -lower] - $guess) / $resolution - 1e-9))}]
+    set kmax [expr {entier(floor(([dict get $options -upper] - $guess) / $resolution + 1e-9))}]
+    if {$kmin > $kmax} {
+        Fail ARG "threshold: no grid point through $guess lies between -lower and -upper ($what)"
     }
 
-    set steps 0
-    set lo [expr {$guess - $bracket / 2.0}]
-    set hi [expr {$guess + $bracket / 2.0}]
-    set ctx [list $probe $maxSteps "guess $guess"]
-    set loPass [Call $ctx steps $lo]
-    set hiPass [Call $ctx steps $hi]
-    if {$loPass && !$hiPass} {
-        Fail MONOTONIC "bisect: probe passes at $lo but fails at $hi (guess $guess)"
+    set runs 0
+    set trace {}
+    set run [list apply {{probe guess resolution limit what runsVar traceVar k} {
+        upvar 1 $runsVar runs $traceVar trace
+        set x [gw::search::At $guess $resolution $k]
+        if {$runs >= $limit} {
+            Fail RUNS "no result after $runs runs ($what, next run at [format %.4f $x])"
+        }
+        incr runs
+        set result [uplevel 2 [list {*}$probe $x]]
+        lassign [gw::search::Verdict $result $x $what] pass margin
+        lappend trace [list $x [expr {$pass ? "pass" : "fail"}] $margin]
+        return [list $pass $margin]
+    } ::gw::search} $probe $guess $resolution $limit $what runs trace]
+
+    # first run at the guess, then a step that grows until the verdict changes
+    set k [expr {max($kmin, min($kmax, 0))}]
+    lassign [{*}$run $k] pass margin
+    if {$pass} {
+        set khi $k; set mhi $margin; set direction -1; set edge $kmin
+    } else {
+        set klo $k; set mlo $margin; set direction 1; set edge $kmax
+    }
+    set step 1.0
+    while {1} {
+        if {$k == $edge} {
+            Fail EDGE "the run at [format %.4f [At $guess $resolution $k]] ps still [expr {$pass ? "passes" : "fails"}] at the limit of the search ($what)"
+        }
+        set next [expr {$k + $direction * entier($step)}]
+        if {$direction > 0} { set next [expr {min($next, $edge)}] } else { set next [expr {max($next, $edge)}] }
+        lassign [{*}$run $next] now value
+        if {$now} { set khi $next; set mhi $value } else { set klo $next; set mlo $value }
+        if {$now != $pass} break
+        set k $next
+        set step [expr {$step * $growth}]
     }
 
-    # Widen until lo fails and hi passes.
-    set w [expr {double($bracket)}]
-    set moves 0
-    while {$loPass || !$hiPass} {
-        if {$moves >= $doublings} {
-            Fail BRACKET "bisect: bracket never closed after $moves doublings (guess $guess, last bracket $lo .. $hi, [expr {$loPass ? {both pass} : {both fail}}])"
+    # Midpoints while the bracket is wide, regula falsi with the Illinois
+    # correction inside it. A wide bracket is left to halving, because a
+    # quiet margin is small when passing and large when failing.
+    set flo $mlo
+    set fhi $mhi
+    set kept ""
+    while {![closed [expr {$klo * $resolution}] [expr {$khi * $resolution}] $resolution]} {
+        set next [expr {($klo + $khi) / 2}]
+        set secant 0
+        if {($khi - $klo) * $resolution <= $inner * (1.0 + 1e-9) && $flo ne "none" && $fhi ne "none"} {
+            set estimate [expr {$khi - $fhi * ($khi - $klo) / double($fhi - $flo)}]
+            if {$estimate >= $klo && $estimate <= $khi} {
+                set next [expr {max($klo + 1, min($khi - 1, round($estimate)))}]
+                set secant 1
+            }
         }
-        incr moves
-        if {$loPass} {
-            # Both pass: the threshold is lower.
-            set hi $lo
-            set lo [expr {$lo - $w}]
-            set loPass [Call $ctx steps $lo]
+        lassign [{*}$run $next] now value
+        if {$now} {
+            set khi $next; set mhi $value; set fhi $value
+            if {$secant && $kept eq "lo"} { set flo [expr {$flo / 2.0}] }
+            set kept lo
         } else {
-            # Both fail: the threshold is higher.
-            set lo $hi
-            set hi [expr {$hi + $w}]
-            set hiPass [Call $ctx steps $hi]
+            set klo $next; set mlo $value; set flo $value
+            if {$secant && $kept eq "hi" && $fhi ne "none"} { set fhi [expr {$fhi / 2.0}] }
+            set kept hi
         }
-        set w [expr {$w * 2}]
+        if {!$secant} { set kept "" }
     }
+    return [dict create value [At $guess $resolution $khi] lo [At $guess $resolution $klo] \
+        runs $runs margin $mhi lo_margin $mlo trace $trace]
+}
 
-    # Halve until the bracket is within the resolution.
-    while {$hi - $lo > $resolution} {
-        set at [expr {($lo + $hi) / 2.0}]
-        if {[Call $ctx steps $at]} { set hi $at } else { set lo $at }
+# gw::search::confirmed probe guess confirm ?threshold options?
+#
+# A threshold whose result must also pass at the points that the command
+# prefix confirm gives for it (confirm RESULT, with the dict of the
+# threshold, returns a list of points, perhaps empty).
+# A failure there starts the search again from that point, with the point
+# as the lower limit, so a passing island below a failing band is never
+# returned. Returns the dict of the last threshold, with runs counting every
+# run and restarts the number of new starts.
+proc gw::search::confirmed {probe guess confirm args} {
+    set options [Options {*}$args]
+    if {[dict get $options -what] eq ""} { dict set options -what "guess $guess" }
+    set runs 0
+    set restarts 0
+    set limit [dict get $options -runs]
+    while {1} {
+        set result [uplevel 1 [list gw::search::threshold $probe $guess {*}[dict get $options]]]
+        incr runs [dict get $result runs]
+        set failed ""
+        foreach point [uplevel 1 [list {*}$confirm $result]] {
+            incr runs
+            set answer [uplevel 1 [list {*}$probe $point]]
+            lassign [Verdict $answer $point [dict get $options -what]] pass
+            if {!$pass} { set failed $point; break }
+        }
+        if {$failed eq ""} break
+        incr restarts
+        if {$restarts > $limit} {
+            Fail RUNS "still failing above the result after $restarts new starts ([dict get $options -what])"
+        }
+        set guess $failed
+        dict set options -lower $failed
     }
-    return [dict create value $hi lo $lo steps $steps]
+    dict set result runs $runs
+    dict set result restarts $restarts
+    return $result
 }
 
 # gw::search::guess xs ys x default -- start point for the next point of a
@@ -128,4 +252,31 @@ proc gw::search::guess {xs ys x default} {
         Fail ARG "guess: last two xs are equal ($x0)"
     }
     return [expr {$y1 + ($y1 - $y0) * (double($x) - $x1) / ($x1 - $x0)}]
+}
+
+# gw::search::extrapolate ys default -- start point for the next point along
+# the edge of a constraint table, from the points before it on the same row
+# or column. The kit's slew index doubles from point to point, so we
+# extrapolate in the index (the logarithm of the slew): a parabola through
+# the last three points, a line through two, the last value of one, and the
+# default with none.
+proc gw::search::extrapolate {ys default} {
+    if {[catch {llength $ys} count]} {
+        Fail ARG "extrapolate: ys must be a list"
+    }
+    foreach v [concat $ys [list $default]] {
+        if {![IsNumber $v]} {
+            Fail ARG "extrapolate: not a number: \"$v\""
+        }
+    }
+    switch -- $count {
+        0 { return [expr {double($default)}] }
+        1 { return [expr {double([lindex $ys 0])}] }
+        2 {
+            lassign $ys y0 y1
+            return [expr {2.0 * $y1 - $y0}]
+        }
+    }
+    lassign [lrange $ys end-2 end] y0 y1 y2
+    return [expr {3.0 * $y2 - 3.0 * $y1 + $y0}]
 }

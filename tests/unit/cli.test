@@ -147,6 +147,74 @@ test cli-check-no-result {check without a characterisation result fails naming t
     list $code [string map [list $folder FOLDER] [string trim [gw::read_text $errors]]]
 } -result {1 {gatewear check: no characterisation result FOLDER/lib/tt/DHLx2_ASAP7_75t_R.result}}
 
+test cli-check-no-cases {check with a result but no case file stops naming the case file} -body {
+    set folder [file join $::scratch check_cases]
+    gw::write_text [file join $folder lib tt DHLx2_ASAP7_75t_R.result] "cell DHLx2_ASAP7_75t_R\n"
+    set errors [file join $folder stderr.txt]
+    set code 0
+    if {[catch {exec tclsh $::gatewear check -cells [cells_file check_cases {DHLx2_ASAP7_75t_R}] -corner TT \
+            -lib [file join $folder lib] -build [file join $folder build] 2> $errors} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    list $code [string map [list $folder FOLDER] [string trim [gw::read_text $errors]]]
+} -result {1 {gatewear check: no case file FOLDER/lib/tt/DHLx2_ASAP7_75t_R.cases (char writes it beside the library)}}
+
+# Runs gatewear stats on result files written here; returns {exit stdout stderr}.
+proc run_stats {name results args} {
+    set folder [file join $::scratch $name]
+    set cells {}
+    dict for {cell stats} $results {
+        gw::write_text [file join $folder lib tt $cell.result] "cell $cell stats [list $stats]\n"
+        lappend cells $cell
+    }
+    set errors [file join $folder stderr.txt]
+    set code 0
+    if {[catch {exec tclsh $::gatewear stats -cells [cells_file $name $cells] -corner TT \
+            -lib [file join $folder lib] {*}$args 2> $errors} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+        set output [string range $output 0 [string last "\n" $output]]
+    }
+    return [list $code $output [string trim [gw::read_text $errors]]]
+}
+
+# Hand count: first rows 2 searches in 9 runs, later rows 6 in 15, pulses 2 in
+# 10, so 34 runs in 10 searches (3.40), first rows 4.50, later rows 2.50,
+# pulses 5.00.
+set counted [dict create \
+    DHLx2_ASAP7_75t_R {delay {} constraint {{{setup_falling rise} 1 4 3 6 4}} pulse {{{min_pulse_width when D rise} 2 10 2}}} \
+    DFFHQNx1_ASAP7_75t_R {delay {} constraint {{{hold_rising rise} 1 5 3 9 0}} pulse {}}]
+
+test cli-stats-averages {stats splits the averages into first rows, later rows and pulses} -body {
+    lassign [run_stats stats_hand $counted] code output
+    list $code [regexp {all\s+runs a search: 3.40\s+10\s+34\s+4.50\s+2.50\s+5.00\s+6} $output] \
+        [regexp {DHLx2_ASAP7_75t_R\s+setup_falling rise\s+4\s+10\s+4.00\s+2.00\s+-\s+4} $output]
+} -result {0 1 1}
+
+test cli-stats-budget-at-limit {an average exactly at the budget passes} -body {
+    lindex [run_stats stats_at $counted -max 3.4] 0
+} -result 0
+
+test cli-stats-budget-past-limit {an average just past the budget fails} -body {
+    lassign [run_stats stats_past $counted -max 3.39] code output
+    list $code [lindex [split [string trim $output] \n] end]
+} -result {1 {stats tt: 3.40 runs a search, more than the budget of 3.39}}
+
+test cli-stats-garbled-row {a garbled run count row stops stats} -body {
+    set garbled [dict create DHLx2_ASAP7_75t_R {delay {} constraint {{{setup_falling rise} 1 4 3}} pulse {}}]
+    lassign [run_stats stats_garbled $garbled] code output errors
+    list $code [string match {*garbled run count row*} $errors]
+} -result {1 1}
+
+test cli-stats-no-counts {a result without run counts stops stats} -body {
+    lassign [run_stats stats_none [dict create DHLx2_ASAP7_75t_R {delay {}}]] code output errors
+    list $code [string match {*has no run counts (stats) for constraints and pulses} $errors]
+} -result {1 1}
+
+test cli-stats-budget-garbled {a budget that is not a number is a usage error} -body {
+    lassign [run_stats stats_usage $counted -max 4.5runs] code output errors
+    list $code $errors
+} -result {2 {gatewear stats: -max must be a positive number of runs a search, not '4.5runs'}}
+
 file delete -force $scratch
 catch {file delete [file dirname $scratch]}
 cleanupTests

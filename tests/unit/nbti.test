@@ -160,6 +160,15 @@ test nbti-shift-total-one {probabilities adding to 1 + 1e-10 are accepted as 1} 
     expr {abs($nudged - $exact) < 1e-9 * $exact}
 } -result 1
 
+test nbti-shift-total-at-limit {probabilities adding to exactly 1 + 1e-9 are accepted} -body {
+    # one condition of probability 1.000000001 is the same double as 1 + 1e-9
+    expr {[gw::nbti::shift {{0.7 1.000000001}} 10 298.15 0.25 $K] > 0}
+} -result 1
+
+test nbti-shift-total-past-limit {probabilities adding to 1 + 1.1e-9 fail} -body {
+    gw::nbti::shift {{0.7 1.0000000011}} 10 298.15 0.25 $K
+} -returnCodes error -match glob -result {condition probabilities add up to 1.0000000011*, more than 1}
+
 test nbti-shift-total-above-one {probabilities adding to 1 + 1e-8 fail} -body {
     gw::nbti::shift {{0.7 0.6} {0.5 0.40000001}} 10 298.15 0.25 $K
 } -returnCodes error -match glob -result {condition probabilities add up to 1.00000001*, more than 1}
