@@ -141,14 +141,42 @@ the island.
 Where a constraint run's time goes
 ----------------------------------
 
+We split one DFFHQNx1 ``setup_rising`` deck (``flop_setup``, D and CLK at
+40 ps, offset 20 ps, a 429 ps transient) into four decks that stop after
+start-up, after the operating point, at the end of the prefix that writes QN
+(221 ps) and at the end. ngspice's ``rusage all`` gave the iterations and
+timepoints. The instruction counts come from ``valgrind --tool=callgrind``,
+because wall times of single runs on this machine vary by a third from run to
+run. The median wall time of seven whole runs is given as well.
+
+========================== ========================== ==========================
+part                       1 ps step (first version)  2 ps step, ``gminsteps=5``
+========================== ========================== ==========================
+start-up                   0.05 G instructions (2 %)  0.05 G (3 %)
+operating point            0.37 G (15 %), 370 iter.   0.17 G (9 %), 164 iter.
+prefix, 0 to 221 ps        1.09 G (43 %), 364 points  0.92 G (46 %), 294 points
+test window, 221 to 429 ps 1.01 G (40 %), 322 points  0.87 G (43 %), 266 points
+whole run                  2.52 G, 0.45 s             2.02 G, 0.41 s
+========================== ========================== ==========================
+
+The operating point needs dynamic gmin stepping, because the storage loops
+start undecided, and ``gminsteps=5`` halves its iterations with the measured
+values unchanged to five digits. With a 1 ps step the quiet parts of the
+transient cost one timepoint a picosecond, and the 2 ps step halves them. The
+prefix is the largest part. Cutting its wait after the QN edge from 134 ps to
+46 ps saves another 7 %, but QN at the smallest load is still moving 46 ps
+after the CLK edge, so the prefix was left as it is.
+
 Our own constraint check
 ------------------------
 
 ``gatewear check`` repeats the search at one grid point and at one point
 between grid points of every constraint table, at time steps of 1, 0.5, 0.25
-and 0.125 ps, until two results in a row agree within 0.25 ps. The table value
-(interpolated between grid points) must lie within 2 ps of that result. A
-search that never settles counts as a miss.
+and 0.125 ps, until two results in a row agree within 0.25 ps. Each case
+starts from its own table in ``CELL.cases``, and the point takes the largest
+case as the table does. The table value (interpolated between grid points)
+must lie within 2 ps of that result. A search that never settles counts as a
+miss.
 
 Because the check reuses our own deck generator, one point is also checked by
 a deck written out by hand. ``tests/cases/constraint/dhlx2_setup.sp`` drives

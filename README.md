@@ -19,16 +19,18 @@ The second installs the same packages and passes the tests:
     .ci/run
 
 `.ci/run` calls the test command `tests/run`, which runs the unit tests, the
-TT characterisation, `gatewear check`, a hand-written deck for one setup
-point, `gatewear stress` with its hand-written check, and signoff on
-signoff/ci.toml. It ends with a line
-`N passed, N failed`.
+TT characterisation, `gatewear stats` with its budget of 4.5 runs a search,
+`gatewear check`, a hand-written deck for one setup point, `gatewear stress`
+with its hand-written check, and signoff on signoff/ci.toml. It prints the
+minutes of each step and ends with a line `N passed, N failed`.
 
 The machine also needs ngspice, sta (OpenSTA), yosys and signoff on PATH, and
 $PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
 `tcllib-critcl` gives a compiled sha256, because the pure Tcl one is slow.
 `char` writes lib/fresh/tt/CELL.lib and the merged lib/fresh/tt/gatewear_tt.lib.
-Build files go to build/.
+Beside them, CELL.result holds the tables and run counts, and CELL.cases the
+table of every constraint case on its own (a DFFHQNx1 hold point has two
+cases), from which `check` and the aged search start. Build files go to build/.
 
 The NBTI shifts of the sample cells after ten years:
 
@@ -38,7 +40,7 @@ The NBTI shifts of the sample cells after ten years:
 |---|---|
 | `gatewear char` | characterises the cells at one corner and writes Liberty |
 | `gatewear check` | our own constraint check: direct bisections, within 2 ps |
-| `gatewear stats` | runs per constraint table, from the results `char` wrote |
+| `gatewear stats` | runs a search per constraint and pulse table, from the results `char` wrote; `-max` fails above a budget |
 | `gatewear merge` | merges cell Liberty files into one library (`make merge`) |
 | `gatewear stress` | per-PMOS NBTI threshold shifts from one operating point per input state |
 | `gatewear age` | planned: the aged netlists, the aged library and the g/h fit |
