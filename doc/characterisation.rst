@@ -110,10 +110,10 @@ auxiliary slew. The reference deck is then the same along a row or column of
 the table, and the cache runs it once, 42 reference runs for the sample cells
 where each point had its own before.
 
-Constraint and pulse runs use the smallest load of the output's delay table, a
-2 ps time step and ``.option gminsteps=5``. ``gatewear check`` settles the time
-step on its own, and the tables stay within 0.5 ps of the 1 ps tables (see
-below).
+Constraint, pulse and capacitance runs use the smallest load of the output's
+delay table, a 2 ps time step and ``.option gminsteps=5``. ``gatewear check``
+settles the time step on its own. Stress decks keep the default operating
+point, for the reason given under "Tables against the first version".
 
 Pulses narrower than their ramps
 --------------------------------
@@ -191,44 +191,92 @@ Runs per table
 
 The table below was printed by ``bin/gatewear stats -cells cells/sample.txt
 -corner TT -lib lib/fresh`` after ``bin/gatewear char -cells cells/sample.txt
--corner TT -out lib/fresh`` on the sample cells at TT. A search is one
-bisection at one table point; a DFFHQNx1 hold point takes two, one for each
-case. The average is about 8 runs a search, as budgeted.
+-corner TT -out lib/fresh`` from an empty build folder in a clean clone of
+commit a2f804e. A search is the search of one case at one point, so a
+DFFHQNx1 hold point takes two. The columns give the runs a search on the first
+row, on the later rows and of the pulses, and the reference runs of each
+table. ``tests/run`` holds the average to 4.5 runs a search.
 
-=========================== ================================ ====== ====== ==========
-cell                        table                            search runs   per search
-=========================== ================================ ====== ====== ==========
-DHLx2_ASAP7_75t_R           setup_falling rise                   49    396       8.08
-DHLx2_ASAP7_75t_R           setup_falling fall                   49    395       8.06
-DHLx2_ASAP7_75t_R           hold_falling rise                    49    396       8.08
-DHLx2_ASAP7_75t_R           hold_falling fall                    49    395       8.06
-DHLx2_ASAP7_75t_R           min_pulse_width when D rise           7     56       8.00
-DHLx2_ASAP7_75t_R           min_pulse_width when !D rise          7     56       8.00
-DHLx2_ASAP7_75t_R           CLK to Q (grid points run)           73      -          -
-DHLx2_ASAP7_75t_R           D to Q (grid points run)             73      -          -
-DFFHQNx1_ASAP7_75t_R        setup_rising rise                    49    393       8.02
-DFFHQNx1_ASAP7_75t_R        setup_rising fall                    49    395       8.06
-DFFHQNx1_ASAP7_75t_R        hold_rising rise                     98    787       8.03
-DFFHQNx1_ASAP7_75t_R        hold_rising fall                     98    788       8.04
-DFFHQNx1_ASAP7_75t_R        min_pulse_width when D rise           7     58       8.29
-DFFHQNx1_ASAP7_75t_R        min_pulse_width when D fall           7     57       8.14
-DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D rise          7     56       8.00
-DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D fall          7     57       8.14
-DFFHQNx1_ASAP7_75t_R        CLK to QN (grid points run)          73      -          -
-=========================== ================================ ====== ====== ==========
+=========================== ================================ ======== ====== ====== ====== ====== ==========
+cell                        table                            searches   runs  first  later  pulse  reference
+=========================== ================================ ======== ====== ====== ====== ====== ==========
+DHLx2_ASAP7_75t_R           setup_falling rise                     49    188   6.00   3.48      -          7
+DHLx2_ASAP7_75t_R           setup_falling fall                     49    266   6.71   5.21      -          7
+DHLx2_ASAP7_75t_R           hold_falling rise                      49    175   5.71   3.21      -          0
+DHLx2_ASAP7_75t_R           hold_falling fall                      49    178   5.14   3.38      -          0
+DHLx2_ASAP7_75t_R           min_pulse_width when D rise             7     43      -      -   6.14          7
+DHLx2_ASAP7_75t_R           min_pulse_width when !D rise            7     61      -      -   8.71          7
+DFFHQNx1_ASAP7_75t_R        setup_rising rise                      49    187   4.14   3.76      -          7
+DFFHQNx1_ASAP7_75t_R        setup_rising fall                      49    185   6.29   3.36      -          7
+DFFHQNx1_ASAP7_75t_R        hold_rising rise                       98    330   5.29   3.05      -          7
+DFFHQNx1_ASAP7_75t_R        hold_rising fall                       98    381   6.14   3.51      -          7
+DFFHQNx1_ASAP7_75t_R        min_pulse_width when D rise             7     55      -      -   7.86          7
+DFFHQNx1_ASAP7_75t_R        min_pulse_width when D fall             7     70      -      -  10.00          7
+DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D rise            7     56      -      -   8.00          7
+DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D fall            7     70      -      -  10.00          7
+=========================== ================================ ======== ====== ====== ====== ====== ==========
+all                         runs a search: 4.22                   532   2245   5.69   3.55   8.45         84
+=========================== ================================ ======== ====== ====== ====== ====== ==========
 
-From an empty build folder, ``char`` on the two cells took 23.1 minutes
-(1388 s, 4674 ngspice runs) with two jobs on this machine, and ``check`` 3.0
-minutes. Those figures come from the clean-clone run of ``.ci/run`` at commit
-2bca37d, whose whole test command took 26.4 minutes.
+The first version needed 8.05 runs a search (4285 search runs and 336
+reference runs of 4674). The first point of each table still costs about ten
+runs from its fixed 10 ps start, and the low pulses of DFFHQNx1 pay up to
+eight confirmation runs a point. The plan's aim of 4 runs a search is
+therefore not reached, and the budget in CI is 4.5.
 
-The constraint check of the same run (``bin/gatewear check -cells
-cells/sample.txt -corner TT -lib lib/fresh``) found all 28 points within 2 ps.
-The largest difference was 1.5 ps, at the point between grid points of the
-DFFHQNx1 minimum pulse width with D high. At every point the 1 ps and 0.5 ps
-searches agreed within 0.25 ps, except the two DFFHQNx1 and DHLx2 hold points
-between grid points, which settled at 0.25 ps. The time step therefore moves
-these tables by far less than the 2 ps bound.
+Time of ``char``
+----------------
+
+``char`` on the two sample cells from an empty build folder, with two jobs,
+in clean clones on this machine in one session with nothing else running. The
+first two rows were run back to back. Commit 801e8e6 differs from a2f804e only
+in giving the delay and stress decks ``gminsteps=5`` too, and its constraint
+and pulse tables and run counts are the same. The two show how much the wall
+time of this machine varies from run to run.
+
+=============================== ===================== =========== ==================
+code                            ngspice runs          wall time   ratio to the first
+=============================== ===================== =========== ==================
+first version (476eaf3)         4674                  1182 s      1
+new search (801e8e6)            2380, 254 from cache  469 s       0.40
+new search (a2f804e)            2380, 254 from cache  373 s       0.32
+=============================== ===================== =========== ==================
+
+The cache serves the reference decks, which repeat along a row or column.
+
+The constraint check of commit 801e8e6 (``bin/gatewear check -cells
+cells/sample.txt -corner TT -lib lib/fresh``, whose constraint and pulse
+tables are those of a2f804e) found all 28 points within 2 ps in 74 s (3.0
+minutes before). The largest difference was again 1.5 ps, at the point between
+grid points of the DFFHQNx1 minimum pulse width with D high.
+
+Tables against the first version
+--------------------------------
+
+Every entry of the new constraint and pulse tables lies within 0.5 ps of the
+tables of commit 476eaf3. Where the guess is the same, both searches return
+the lowest passing point on the same grid, so most entries are equal or one
+grid step (0.25 ps) apart. Two kinds of entry moved further:
+
+- The DFFHQNx1 low pulses at 160 and 320 ps. Without the confirmation runs
+  the new search returned 103.25 and 185.0 ps (with D high), the lower edge of
+  the passing islands described above, against 125.0 and 256.0 ps. The first
+  version's values are right, because every wider pulse passes there. With the
+  confirmation runs the two agree within 0.17 ps.
+- The DFFHQNx1 high pulse with D low at 5 and 10 ps, 0.5 ps up (27.25 to
+  27.75 ps and 27.5 to 28.0 ps). Both values hold at time steps of 1 and
+  0.125 ps, so the step plays no part. The cause is net 14 at the source of
+  M9, which the prefix never drives: it keeps its operating point value,
+  0.47 V with the default options and 0.67 V with ``gminsteps=5``, and that
+  moves the edge at which the narrower pulse fails to write the cell. Neither
+  value is more right than the other, since the node's voltage in a real
+  circuit depends on its history.
+
+The same undriven nodes are why stress decks keep the default operating
+point. With ``gminsteps=5`` the relaxed DHLx2 M13 in the state CLK=1, D=1,
+Q=1 read -0.071 V instead of -0.030 V, 41 mV away from the hand-written
+operating-point deck, while every condition and every shift stayed the same
+to six digits.
 
 Rules for parts not built yet
 -----------------------------
