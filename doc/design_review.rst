@@ -3,7 +3,8 @@ Design review
 
 This table keeps the findings on the plan: R1 to R13 from the design review
 held before design work, D1 to D3 from a second reading of the plan and the
-specification, and S1 to S5 from the review of the faster constraint search. Each finding came with a failing case worked through the plan,
+specification, S1 to S5 from the review of the faster constraint search, and
+B1 and B2, which turned up while that search was built and measured. Each finding came with a failing case worked through the plan,
 and the plan was changed where the case held. The last column names the test
 or run that covers the finding, or the step that will bring it.
 
@@ -189,3 +190,30 @@ or run that covers the finding, or the step that will bring it.
        case file stops it. The aged search will read the same file.
      - ``tests/unit/cases.test`` and ``cli-check-no-cases`` in
        ``tests/unit/cli.test``; ``gatewear check`` in ``tests/run``.
+   * - B1
+     - A pulse that does not reach 90 % of the swing can pass below a band of
+       widths that fail. The DFFHQNx1 low pulse with D high at 320 ps passes
+       at 190 and 200 ps, fails from 210 to 250 ps and passes from 260 ps, so
+       a search that starts in the island returns 185.0 ps where the table
+       needs 256.0 ps (103.25 against 125.0 ps at 160 ps).
+     - high
+     - When a pulse result does not reach 90 % of the swing and the narrower
+       run did not write the cell, the widths at steps of 5 % up to 1.5 times
+       the result are run too, and a failure starts the search again above
+       it. A band narrower than 5 % of the width, or one further above, is
+       still missed.
+     - ``tests/unit/search.test``: ``search-confirmed-island`` and the other
+       ``search-confirmed`` cases; ``tests/unit/pulse.test``; the comparison
+       with the tables of 476eaf3 in ``doc/characterisation.rst``.
+   * - B2
+     - Nodes that no input sequence drives keep their operating point value.
+       Net 14 of DFFHQNx1 at the source of M9 reads 0.47 V or 0.67 V after
+       the prefix, depending on ``gminsteps``, which moves the high pulse
+       with D low by 0.5 ps at 5 and 10 ps. In a DHLx2 stress deck the
+       relaxed M13 moves by 41 mV.
+     - medium
+     - None yet. ``gminsteps=5`` stays out of the stress decks, so the
+       hand-written operating-point deck still agrees within 5 mV. A prefix
+       that drives every stack node would remove the dependence.
+     - The stress check in ``tests/run``. The pulse entries are named in
+       ``doc/characterisation.rst``.

@@ -190,9 +190,10 @@ proc gw::search::threshold {probe guess args} {
 # prefix confirm gives for it (confirm RESULT, with the dict of the
 # threshold, returns a list of points, perhaps empty).
 # A failure there starts the search again from that point, with the point
-# as the lower limit, so a passing island below a failing band is never
-# returned. Returns the dict of the last threshold, with runs counting every
-# run and restarts the number of new starts.
+# as the lower limit, so a passing island is not returned when a confirmation
+# point falls in the failing band above it. Returns the dict of the last
+# threshold, with runs counting every run and restarts the number of new
+# starts.
 proc gw::search::confirmed {probe guess confirm args} {
     set options [Options {*}$args]
     if {[dict get $options -what] eq ""} { dict set options -what "guess $guess" }
