@@ -218,6 +218,9 @@ DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D fall            7     70    
 all                         runs a search: 4.22                   532   2245   5.69   3.55   8.45         84
 =========================== ================================ ======== ====== ====== ====== ====== ==========
 
+Below the table ``stats`` lists the grid points run for each delay arc. Each
+of the three arcs ran 73, and no point had to be added.
+
 The first version needed 8.05 runs a search (4285 search runs and 336
 reference runs of 4674). The first point of each table still costs about ten
 runs from its fixed 10 ps start, and the low pulses of DFFHQNx1 pay up to

@@ -207,8 +207,14 @@ test cli-stats-garbled-row {a garbled run count row stops stats} -body {
 
 test cli-stats-no-counts {a result without run counts stops stats} -body {
     lassign [run_stats stats_none [dict create DHLx2_ASAP7_75t_R {delay {}}]] code output errors
-    list $code [string match {*has no run counts (stats) for constraints and pulses} $errors]
+    list $code [string match {*has no run counts (stats) for delays, constraints and pulses} $errors]
 } -result {1 1}
+
+test cli-stats-grid-points {stats lists the grid points run for each delay arc} -body {
+    set grids [dict create DHLx2_ASAP7_75t_R {delay {{{CLK to Q} 73 {}}} constraint {{{setup_falling rise} 1 4 3 6 4}} pulse {}}]
+    lassign [run_stats stats_grids $grids] code output
+    list $code [regexp {DHLx2_ASAP7_75t_R\s+CLK to Q \(grid points run\)\s+73} $output]
+} -result {0 1}
 
 test cli-stats-budget-garbled {a budget that is not a number is a usage error} -body {
     lassign [run_stats stats_usage $counted -max 4.5runs] code output errors

@@ -178,7 +178,6 @@ test search-never-fails {a margin that never changes sign stops at the lower lim
 
 test search-limit-run-count {runs grow to the limit, one run there, then stop} -body {
     set trace {}
-    catch {gw::search::threshold {always fail} 0 -lower -40 -upper 40} message
     proc counting {x} { lappend ::trace $x; return {fail none} }
     catch {gw::search::threshold counting 0 -lower -40 -upper 40}
     set trace
