@@ -3,10 +3,12 @@ GATEWEAR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))bin/gatewear
 
 .PHONY: merge test
 
-# make merge OUT=lib/fresh/tt CORNER=tt CELLS="DHLx2_ASAP7_75t_R ..."
+NAME ?= gatewear_$(CORNER)
+
+# make merge OUT=lib/fresh/tt CORNER=tt CELLS="DHLx2_ASAP7_75t_R ..." ?NAME=gatewear_tt?
 # The merged file is always remade, so a cell left out of this run drops out.
 merge:
-	$(GATEWEAR) merge -name gatewear_$(CORNER) -out $(OUT)/gatewear_$(CORNER).lib \
+	$(GATEWEAR) merge -name $(NAME) -out $(OUT)/gatewear_$(CORNER).lib \
 		$(foreach cell,$(CELLS),$(OUT)/$(cell).lib)
 
 test:

@@ -1,9 +1,9 @@
-# NBTI model inputs as {value unit note}, all assumed (|V_th| comes from our ngspice run per corner)
+# NBTI model inputs as {value unit note}, all assumed. |V_th| comes from our own
+# ngspice run per corner, and A is solved from the calibration entries with the
+# |V_th| of pmos_rvt at TT.
 
 set constants {}
 foreach {key value unit note} {
-    A 9.04e6 {V nm^-1 (C/cm^2)^-0.5 s^-0.25}
-        {Calibration assumption: a PMOS under full DC stress at 0.7 V and 25 C with |V_th| 0.25 V shifts by about 30 mV after 10 years}
     T_ox 1.0 nm
         {Assumed equivalent oxide thickness of the 7 nm FinFET gate stack}
     E_0 0.335 V/nm
@@ -28,6 +28,12 @@ foreach {key value unit note} {
         {A PMOS is fully stressed when its V_sg is within this of VDD}
     seconds_per_year 3.15576e7 s
         {Julian year of 365.25 days}
+    calibration_shift 0.030 V
+        {Assumed shift of a PMOS under full DC stress at calibration_vsg and the TT temperature after calibration_years; A is solved from it}
+    calibration_vsg 0.7 V
+        {Full DC stress at the TT supply}
+    calibration_years 10 y
+        {Stress time of the calibration}
 } {
     dict set constants $key [dict create value $value unit $unit note $note]
 }

@@ -16,12 +16,19 @@ namespace eval gw::char {
     variable confirm_span 1.5
 }
 
-proc gw::char::context {cell corner} {
+# With shifts (PMOS name to volts) every deck of the context runs on the aged
+# netlist instead of the prepared kit netlist.
+proc gw::char::context {cell corner {shifts {}}} {
     set spec [gw::cell::load $cell]
     set library [gw::kit::library_file $corner [dict get $spec family]]
     set header [gw::kit::read_header $library]
     set prepared [gw::netlist::prepare $cell]
-    set file [gw::deck::store netlists [dict get $prepared text]]
+    if {[dict size $shifts]} {
+        set text [gw::netlist::aged $prepared $shifts]
+    } else {
+        set text [dict get $prepared text]
+    }
+    set file [gw::deck::store netlists $text]
     set vdd [dict get $header nom_voltage]
     set temp [dict get $header nom_temperature]
     set tables [gw::kit::cell_indexes $library $cell]
@@ -29,7 +36,8 @@ proc gw::char::context {cell corner} {
     check_template $spec [gw::kit::cell_pins $library $cell] $prepared
     return [dict create cell $cell corner [gw::corner_name $corner] spec $spec \
         library $library header $header prepared $prepared netlist_file $file \
-        vdd $vdd temp $temp tables $tables area [gw::kit::lef_area $lef $cell]]
+        vdd $vdd temp $temp tables $tables area [gw::kit::lef_area $lef $cell] \
+        shifts $shifts]
 }
 
 # The template must name the same pins as the kit's Liberty and netlist.

@@ -1,10 +1,11 @@
 # NBTI threshold shift of one PMOS (Luo et al., PATMOS 2007, Section 2)
 
 namespace eval gw::nbti {
-    namespace export load_constants temperature xi eta condition shift traditional
+    namespace export load_constants calibrate temperature xi eta condition shift traditional
     variable required {
-        A T_ox C_ox E_0 E_a k_B T_TT T_SS T_FF overdrive_exponent
-        time_exponent duty_coefficient full_margin seconds_per_year
+        T_ox C_ox E_0 E_a k_B T_TT T_SS T_FF overdrive_exponent time_exponent
+        duty_coefficient full_margin seconds_per_year calibration_shift
+        calibration_vsg calibration_years
     }
 }
 
@@ -48,6 +49,9 @@ proc gw::nbti::load_constants {path} {
     if {[catch {dict size $constants}]} {
         Fail FORMAT "constants file $path: constants is not a dict"
     }
+    if {[dict exists $constants A]} {
+        Fail KEY "constants file $path sets A, which is solved from the calibration entries"
+    }
     foreach key $required {
         if {![dict exists $constants $key]} {
             Fail KEY "constants file $path has no $key"
@@ -63,6 +67,25 @@ proc gw::nbti::load_constants {path} {
             Fail NUMBER "constants file $path: $key value is not a number: \"$v\""
         }
     }
+    return $constants
+}
+
+# Solves A so that one PMOS under full DC stress at calibration_vsg and the TT
+# temperature shifts by calibration_shift after calibration_years, with vth
+# our own |V_th| of pmos_rvt at TT. The shift is linear in A.
+proc gw::nbti::calibrate {constants vth} {
+    CheckNumber vth $vth
+    set vsg [Value $constants calibration_vsg]
+    set target [Value $constants calibration_shift]
+    set years [Value $constants calibration_years]
+    set temperature [Value $constants T_TT]
+    if {$target <= 0} { Fail RANGE "calibration_shift $target V is not positive" }
+    set trial [dict merge $constants [dict create A [dict create value 1.0 unit "" note ""]]]
+    set unit [shift [list [list $vsg 1.0]] $years $temperature $vth $trial]
+    set A [expr {$target / $unit}]
+    dict set constants A [dict create value $A unit {V nm^-1 (C/cm^2)^-0.5 s^-0.25} \
+        note [format "Solved so that full DC stress at %g V and %g K gives %g mV after %g years, with our own |V_th| of %.4f V at TT" \
+            $vsg $temperature [expr {1000.0 * $target}] $years $vth]]
     return $constants
 }
 

@@ -224,3 +224,48 @@ proc gw::netlist::pmos {prepared} {
     }
     return [lsort -dictionary $names]
 }
+
+# Aged netlist text: each PMOS gate moves to a node of its own, and a source
+# in series from the old gate net raises that node by the device's shift, so
+# the PMOS sees a |V_th| larger by exactly that much. NMOS lines are left as
+# they are. shifts maps device name to volts and must name every PMOS.
+proc gw::netlist::aged {prepared shifts} {
+    set cell [dict get $prepared cell]
+    set devices [dict get $prepared devices]
+    set missing {}
+    foreach name [pmos $prepared] {
+        if {![dict exists $shifts $name]} { lappend missing $name }
+    }
+    if {[llength $missing]} { gw::fail NETLIST "$cell: no shift for PMOS [join $missing {, }]" }
+    dict for {name value} $shifts {
+        if {![dict exists $devices $name] || [dict get $devices $name type] ne "pmos"} {
+            gw::fail NETLIST "$cell has no PMOS $name, but a shift is given for it"
+        }
+        if {![gw::is_number $value] || $value < 0} {
+            gw::fail NETLIST "$cell/$name: the shift '$value' is not a number of volts at or above zero"
+        }
+    }
+
+    set targets [pmos $prepared]
+    set out {}
+    set placed {}
+    foreach line [split [dict get $prepared text] \n] {
+        set words [words $line]
+        set name [string range [lindex $words 0] 1 end]
+        set index [lsearch -exact $targets $name]
+        if {[string index $line 0] ne "N" || $index < 0} {
+            lappend out $line
+            continue
+        }
+        set value [dict get $shifts $name]
+        set gate [lindex $words 2]
+        lset words 2 ${name}_gate_aged
+        lappend out [join $words { }] [format "Vnbti_%s %s_gate_aged %s DC %.6e" $name $name $gate $value]
+        lappend placed $name
+    }
+    if {[llength $placed] != [dict size $shifts]} {
+        gw::fail NETLIST "$cell: [llength $placed] gate sources placed for [dict size $shifts] shifts"
+    }
+    set text [join $out \n]
+    return "* $cell with an NBTI gate source on every PMOS, aged by gatewear\n$text"
+}

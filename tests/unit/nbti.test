@@ -6,7 +6,10 @@ package require gatewear
 source [file join $root tcl nbti.tcl]
 
 set cases [file join $root tests cases nbti]
-set K [gw::nbti::load_constants [file join $root nbti constants.tcl]]
+set loaded [gw::nbti::load_constants [file join $root nbti constants.tcl]]
+# |V_th| of pmos_rvt at TT as our own DC sweep gives it
+set vth_tt 0.2997
+set K [gw::nbti::calibrate $loaded $vth_tt]
 
 # numbers equal to 1e-12, relative
 proc closeMatch {expected actual} {
@@ -38,7 +41,7 @@ test nbti-constants-table {every shipped entry has a value, unit and note} -body
         lappend out $key [lsort [dict keys $entry]]
     }
     lsort -stride 2 $out
-} -result {A {note unit value} C_ox {note unit value} E_0 {note unit value} E_a {note unit value} T_FF {note unit value} T_SS {note unit value} T_TT {note unit value} T_ox {note unit value} duty_coefficient {note unit value} full_margin {note unit value} k_B {note unit value} overdrive_exponent {note unit value} seconds_per_year {note unit value} time_exponent {note unit value}}
+} -result {A {note unit value} C_ox {note unit value} E_0 {note unit value} E_a {note unit value} T_FF {note unit value} T_SS {note unit value} T_TT {note unit value} T_ox {note unit value} calibration_shift {note unit value} calibration_vsg {note unit value} calibration_years {note unit value} duty_coefficient {note unit value} full_margin {note unit value} k_B {note unit value} overdrive_exponent {note unit value} seconds_per_year {note unit value} time_exponent {note unit value}}
 
 test nbti-constants-missing-key {a constants file without E_a fails naming file and key} -body {
     gw::nbti::load_constants [file join $cases missing_key.tcl]
@@ -46,7 +49,37 @@ test nbti-constants-missing-key {a constants file without E_a fails naming file 
 
 test nbti-constants-garbled-value {a non-numeric value fails naming file and key} -body {
     gw::nbti::load_constants [file join $cases garbled_value.tcl]
-} -returnCodes error -match glob -result {constants file *garbled_value.tcl: A value is not a number: "9.04e6x"}
+} -returnCodes error -match glob -result {constants file *garbled_value.tcl: T_ox value is not a number: "1.0x"}
+
+test nbti-constants-sets-a {a constants file that gives A itself fails, because A is solved} -body {
+    gw::nbti::load_constants [file join $cases sets_a.tcl]
+} -returnCodes error -match glob -result {constants file *sets_a.tcl sets A, which is solved from the calibration entries}
+
+# calibration
+test nbti-calibrate-30mv {full DC stress at 0.7 V, 25 C and 10 years gives 30 mV, written out by hand} -body {
+    set overdrive [expr {0.7 - $vth_tt}]
+    set unit_shift [expr {1.0 * 1.0 * sqrt(3.9 * 8.854e-14 / 1e-7 * $overdrive)
+        * exp($overdrive / 1.0 / 0.335) * exp(-0.49 / (8.617e-5 * 298.15))
+        * pow(1.0, 0.27 * 1.0) * pow(10 * 3.15576e7, 0.25)}]
+    set hand_A [expr {0.030 / $unit_shift}]
+    list [expr {abs([constant A] / $hand_A - 1.0) < 1e-12}] \
+        [format %.9f [expr {$hand_A * $unit_shift}]] \
+        [format %.9f [gw::nbti::shift {{0.7 1.0}} 10 298.15 $vth_tt $K]]
+} -result {1 0.030000000 0.030000000}
+
+test nbti-calibrate-own-vth {a higher |V_th| needs a larger A for the same 30 mV} -body {
+    set lower [dict get [gw::nbti::calibrate $loaded 0.25] A value]
+    set higher [dict get [gw::nbti::calibrate $loaded 0.30] A value]
+    expr {$higher > $lower}
+} -result 1
+
+test nbti-calibrate-garbled-vth {a |V_th| that is not a number fails} -body {
+    gw::nbti::calibrate $loaded 0.3V
+} -returnCodes error -result {vth is not a number: "0.3V"}
+
+test nbti-uncalibrated {the shift fails before A is solved} -body {
+    gw::nbti::shift {{0.7 1.0}} 10 298.15 $vth_tt $loaded
+} -returnCodes error -match glob -result {*constants have no value for A}
 
 test nbti-constants-missing-file {a missing constants file fails naming it} -body {
     gw::nbti::load_constants [file join $cases no_such_constants.tcl]

@@ -164,6 +164,29 @@ test stress-read-repeated {a key given twice fails naming file and line} -body {
     string map [list $path PATH] $message
 } -result {PATH line 3 repeats DHLx2_ASAP7_75t_R/M12}
 
+test stress-read-corner {the corner line of a shift file comes back on its own} -body {
+    set path [write_file corner.tcl "corner tt\nshift DHLx2_ASAP7_75t_R/M12 1.25e-02\n"]
+    list [gw::stress::read_shifts $path corner] $corner
+} -result {{DHLx2_ASAP7_75t_R {M12 1.25e-02}} tt}
+
+test stress-read-two-corners {a second corner line fails naming the line} -body {
+    set path [write_file corners.tcl "corner tt\ncorner ss\nshift DHLx2_ASAP7_75t_R/M12 1.25e-02\n"]
+    catch {gw::stress::read_shifts $path} message
+    string map [list $path PATH] $message
+} -result {PATH line 2 gives a second corner}
+
+test stress-read-unknown-corner {a corner the kit does not have fails as an unreadable line} -body {
+    set path [write_file nokit_corner.tcl "corner nokit\nshift DHLx2_ASAP7_75t_R/M12 1.25e-02\n"]
+    catch {gw::stress::read_shifts $path} message
+    string map [list $path PATH] $message
+} -result {PATH line 1 cannot be read: 'corner nokit'}
+
+test stress-read-empty {a shift file with no shift line fails} -body {
+    set path [write_file empty.tcl "# nothing\ncorner tt\n"]
+    catch {gw::stress::read_shifts $path} message
+    string map [list $path PATH] $message
+} -result {shift file PATH holds no shift}
+
 test stress-read-missing {a missing shift file fails naming it} -body {
     gw::stress::read_shifts [file join $scratch nokit_shifts.tcl]
 } -returnCodes error -result "shift file [file join $scratch nokit_shifts.tcl] does not exist"
@@ -174,7 +197,7 @@ test stress-round-trip {written shifts read back to the same values} -body {
         {cell DFFHQNx1_ASAP7_75t_R shifts {M5 2.25e-05 M7 0.0}}
     }
     set path [file join $scratch trip shifts.tcl]
-    gw::stress::write_shifts $path $results "gatewear stress -cell DHLx2_ASAP7_75t_R"
+    gw::stress::write_shifts $path $results "gatewear stress -cell DHLx2_ASAP7_75t_R" TT
     set back [gw::stress::read_shifts $path]
     set out {}
     foreach result $results {

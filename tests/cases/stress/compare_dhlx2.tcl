@@ -43,6 +43,7 @@ gw::deck::init $build tt
 gw::pool::start $build 2
 set context [gw::char::context $cell tt]
 set vth [gw::stress::threshold $context]
+set constants [gw::nbti::calibrate $constants $vth]
 set vdd [dict get $context vdd]
 set misses 0
 set compared 0
