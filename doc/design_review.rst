@@ -26,8 +26,9 @@ or run that covers the finding, or the step that will bring it.
        (``DHLx2_ASAP7_75t_R/M12``), and ``age`` stops when a PMOS of any
        library cell has no shift.
      - ``gatewear stress`` writes ``shift DHLx2_ASAP7_75t_R/M12 ...`` lines and
-       CI stresses both sample cells. The stop in ``age`` comes with the age step
-       (pending row ``plan:step:age``).
+       CI stresses both sample cells. ``tests/unit/age.test``:
+       ``age-cli-missing-cell``, ``age-cli-missing-pmos``,
+       ``age-cli-device-name-only`` (this very case) and ``age-cli-nmos-key``.
    * - R2
      - One constraint pass test for every cell: DHLx2 setup to the falling
        clock with D early shows a negative "clock-to-output" delay, so the
@@ -43,8 +44,10 @@ or run that covers the finding, or the step that will bring it.
        looks for ``build/aged/tt/DHLx2_ASAP7_75t_R.sp``.
      - high
      - Lower-case corner folders and full cell names everywhere. ``char``
-       already writes ``lib/fresh/tt/DHLx2_ASAP7_75t_R.lib``.
-     - ``signoff run signoff/ci_aged.toml`` in the age step (not built yet).
+       writes ``lib/fresh/tt/DHLx2_ASAP7_75t_R.lib`` and ``age`` writes
+       ``build/aged/tt/DHLx2_ASAP7_75t_R.sp``.
+     - ``signoff run signoff/ci_aged.toml`` in ``tests/run``, with
+       ``netlist = "build/aged/{corner}/{cell}.sp"``.
    * - R4
      - The 5 % fit gate cannot see a g/h fit off by a factor of 2 on
        DFFHQNx1 at 28 ps and 4.1 fF.
@@ -187,9 +190,12 @@ or run that covers the finding, or the step that will bring it.
      - medium
      - ``char`` writes every case table beside the library (``CELL.cases``),
        and ``gatewear check`` starts each case from its own value. A missing
-       case file stops it. The aged search will read the same file.
+       case file stops it. The aged search reads the same file and starts
+       each case from its own fresh value.
      - ``tests/unit/cases.test`` and ``cli-check-no-cases`` in
-       ``tests/unit/cli.test``; ``gatewear check`` in ``tests/run``.
+       ``tests/unit/cli.test``; ``gatewear check`` in ``tests/run``; the aged
+       run counts of ``gatewear stats`` in ``tests/run`` (3.43 runs a search,
+       ``doc/ageing.rst``).
    * - B1
      - A pulse that does not reach 90 % of the swing can pass below a band of
        widths that fail. The DFFHQNx1 low pulse with D high at 320 ps passes

@@ -7,7 +7,7 @@ Model with Stacking Effect" (Luo et al., PATMOS 2007), Section 2. The shifts
 are written one line per device, keyed by full cell name and ``.sp`` device
 name::
 
-    shift DHLx2_ASAP7_75t_R/M12 2.220836e-02
+    shift DHLx2_ASAP7_75t_R/M12 2.732008e-02
 
 States
 ------
@@ -39,6 +39,13 @@ stress voltage is its own condition, and the shift mixes them as the paper's
 equations 6 to 10 do. The constants of the predictive term are named inputs in
 ``nbti/constants.tcl`` and are the project's assumptions.
 
+A is not given directly. The statement of work assumes that a PMOS under full
+DC stress at 0.7 V and 25 C shifts by 30 mV after ten years, and ``stress``
+solves A from that assumption (the shift is linear in A) with the |V_th| of
+``pmos_rvt`` that our own sweep gives at TT. The report states A, the |V_th|
+it was solved with, and the 30 mV that the model then gives. Stress at another
+corner still solves A at TT.
+
 Findings on the sample cells at TT
 ----------------------------------
 
@@ -48,7 +55,8 @@ partial stress at 0.7 V: a stacked PMOS is either fully stressed or sees at
 most about 30 mV, far below |V_th|. The stacked PMOS (DHLx2 M12 and M13, DFFHQNx1 M15,
 M16 and M20) are stressed half as often as the others (p_s = 0.25 against 0.5
 at SP 0.5), but the duty-cycle factor is flat (xi(0.25) equals xi(0.5)), so all
-21 PMOS end with the same 22.2 mV shift after 10 years. The stacking effect of
+21 PMOS end with the same 27.3 mV shift after 10 years (30 mV times xi(0.5) of
+0.911). The stacking effect of
 the model shows in these cells only through the duty cycle, and only where
 p_s is far from 0.25 to 0.5.
 

@@ -15,20 +15,12 @@ proc gw::age::fresh_timing {result pin related type when} {
 # One case table of the fresh case file, which must lie on the grid the aged
 # search runs on.
 proc gw::age::fresh_case {cell cases timing_type when edge test index_1 {index_2 ""}} {
-    set found {}
-    foreach case $cases {
-        if {[dict get $case timing_type] eq $timing_type && [dict get $case when] eq $when
-            && [dict get $case edge] eq $edge && [dict get $case test] eq $test} {
-            lappend found $case
-        }
+    if {[catch {gw::char::find_case $cases $timing_type $when $edge $test} case]} {
+        gw::fail AGE "$cell: $case in the fresh case file"
     }
-    set name "$timing_type[expr {$when ne "" ? " when $when" : ""}] $edge $test"
-    if {[llength $found] != 1} {
-        gw::fail AGE "$cell: [llength $found] fresh case tables for $name, expected one"
-    }
-    set case [lindex $found 0]
     set grid [list [dict get $case index_1] [expr {[dict exists $case index_2] ? [dict get $case index_2] : ""}]]
     if {![same_index [lindex $grid 0] $index_1] || ![same_index [lindex $grid 1] $index_2]} {
+        set name "$timing_type[expr {$when ne "" ? " when $when" : ""}] $edge $test"
         gw::fail AGE "$cell: the fresh case table of $name lies on another grid than the kit's"
     }
     return [dict get $case values]
@@ -118,48 +110,29 @@ proc gw::age::pulse_table {context spec edge slews fresh} {
 proc gw::age::jobs {context fresh cases} {
     set cell [dict get $context cell]
     set jobs {}
-    set number -1
-    foreach arc [dict get $context spec delays] {
-        incr number
-        set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
-        set timing [fresh_timing $fresh [dict get $arc pin] [dict get $arc related_pin] [dict get $arc type] $when]
-        lappend jobs [list "$cell aged [dict get $arc related_pin] to [dict get $arc pin]" $cell,delay,$number \
-            [list gw::age::delay_arc $context $arc [dict get $timing tables]]]
-    }
-    set number -1
-    foreach spec [dict get $context spec constraints] {
-        incr number
-        foreach edge {rise fall} {
-            if {![dict exists $spec $edge]} continue
-            lassign [gw::char::kit_index $context [dict get $spec pin] [dict get $spec related_pin] \
-                [dict get $spec type] ${edge}_constraint] data_slews clock_slews
-            set index -1
-            foreach case [dict get $spec $edge] {
-                incr index
-                set values [fresh_case $cell $cases [dict get $spec type] "" $edge [dict get $case test] \
-                    $data_slews $clock_slews]
-                lappend jobs [list "$cell aged [dict get $spec type] $edge [dict get $case test]" \
-                    $cell,constraint,$number,$edge,$index \
-                    [list gw::age::constraint_table $context $spec $edge $case $data_slews $clock_slews $values]]
+    foreach part [gw::char::parts $context] {
+        dict with part {
+            switch -- $kind {
+                delay {
+                    set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
+                    set timing [fresh_timing $fresh [dict get $arc pin] [dict get $arc related_pin] \
+                        [dict get $arc type] $when]
+                    set script [list gw::age::delay_arc $context $arc [dict get $timing tables]]
+                }
+                constraint {
+                    set values [fresh_case $cell $cases [dict get $spec type] "" $edge [dict get $case test] \
+                        $data_slews $clock_slews]
+                    set script [list gw::age::constraint_table $context $spec $edge $case \
+                        $data_slews $clock_slews $values]
+                }
+                pulse {
+                    set values [fresh_case $cell $cases min_pulse_width [dict get $spec when] $edge pulse $slews]
+                    set script [list gw::age::pulse_table $context $spec $edge $slews $values]
+                }
+                capacitance { set script [list gw::char::capacitance $context $pin] }
             }
         }
-    }
-    set number -1
-    foreach spec [dict get $context spec pulses] {
-        incr number
-        foreach edge {rise fall} {
-            if {![dict exists $spec $edge]} continue
-            set pin [dict get $spec pin]
-            set when [dict get $spec when]
-            lassign [gw::char::kit_index $context $pin $pin min_pulse_width ${edge}_constraint $when] slews
-            set values [fresh_case $cell $cases min_pulse_width $when $edge pulse $slews]
-            lappend jobs [list "$cell aged min_pulse_width $edge when $when" $cell,pulse,$number,$edge \
-                [list gw::age::pulse_table $context $spec $edge $slews $values]]
-        }
-    }
-    foreach pin [dict keys [dict get $context spec capacitance]] {
-        lappend jobs [list "$cell aged capacitance of $pin" $cell,capacitance,$pin \
-            [list gw::char::capacitance $context $pin]]
+        lappend jobs [list "$cell aged [dict get $part label]" [dict get $part key] $script]
     }
     return $jobs
 }
@@ -237,7 +210,7 @@ proc gw::age::report {rows command commit} {
     set text "# Increase from fresh to aged\n\n"
     append text "Made by `$command` at commit $commit. Each entry is the aged table less the fresh one at the same point, "
     append text "over every point of the table, in ps. The last column is the greatest increase of a delay or slew "
-    append text "over its fresh value.\n\n"
+    append text "relative to its fresh value at the same point.\n\n"
     append text "| cell | arc | table | median (ps) | least (ps) | greatest (ps) | greatest (%) |\n"
     append text "|---|---|---|---|---|---|---|\n"
     foreach row $rows {

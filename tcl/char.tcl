@@ -776,15 +776,16 @@ proc gw::char::capacitance {context pin} {
     return [list [tcl::mathfunc::max {*}$rise] [tcl::mathfunc::max {*}$fall]]
 }
 
-# Spawns every independent chain of runs of one cell. Results land in
-# ::gw::char::results, keyed by cell and part.
-proc gw::char::spawn_cell {context} {
+# Every independent chain of runs of one cell, as dicts with the kind, the
+# key its result is stored under, a label, and what the chain needs.
+proc gw::char::parts {context} {
     set cell [dict get $context cell]
+    set parts {}
     set number -1
     foreach arc [dict get $context spec delays] {
         incr number
-        gw::pool::spawn "$cell [dict get $arc related_pin] to [dict get $arc pin]" \
-            [list gw::char::store results $cell,delay,$number [list gw::char::delay_arc $context $arc]]
+        lappend parts [dict create kind delay key $cell,delay,$number arc $arc \
+            label "[dict get $arc related_pin] to [dict get $arc pin]"]
     }
     set number -1
     foreach spec [dict get $context spec constraints] {
@@ -796,9 +797,9 @@ proc gw::char::spawn_cell {context} {
             set index -1
             foreach case [dict get $spec $edge] {
                 incr index
-                gw::pool::spawn "$cell [dict get $spec type] $edge [dict get $case test]" \
-                    [list gw::char::store results $cell,constraint,$number,$edge,$index \
-                        [list gw::char::constraint_table $context $spec $edge $case $data_slews $clock_slews]]
+                lappend parts [dict create kind constraint key $cell,constraint,$number,$edge,$index \
+                    label "[dict get $spec type] $edge [dict get $case test]" spec $spec edge $edge \
+                    case $case data_slews $data_slews clock_slews $clock_slews]
             }
         }
     }
@@ -809,14 +810,32 @@ proc gw::char::spawn_cell {context} {
             if {![dict exists $spec $edge]} continue
             set pin [dict get $spec pin]
             lassign [kit_index $context $pin $pin min_pulse_width ${edge}_constraint [dict get $spec when]] slews
-            gw::pool::spawn "$cell min_pulse_width $edge when [dict get $spec when]" \
-                [list gw::char::store results $cell,pulse,$number,$edge \
-                    [list gw::char::pulse_table $context $spec $edge $slews]]
+            lappend parts [dict create kind pulse key $cell,pulse,$number,$edge spec $spec edge $edge \
+                slews $slews label "min_pulse_width $edge when [dict get $spec when]"]
         }
     }
     foreach pin [dict keys [dict get $context spec capacitance]] {
-        gw::pool::spawn "$cell capacitance of $pin" \
-            [list gw::char::store results $cell,capacitance,$pin [list gw::char::capacitance $context $pin]]
+        lappend parts [dict create kind capacitance key $cell,capacitance,$pin pin $pin label "capacitance of $pin"]
+    }
+    return $parts
+}
+
+# Spawns every chain of runs of one cell. Results land in
+# ::gw::char::results, keyed by cell and part.
+proc gw::char::spawn_cell {context} {
+    foreach part [parts $context] {
+        dict with part {
+            switch -- $kind {
+                delay { set script [list gw::char::delay_arc $context $arc] }
+                constraint {
+                    set script [list gw::char::constraint_table $context $spec $edge $case $data_slews $clock_slews]
+                }
+                pulse { set script [list gw::char::pulse_table $context $spec $edge $slews] }
+                capacitance { set script [list gw::char::capacitance $context $pin] }
+            }
+        }
+        gw::pool::spawn "[dict get $context cell] [dict get $part label]" \
+            [list gw::char::store results [dict get $part key] $script]
     }
 }
 
@@ -953,8 +972,8 @@ proc gw::char::read_cases {path} {
     return $cases
 }
 
-# Value of one case table at a point, interpolated as the Liberty table is.
-proc gw::char::case_value {cases timing_type when edge test x {y ""}} {
+# The one case table of a case file with this type, condition, edge and test.
+proc gw::char::find_case {cases timing_type when edge test} {
     set found {}
     foreach case $cases {
         if {[dict get $case timing_type] eq $timing_type && [dict get $case when] eq $when
@@ -962,11 +981,16 @@ proc gw::char::case_value {cases timing_type when edge test x {y ""}} {
             lappend found $case
         }
     }
-    set name "$timing_type[expr {$when ne "" ? " when $when" : ""}] $edge $test"
     if {[llength $found] != 1} {
+        set name "$timing_type[expr {$when ne "" ? " when $when" : ""}] $edge $test"
         gw::fail CHECK "[llength $found] case tables for $name, expected one"
     }
-    set table [dict filter [lindex $found 0] key index_1 index_2 values]
+    return [lindex $found 0]
+}
+
+# Value of one case table at a point, interpolated as the Liberty table is.
+proc gw::char::case_value {cases timing_type when edge test x {y ""}} {
+    set table [dict filter [find_case $cases $timing_type $when $edge $test] key index_1 index_2 values]
     if {$y eq ""} { return [gw::table::lookup $table $x] }
     return [gw::table::lookup $table $x $y]
 }

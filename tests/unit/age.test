@@ -207,6 +207,12 @@ test age-fresh-case-grid {a fresh case table on another grid than the kit's fail
 } -returnCodes error -result {nokit_cell: the fresh case table of setup_rising rise flop_setup lies on another grid than the kit's}
 
 # the command: inputs that must stop it before any run
+test age-fresh-case-missing {a case the fresh case file lacks fails naming the cell and case} -body {
+    set cases [list [dict create timing_type setup_rising when "" edge rise test flop_setup \
+        index_1 {5 10} index_2 {5 10} values {{1 2} {3 4}}]]
+    gw::age::fresh_case nokit_cell $cases setup_rising "" fall flop_setup {5 10} {5 10}
+} -returnCodes error -result {nokit_cell: 0 case tables for setup_rising fall flop_setup, expected one in the fresh case file}
+
 test age-cli-missing-cell {a library cell with no shift in the file fails naming the cell} -body {
     run_age missing_cell $both [write_file missing_cell.tcl "corner tt\n[join [shift_lines $latch $latch_pmos 0.027] \n]\n"]
 } -result {1 {gatewear age: DFFHQNx1_ASAP7_75t_R: the shift file missing_cell.tcl holds no shift for any of its PMOS}}
@@ -247,6 +253,14 @@ test age-cli-no-file {a shift file that does not exist fails naming it} -body {
 test age-cli-corner {shifts made at another corner fail naming both} -body {
     run_age corner $both [write_file corner.tcl "corner ss\n[join $good \n]\n"]
 } -result {1 {gatewear age: corner.tcl holds shifts for corner ss, the library is at tt}}
+
+test age-cli-out-is-lib {an out folder that is the fresh library fails} -body {
+    set folder [file join $scratch out_is_lib]
+    file mkdir $folder
+    set code [catch {exec tclsh $gatewear age -lib $both -shifts [write_file out_is_lib.tcl "[join $good \n]\n"] \
+        -out $both -build [file join $folder build] 2> [file join $folder stderr.txt]}]
+    list $code [string trim [gw::read_text [file join $folder stderr.txt]]]
+} -result {1 {gatewear age: -out must not be the fresh library folder}}
 
 test age-cli-no-library {a library folder with no characterised corner fails naming it} -body {
     file mkdir [file join $scratch empty_library]

@@ -2,9 +2,9 @@
 
 gatewear characterises the ASAP7 sequential cells and takes NBTI into account.
 It drives ngspice 45 with the kit's BSIM-CMG models and writes Liberty for the
-fresh library. It will also write Liberty for the aged library. Its ageing model
-is "A Novel Gate-Level NBTI Delay Degradation Model with Stacking Effect" by Luo
-et al., PATMOS 2007.
+fresh library and for the aged one, in which every PMOS carries its own NBTI
+threshold shift. Its ageing model is "A Novel Gate-Level NBTI Delay Degradation
+Model with Stacking Effect" by Luo et al., PATMOS 2007.
 
 ## Set-up
 
@@ -21,8 +21,10 @@ The second installs the same packages and passes the tests:
 `.ci/run` calls the test command `tests/run`, which runs the unit tests, the
 TT characterisation, `gatewear stats` with its budget of 4.5 runs a search,
 `gatewear check`, a hand-written deck for one setup point, `gatewear stress`
-with its hand-written check, and signoff on signoff/ci.toml. It prints the
-minutes of each step and ends with a line `N passed, N failed`.
+with its hand-written check, `gatewear age` with the same stats and check on
+the aged library and a hand-written deck for one aged arc, and signoff on
+signoff/ci.toml and signoff/ci_aged.toml. It prints the minutes of each step
+and ends with a line `N passed, N failed`.
 
 The machine also needs ngspice, sta (OpenSTA), yosys and signoff on PATH, and
 $PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
@@ -32,9 +34,14 @@ Beside them, CELL.result holds the tables and run counts, and CELL.cases the
 table of every constraint case on its own (a DFFHQNx1 hold point has two
 cases), from which `check` and the aged search start. Build files go to build/.
 
-The NBTI shifts of the sample cells after ten years:
+The NBTI shifts of the sample cells after ten years, and the aged library:
 
     bin/gatewear stress -cells cells/sample.txt -sp "D 0.5 CLK 0.5" -years 10 -out lib/stress/shifts.tcl
+    bin/gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y
+
+`age` writes the aged netlists to build/aged/tt/CELL.sp, which signoff/ci_aged.toml
+simulates, and lib/aged10y/tt in the same form as lib/fresh/tt, with a report of
+the increase of every table (age_report.md).
 
 | command | what it does |
 |---|---|
@@ -43,7 +50,7 @@ The NBTI shifts of the sample cells after ten years:
 | `gatewear stats` | runs a search per constraint and pulse table, from the results `char` wrote; `-max` fails above a budget |
 | `gatewear merge` | merges cell Liberty files into one library (`make merge`) |
 | `gatewear stress` | per-PMOS NBTI threshold shifts from one operating point per input state |
-| `gatewear age` | planned: the aged netlists, the aged library and the g/h fit |
+| `gatewear age` | the aged netlists and the aged library from the fresh library and the shifts (the g/h fit is planned) |
 | `gatewear derate` | planned: per-cell OpenSTA derates from the fresh and aged libraries |
 
 ## Signoff
