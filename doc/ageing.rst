@@ -21,7 +21,7 @@ DFFHQNx1 M12 at 27.3 mV:
     Vnbti_M12 M12_gate_aged N_M12_g DC 2.732010e-02
 
 A gate that is 27.3 mV more positive lowers the PMOS's V_sg by exactly that
-much, which is a rise of |V_th| by the shift. NMOS lines are left as they
+much, which is a rise of \|V_th\| by the shift. NMOS lines are left as they
 are. ``age`` writes each netlist to ``build/aged/tt/CELL.sp`` with a first
 line naming the command, and that file is what ``signoff/ci_aged.toml``
 simulates. Our own decks include the same text under its hash in
@@ -73,10 +73,10 @@ Calibration of A
 
 The statement of work assumes that a PMOS under full DC stress at 0.7 V and
 25 C shifts by 30 mV after ten years. The shift is linear in A, so
-``gatewear stress`` solves A from that assumption with our own |V_th| of
+``gatewear stress`` solves A from that assumption with our own \|V_th\| of
 ``pmos_rvt`` at TT (0.2997 V, constant-current criterion of
 ``doc/stress.rst``). That gives A = 1.112e7 in the units of the stress
-report, where the older fixed value of 9.04e6 assumed a |V_th| of 0.25 V and
+report, where the older fixed value of 9.04e6 assumed a \|V_th\| of 0.25 V and
 gave 24.4 mV in our model. With the duty-cycle factor xi(0.5) = 0.911, every
 PMOS of the sample cells at SP 0.5 now shifts by 27.32 mV. The unit test
 ``nbti-calibrate-30mv`` writes the shift out by hand and gets 30.000 mV.
@@ -112,20 +112,23 @@ the arc lie below fresh.
 Results on the sample cells at TT
 ---------------------------------
 
-The figures below come from the CI run of commit COMMIT on a clean clone
-(``.ci/run``, empty HOME). ``doc/age_tt.md`` is the ageing report that run wrote.
+The figures below come from the CI run of commit 31c61d3 on a clean clone
+(``.ci/run``, empty HOME). ``doc/age_tt.md`` is the ageing report that run
+wrote, and ``doc/stress_tt.md`` its stress report.
 
-============================================ =========== ============= ===========
-figure                                       fresh       aged          limit
-============================================ =========== ============= ===========
-runs a search (first rows, later, pulses)    4.22        3.43 (4.21,   4.5
-                                                         3.07, 5.76)
-``check``: points beyond 2 ps, largest       0, 1.5 ps   0, 1.75 ps    2 ps
-hand deck, CLK to QN rise at 40 ps, 23.04 fF             170.56 against 1 %
-                                                         170.52 ps
-hand deck, increase over fresh                           11.71 against 10 %
-                                                         11.70 ps
-============================================ =========== ============= ===========
+====================================== ============ ======================== ========
+figure                                 fresh        aged                     limit
+====================================== ============ ======================== ========
+runs a search                          4.22         3.43                     4.5
+first rows, later rows, pulses         5.69, 3.55,  4.21, 3.07, 5.76
+                                       8.45
+``check``: points beyond 2 ps          0 of 28      0 of 28                  none
+``check``: largest difference          1.5 ps       1.75 ps                  2 ps
+hand deck, CLK to QN rise                           170.56 ps (table),       1 %
+(40 ps, 23.04 fF)                                   170.52 ps (deck)
+hand deck, increase over fresh                      11.71 ps (table),        10 %
+                                                    11.70 ps (deck)
+====================================== ============ ======================== ========
 
 Ageing slows every delay arc. The rising outputs, which the PMOS drive, lose
 most: DFFHQNx1 CLK to QN rise by 1.8 to 20.1 ps (up to 8.3 %), DHLx2 CLK to Q
@@ -151,7 +154,8 @@ near the island.
 Run time
 --------
 
-On this machine with two jobs, ``age`` on the two sample cells took MINUTES
-minutes in the CI run for RUNS runs, ``check`` on the aged library MINUTES2
-minutes, and ``signoff run signoff/ci_aged.toml`` with the fault build
-MINUTES3 minutes.
+On this machine with two jobs, ``age`` on the two sample cells took 5.3
+minutes in that run for 1940 runs (252 more came from the cache), against 7.2
+minutes and 2380 runs for ``char``. ``check`` on the aged library took 0.9
+minutes, and ``signoff run signoff/ci_aged.toml`` with the fault build 1.0
+minute. The whole run took 16.2 minutes.

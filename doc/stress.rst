@@ -32,8 +32,8 @@ Conditions and shifts
 
 V_sg of a PMOS is the higher of its drain and source voltages less its gate
 voltage. A PMOS is fully stressed when V_sg is within ``full_margin`` of VDD,
-partially stressed when V_sg lies between |V_th| and that, and relaxed
-otherwise. |V_th| of ``pmos_rvt`` comes from our own DC sweep of one fin at
+partially stressed when V_sg lies between \|V_th\| and that, and relaxed
+otherwise. \|V_th\| of ``pmos_rvt`` comes from our own DC sweep of one fin at
 each corner (constant-current criterion, stated in the report). Every distinct
 stress voltage is its own condition, and the shift mixes them as the paper's
 equations 6 to 10 do. The constants of the predictive term are named inputs in
@@ -41,8 +41,8 @@ equations 6 to 10 do. The constants of the predictive term are named inputs in
 
 A is not given directly. The statement of work assumes that a PMOS under full
 DC stress at 0.7 V and 25 C shifts by 30 mV after ten years, and ``stress``
-solves A from that assumption (the shift is linear in A) with the |V_th| of
-``pmos_rvt`` that our own sweep gives at TT. The report states A, the |V_th|
+solves A from that assumption (the shift is linear in A) with the \|V_th\| of
+``pmos_rvt`` that our own sweep gives at TT. The report states A, the \|V_th\|
 it was solved with, and the 30 mV that the model then gives. Stress at another
 corner still solves A at TT.
 
@@ -52,7 +52,7 @@ Findings on the sample cells at TT
 The report ``doc/stress_tt.md`` was made by the command and commit it names.
 With every stack node at its DC level, no PMOS of DHLx2 or DFFHQNx1 sees
 partial stress at 0.7 V: a stacked PMOS is either fully stressed or sees at
-most about 30 mV, far below |V_th|. The stacked PMOS (DHLx2 M12 and M13, DFFHQNx1 M15,
+most about 30 mV, far below \|V_th\|. The stacked PMOS (DHLx2 M12 and M13, DFFHQNx1 M15,
 M16 and M20) are stressed half as often as the others (p_s = 0.25 against 0.5
 at SP 0.5), but the duty-cycle factor is flat (xi(0.25) equals xi(0.5)), so all
 21 PMOS end with the same 27.3 mV shift after 10 years (30 mV times xi(0.5) of

@@ -1,6 +1,6 @@
 # NBTI stress at TT
 
-Made by `gatewear stress -cells cells/sample.txt -sp {D 0.5 CLK 0.5} -years 10 -corner TT -out lib/stress/shifts.tcl -report doc/stress_tt.md` at commit f0bb9fc. Each state was simulated once in ngspice and every PMOS terminal read at the end of the hold.
+Made by `gatewear stress -cells cells/sample.txt -sp {D 0.5 CLK 0.5} -years 10 -corner TT -out lib/stress/shifts.tcl -report lib/stress/stress_report.md` at commit 31c61d3. Each state was simulated once in ngspice and every PMOS terminal read at the end of the hold.
 
 ## Assumptions
 
@@ -8,7 +8,6 @@ The constants of the predictive term are the project's assumptions, not measured
 
 | name | value | unit | note |
 |---|---|---|---|
-| A | 9.04e6 | V nm^-1 (C/cm^2)^-0.5 s^-0.25 | Calibration assumption: a PMOS under full DC stress at 0.7 V and 25 C with \|V_th\| 0.25 V shifts by about 30 mV after 10 years |
 | T_ox | 1.0 | nm | Assumed equivalent oxide thickness of the 7 nm FinFET gate stack |
 | E_0 | 0.335 | V/nm | Assumed field constant of the predictive term |
 | E_a | 0.49 | eV | Assumed activation energy, a value typical of published NBTI fits |
@@ -21,8 +20,14 @@ The constants of the predictive term are the project's assumptions, not measured
 | duty_coefficient | 0.27 | 1 | Coefficient c in the duty-cycle factor xi(p) = p^(c p) |
 | full_margin | 0.05 | V | A PMOS is fully stressed when its V_sg is within this of VDD |
 | seconds_per_year | 3.15576e7 | s | Julian year of 365.25 days |
+| calibration_shift | 0.030 | V | Assumed shift of a PMOS under full DC stress at calibration_vsg and the TT temperature after calibration_years; A is solved from it |
+| calibration_vsg | 0.7 | V | Full DC stress at the TT supply |
+| calibration_years | 10 | y | Stress time of the calibration |
 | C_ox | 3.45306e-6 | F/cm^2 | SiO2 permittivity 3.9 x 8.854e-14 F/cm over T_ox |
+| A | 11120744.07451713 | V nm^-1 (C/cm^2)^-0.5 s^-0.25 | Solved so that full DC stress at 0.7 V and 298.15 K gives 30 mV after 10 years, with our own \|V_th\| of 0.2997 V at TT |
 | V_th (pmos_rvt) | 0.2997 | V | our own DC sweep of one fin at a drain-source voltage of 50 mV: the gate-source voltage at which the drain current reaches 100 nA x W_eff / L |
+
+With A solved at TT (|V_th| 0.2997 V), a PMOS under full DC stress at 0.7 V and 25 C shifts by 30.000 mV after 10 years.
 
 ## DHLx2_ASAP7_75t_R
 
@@ -39,15 +44,15 @@ Signal probabilities: D 0.5 CLK 0.5. Years: 10. Stacked PMOS are marked with a s
 
 | PMOS | stacked | duty cycle p_s | shift (mV) |
 |---|---|---|---|
-| M9 | no | 0.5 | 22.208 |
-| M10 | no | 0.5 | 22.208 |
-| M11 | no | 0.5 | 22.208 |
-| M12 | yes | 0.25 | 22.208 |
-| M13 | yes | 0.25 | 22.208 |
-| M14 | no | 0.5 | 22.208 |
-| M15 | no | 0.5 | 22.208 |
-| M16 | no | 0.5 | 22.208 |
-| M17 | no | 0.5 | 22.208 |
+| M9 | no | 0.5 | 27.320 |
+| M10 | no | 0.5 | 27.320 |
+| M11 | no | 0.5 | 27.320 |
+| M12 | yes | 0.25 | 27.320 |
+| M13 | yes | 0.25 | 27.320 |
+| M14 | no | 0.5 | 27.320 |
+| M15 | no | 0.5 | 27.320 |
+| M16 | no | 0.5 | 27.320 |
+| M17 | no | 0.5 | 27.320 |
 
 ## DFFHQNx1_ASAP7_75t_R
 
@@ -66,16 +71,16 @@ Signal probabilities: D 0.5 CLK 0.5. Years: 10. Stacked PMOS are marked with a s
 
 | PMOS | stacked | duty cycle p_s | shift (mV) |
 |---|---|---|---|
-| M12 | no | 0.5 | 22.208 |
-| M13 | no | 0.5 | 22.208 |
-| M14 | no | 0.5 | 22.208 |
-| M15 | yes | 0.25 | 22.208 |
-| M16 | yes | 0.25 | 22.208 |
-| M17 | no | 0.5 | 22.208 |
-| M18 | no | 0.5 | 22.208 |
-| M19 | no | 0.25 | 22.208 |
-| M20 | yes | 0.25 | 22.208 |
-| M21 | no | 0.5 | 22.208 |
-| M22 | no | 0.5 | 22.208 |
-| M23 | no | 0.5 | 22.208 |
+| M12 | no | 0.5 | 27.320 |
+| M13 | no | 0.5 | 27.320 |
+| M14 | no | 0.5 | 27.320 |
+| M15 | yes | 0.25 | 27.320 |
+| M16 | yes | 0.25 | 27.320 |
+| M17 | no | 0.5 | 27.320 |
+| M18 | no | 0.5 | 27.320 |
+| M19 | no | 0.25 | 27.320 |
+| M20 | yes | 0.25 | 27.320 |
+| M21 | no | 0.5 | 27.320 |
+| M22 | no | 0.5 | 27.320 |
+| M23 | no | 0.5 | 27.320 |
 
