@@ -52,9 +52,14 @@ or run that covers the finding, or the step that will bring it.
      - The 5 % fit gate cannot see a g/h fit off by a factor of 2 on
        DFFHQNx1 at 28 ps and 4.1 fF.
      - high
-     - An increment check at one unseen point of each stacked arc, and one
-       g, h pair recomputed from two direct perturbation runs.
-     - Fit step (not built yet, pending row ``plan:step:fit``).
+     - The increase error at every unseen point is reported, not bounded,
+       because the paper's form itself misses it by over 100 % at the slow
+       corners. The factor of 2 is caught by one g, h pair recomputed from a
+       hand-written deck, and the traditional estimate by a second run.
+     - ``tests/cases/fit/compare_pair.tcl`` (DFFHQNx1 M23, 5 %) and
+       ``tests/cases/fit/traditional.tcl``, with
+       ``tests/cases/fit/discriminates.tcl`` failing a doubled pair, the wrong
+       edge and a doubled estimate; the fit report (``doc/fit.rst``).
    * - R5
      - The stack rule read the source field, but the kit puts VDD in the
        drain field of DHLx2 M9 and M14.
@@ -99,7 +104,8 @@ or run that covers the finding, or the step that will bring it.
        and columns are run directly, and a midpoint is added to the index
        where bilinear interpolation misses it by more than 2.5 % or 1 ps.
      - ``gatewear char`` on the sample cells (points added are reported in
-       ``doc/characterisation.rst``); sign-off's between-point arc items.
+       ``doc/characterisation.rst``); sign-off's between-point arc items. The
+       fit's check reads t0 from the fresh table at every unseen point.
    * - R11
      - The derate bound charged the 10 % path allowance twice.
      - medium

@@ -23,21 +23,25 @@ proc gw::char::context {cell corner {shifts {}}} {
     set library [gw::kit::library_file $corner [dict get $spec family]]
     set header [gw::kit::read_header $library]
     set prepared [gw::netlist::prepare $cell]
-    if {[dict size $shifts]} {
-        set text [gw::netlist::aged $prepared $shifts]
-    } else {
-        set text [dict get $prepared text]
-    }
-    set file [gw::deck::store netlists $text]
+    set file [gw::deck::store netlists [dict get $prepared text]]
     set vdd [dict get $header nom_voltage]
     set temp [dict get $header nom_temperature]
     set tables [gw::kit::cell_indexes $library $cell]
     set lef [file join [gw::env_path FLOW_HOME] platforms asap7 lef asap7sc7p5t_28_R_1x_220121a.lef]
     check_template $spec [gw::kit::cell_pins $library $cell] $prepared
-    return [dict create cell $cell corner [gw::corner_name $corner] spec $spec \
+    set context [dict create cell $cell corner [gw::corner_name $corner] spec $spec \
         library $library header $header prepared $prepared netlist_file $file \
-        vdd $vdd temp $temp tables $tables area [gw::kit::lef_area $lef $cell] \
-        shifts $shifts]
+        vdd $vdd temp $temp tables $tables area [gw::kit::lef_area $lef $cell] shifts {}]
+    if {[dict size $shifts]} { set context [aged_context $context $shifts] }
+    return $context
+}
+
+# The same cell on its aged netlist, with shifts mapping every PMOS to volts.
+proc gw::char::aged_context {context shifts} {
+    set text [gw::netlist::aged [dict get $context prepared] $shifts]
+    dict set context netlist_file [gw::deck::store netlists $text]
+    dict set context shifts $shifts
+    return $context
 }
 
 # The template must name the same pins as the kit's Liberty and netlist.

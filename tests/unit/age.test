@@ -262,6 +262,24 @@ test age-cli-out-is-lib {an out folder that is the fresh library fails} -body {
     list $code [string trim [gw::read_text [file join $folder stderr.txt]]]
 } -result {1 {gatewear age: -out must not be the fresh library folder}}
 
+test age-cli-unseen-missing {an extra shift set that does not exist fails naming it} -body {
+    run_age unseen_missing $both [write_file unseen_missing.tcl "[join $good \n]\n"] \
+        -unseen [file join $scratch nokit_set.tcl]
+} -result {1 {gatewear age: shift file nokit_set.tcl does not exist}}
+
+test age-cli-unseen-short {an extra shift set without one PMOS fails naming the set, cell and device} -body {
+    set lines [lsearch -all -inline -not $good "shift $latch/M13 *"]
+    run_age unseen_short $both [write_file unseen_short_base.tcl "[join $good \n]\n"] \
+        -unseen [write_file short_set.tcl "[join $lines \n]\n"]
+} -result {1 {gatewear age: shift set short_set: DHLx2_ASAP7_75t_R: no shift for PMOS M13}}
+
+test age-cli-unseen-same-name {two shift sets of one name fail} -body {
+    file mkdir [file join $scratch other]
+    set first [write_file same.tcl "[join $good \n]\n"]
+    set second [write_file [file join other same.tcl] "[join $good \n]\n"]
+    run_age same_name $both [write_file same_base.tcl "[join $good \n]\n"] -unseen [list $first $second]
+} -result {2 {gatewear age: two shift sets are named same}}
+
 test age-cli-no-library {a library folder with no characterised corner fails naming it} -body {
     file mkdir [file join $scratch empty_library]
     run_age no_library [file join $scratch empty_library] [write_file no_library.tcl "[join $good \n]\n"]

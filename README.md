@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine. The first installs what
 gatewear uses and runs the main job, the TT characterisation of the default
 cells:
 
-    apt-get update && apt-get install -y tcl8.6 tcl-thread tcllib tcllib-critcl make coreutils gzip && bin/gatewear char -cells cells/sample.txt -corner TT -out lib/fresh
+    apt-get update && apt-get install -y tcl8.6 tcl-thread tcllib tcllib-critcl make coreutils gzip gnuplot-nox && bin/gatewear char -cells cells/sample.txt -corner TT -out lib/fresh
 
 The second installs the same packages and passes the tests:
 
@@ -22,8 +22,9 @@ The second installs the same packages and passes the tests:
 TT characterisation, `gatewear stats` with its budget of 4.5 runs a search,
 `gatewear check`, a hand-written deck for one setup point, `gatewear stress`
 with its hand-written check, `gatewear age` with the same stats and check on
-the aged library and a hand-written deck for one aged arc, and signoff on
-signoff/ci.toml and signoff/ci_aged.toml. It prints the minutes of each step
+the aged library, its gate-level fit and the fit's check on unseen points,
+hand-written decks for one aged arc and one fitted pair, the fit histograms
+(gnuplot), and signoff on signoff/ci.toml and signoff/ci_aged.toml. It prints the minutes of each step
 and ends with a line `N passed, N failed`.
 
 The machine also needs ngspice, sta (OpenSTA), yosys and signoff on PATH, and
@@ -41,7 +42,10 @@ The NBTI shifts of the sample cells after ten years, and the aged library:
 
 `age` writes the aged netlists to build/aged/tt/CELL.sp, which signoff/ci_aged.toml
 simulates, and lib/aged10y/tt in the same form as lib/fresh/tt, with a report of
-the increase of every table (age_report.md).
+the increase of every table (age_report.md). It also fits the paper's gate-level
+delay form per PMOS (fit_table.txt) and checks it at points and shift sets the
+fit never saw (fit_report.md); `-unseen "FILE ..."` adds shift sets to that check,
+as tests/run does with the 5-year, 20-year and D 0.9 sets.
 
 | command | what it does |
 |---|---|
@@ -50,7 +54,7 @@ the increase of every table (age_report.md).
 | `gatewear stats` | runs a search per constraint and pulse table, from the results `char` wrote; `-max` fails above a budget |
 | `gatewear merge` | merges cell Liberty files into one library (`make merge`) |
 | `gatewear stress` | per-PMOS NBTI threshold shifts from one operating point per input state |
-| `gatewear age` | the aged netlists and the aged library from the fresh library and the shifts (the g/h fit is planned) |
+| `gatewear age` | the aged netlists, the aged library and the gate-level g/h fit from the fresh library and the shifts |
 | `gatewear derate` | planned: per-cell OpenSTA derates from the fresh and aged libraries |
 
 ## Signoff
