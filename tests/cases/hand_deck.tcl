@@ -14,3 +14,20 @@ proc hand_deck_run {root cell deck name {extra {}}} {
     catch {exec sh -c {cd "$1" && ngspice -b "$2" 2>&1} sh $folder [file tail $deck]} log
     return $log
 }
+
+# Options of a check script as a dict, from its defaults and argv. An unknown
+# option stops the script with exit code 2.
+proc hand_options {prefix defaults arguments} {
+    set options $defaults
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} { puts "$prefix: unknown option $name"; exit 2 }
+        dict set options $name $value
+    }
+    return $options
+}
+
+# Ends a check script with a failure line.
+proc hand_stop {prefix message} {
+    puts "$prefix: $message"
+    exit 1
+}

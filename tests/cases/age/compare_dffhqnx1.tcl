@@ -19,17 +19,10 @@ set load 23.04
 set limit_pct 1.0
 set increase_pct 10.0
 
-set options [dict create -aged [file join $root lib aged10y] -fresh [file join $root lib fresh] \
-    -shifts [file join $root lib stress shifts.tcl] -hand "" -table ""]
-foreach {name value} $argv {
-    if {![dict exists $options $name]} { puts "aged hand check: unknown option $name"; exit 2 }
-    dict set options $name $value
-}
+set options [hand_options "aged hand check" [dict create -aged [file join $root lib aged10y] -fresh [file join $root lib fresh] \
+    -shifts [file join $root lib stress shifts.tcl] -hand "" -table ""] $argv]
 
-proc stop {message} {
-    puts "aged hand check: $message"
-    exit 1
-}
+proc stop {message} { hand_stop "aged hand check" $message }
 
 proc result_of {folder cell} {
     set path [file join $folder tt $cell.result]

@@ -17,16 +17,9 @@ set cell DFFHQNx1_ASAP7_75t_R
 set device M23
 set limit_pct 5.0
 
-set options [dict create -aged [file join $root lib aged10y] -pair "" -edge cell_rise]
-foreach {name value} $argv {
-    if {![dict exists $options $name]} { puts "pair hand check: unknown option $name"; exit 2 }
-    dict set options $name $value
-}
+set options [hand_options "pair hand check" [dict create -aged [file join $root lib aged10y] -pair "" -edge cell_rise] $argv]
 
-proc stop {message} {
-    puts "pair hand check: $message"
-    exit 1
-}
+proc stop {message} { hand_stop "pair hand check" $message }
 
 # the pair from the fit table, and the perturbation its header states
 set path [file join [dict get $options -aged] tt fit_table.txt]

@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 lappend auto_path [file join $root tcl]
 package require gatewear
+source [file join $root tests cases hand_deck.tcl]
 cd $root
 
 set cell DFFHQNx1_ASAP7_75t_R
@@ -20,16 +21,9 @@ set slew 28
 set load 4.1
 set limit_pct 25.0
 
-set options [dict create -aged lib/aged10y -fresh lib/fresh -shifts lib/stress/shifts_d09.tcl -estimate ""]
-foreach {name value} $argv {
-    if {![dict exists $options $name]} { puts "traditional check: unknown option $name"; exit 2 }
-    dict set options $name $value
-}
+set options [hand_options "traditional check" [dict create -aged lib/aged10y -fresh lib/fresh -shifts lib/stress/shifts_d09.tcl -estimate ""] $argv]
 
-proc stop {message} {
-    puts "traditional check: $message"
-    exit 1
-}
+proc stop {message} { hand_stop "traditional check" $message }
 
 set table [gw::fit::read_table [file join [dict get $options -aged] tt fit_table.txt]]
 if {![dict exists $table $cell $arc_label $edge paper]} { stop "the fit table holds no $edge of $cell $arc_label" }
