@@ -16,6 +16,11 @@ namespace eval gw::char {
     variable confirm_span 1.5
 }
 
+# 1 when a cell template has a constraint or pulse table.
+proc gw::char::has_cases {spec} {
+    expr {[llength [dict get $spec constraints]] + [llength [dict get $spec pulses]] > 0}
+}
+
 # With shifts (PMOS name to volts) every deck of the context runs on the aged
 # netlist instead of the prepared kit netlist.
 proc gw::char::context {cell corner {shifts {}}} {
@@ -951,7 +956,9 @@ proc gw::char::write_cases {path result command} {
     gw::write_text $path "[join $lines \n]\n"
 }
 
-proc gw::char::read_cases {path} {
+# A cell with no constraint or pulse table has an empty case file, which is
+# read only when required is 0.
+proc gw::char::read_cases {path {required 1}} {
     if {![file exists $path]} {
         gw::fail FILE "no case file $path (char writes it beside the library)"
     }
@@ -972,7 +979,7 @@ proc gw::char::read_cases {path} {
         }
         lappend cases $line
     }
-    if {[llength $cases] == 0} { gw::fail FORMAT "$path holds no case" }
+    if {[llength $cases] == 0 && $required} { gw::fail FORMAT "$path holds no case" }
     return $cases
 }
 

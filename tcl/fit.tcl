@@ -9,6 +9,7 @@ namespace eval gw::fit {
     variable unseen_slews {7 28 113 240}
     variable unseen_loads {1.0 4.1 16.3 35}
     variable low_load 2.0
+    variable high_fraction 0.9
     variable bound_pct 5.0
     variable bound_ps 2.0
     variable seeds {1 2}
@@ -84,22 +85,29 @@ proc gw::fit::predict {t0 slew coefficients shifts} {
     return $delay
 }
 
-# Unseen loads of a cell: any below the smallest load of its index is taken
-# at low_load instead.
+# Unseen loads of a cell, inside its own load index: one below the smallest
+# load of the index is taken at low_load, and one above the largest at
+# high_fraction of the largest (20.7 fF for the 23.04 fF of INVx1 and
+# NOR2xp33), which lies off the fit loads.
 proc gw::fit::unseen_loads {index} {
     variable unseen_loads
     variable low_load
+    variable high_fraction
     set smallest [lindex $index 0]
-    lmap load $unseen_loads { expr {$load < $smallest ? $low_load : $load} }
+    set largest [lindex $index end]
+    lmap load $unseen_loads {
+        expr {$load < $smallest ? $low_load : ($load > $largest ? $high_fraction * $largest : $load)}
+    }
 }
 
 # A shift set drawn with a fixed seed from a whole shift file ({cell {device
-# volts}}): each PMOS uniform from 0 to twice its shift, drawn in the order
-# of cell and device names.
+# volts}}): each PMOS uniform from 0 to twice its shift. Each cell draws from
+# the seed afresh, in the order of its device names, so its set does not
+# depend on the other cells of the file.
 proc gw::fit::random_set {shifts seed} {
-    expr {srand($seed)}
     set drawn [dict create]
     foreach cell [lsort [dict keys $shifts]] {
+        expr {srand($seed)}
         foreach device [lsort -dictionary [dict keys [dict get $shifts $cell]]] {
             dict set drawn $cell $device [expr {2.0 * [dict get $shifts $cell $device] * rand()}]
         }
@@ -341,6 +349,13 @@ proc gw::fit::read_table {path} {
     return $result
 }
 
+# A percentage with its sign, or a dash where there is none (no increase of
+# at least least_increase).
+proc gw::fit::signed_percent {value} {
+    if {$value eq ""} { return - }
+    return [format "%+.1f %%" $value]
+}
+
 # Bin names of math::statistics::histogram, whose bins end at each limit.
 proc gw::fit::bin_labels {limits} {
     set labels [list "[lindex $limits 0] or less"]
@@ -384,9 +399,10 @@ proc gw::fit::report {summaries rows sets uneven command commit} {
     foreach summary $summaries {
         lassign $summary cell arc edge misses_paper misses_extended error_paper error_extended increase_paper increase_extended
         set better [expr {abs($error_extended) < abs($error_paper) ? "slew term" : "paper"}]
-        append text [format "| %s | %s | %s | %d | %+.2f %% | %+.1f %% | %d | %+.2f %% | %+.1f %% | %s |\n" \
-            [string map {_ASAP7_75t_R ""} $cell] $arc $edge $misses_paper $error_paper $increase_paper \
-            $misses_extended $error_extended $increase_extended $better]
+        append text [format "| %s | %s | %s | %d | %+.2f %% | %s | %d | %+.2f %% | %s | %s |\n" \
+            [string map {_ASAP7_75t_R ""} $cell] $arc $edge $misses_paper $error_paper \
+            [signed_percent $increase_paper] $misses_extended $error_extended \
+            [signed_percent $increase_extended] $better]
         dict lappend worst paper $error_paper
         dict lappend worst extended $error_extended
     }
@@ -477,8 +493,8 @@ proc gw::fit::analyse {work} {
             if {$misses_paper == 0 && $misses_extended == 0} {
                 dict set kept $arc $edge [dict get $fit $arc $edge]
             } else {
-                lappend misses [format "%s %s %s: %d points beyond the bound, worst %+.2f %% (paper's form), %+.2f %% (slew term)" \
-                    $cell $arc $edge [expr {$misses_paper + $misses_extended}] $error_paper $error_extended]
+                lappend misses [format "%s %s %s: %d and %d unseen points beyond the bound, worst %+.2f %% and %+.2f %% (paper's form, slew term)" \
+                    $cell $arc $edge $misses_paper $misses_extended $error_paper $error_extended]
             }
         }
         dict set fits $cell $kept

@@ -148,11 +148,14 @@ proc gw::liberty::cell_group {context result} {
         append text "    \}\n"
     }
     set group [dict get $result group]
-    append text "    [dict get $group kind] ([join [dict get $group variables] ,]) \{\n"
-    dict for {name value} [dict get $group attributes] {
-        append text "      $name : \"$value\";\n"
+    if {[dict size $group]} {
+        append text "    [dict get $group kind] ([join [dict get $group variables] ,]) \{\n"
+        dict for {name value} [dict get $group attributes] {
+            append text "      $name : \"$value\";\n"
+        }
+        append text "    \}\n"
     }
-    append text "    \}\n  \}\n"
+    append text "  \}\n"
     return $text
 }
 
@@ -166,21 +169,50 @@ proc gw::liberty::cell_library {context result name {origin ""}} {
     return "$head[cell_group $context $result]\}\n"
 }
 
-# Joins per-cell libraries into one: the first header, then every cell group.
+# Table templates of a header, as {name text}. The kit names its delay
+# template per family (delay_template_7x7 in SEQ, delay_template_7x7_x1 in
+# INVBUF and SIMPLE), so a merged library needs the templates of every header.
+proc gw::liberty::templates {header} {
+    set result {}
+    set lines [split $header \n]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        if {[regexp {^  (lu_table_template|power_lut_template) \(([^)]+)\) \{$} [lindex $lines $index] -> kind name]} {
+            set stop $index
+            while {$stop < [llength $lines] && [lindex $lines $stop] ne "  \}"} { incr stop }
+            dict set result $name [join [lrange $lines $index $stop] \n]
+            set index $stop
+        }
+    }
+    return $result
+}
+
+# Joins per-cell libraries into one: the first header with the templates of
+# every other header added, then every cell group.
 proc gw::liberty::merge {name paths} {
     set header ""
     set cells ""
+    set extra ""
     foreach path $paths {
         set text [gw::read_text $path]
         set start [string first "\n  cell (" $text]
         set stop [string last "\n\}" $text]
         if {$start < 0 || $stop < $start} { gw::fail LIBERTY "$path holds no cell group" }
+        set own [string range $text 0 $start]
         if {$header eq ""} {
-            set header [string range $text 0 $start]
+            set header $own
             regsub {^library \([^)]*\)} $header "library ($name)" header
+            set known [templates $header]
+        }
+        dict for {template body} [templates $own] {
+            if {![dict exists $known $template]} {
+                dict set known $template $body
+                append extra "$body\n"
+            } elseif {[dict get $known $template] ne $body} {
+                gw::fail LIBERTY "$path defines the template $template differently from the libraries before it"
+            }
         }
         append cells [string range $text $start+1 $stop]
     }
     if {$header eq ""} { gw::fail LIBERTY "nothing to merge" }
-    return "$header$cells\}\n"
+    return "$header$extra$cells\}\n"
 }

@@ -9,8 +9,9 @@ namespace eval gw::stress {
 }
 
 # Signal probabilities as given on the command line: {PIN P ...}. Every input
-# pin of the cell must have exactly one value between 0 and 1.
-proc gw::stress::parse_probabilities {context text} {
+# pin of the cell must have exactly one value between 0 and 1. A pin of one
+# of the other cells of the same command (others) is passed over.
+proc gw::stress::parse_probabilities {context text {others {}}} {
     set cell [dict get $context cell]
     if {[catch {llength $text} count] || $count % 2} {
         gw::fail USAGE "-sp must be pin and probability pairs, got '$text'"
@@ -21,6 +22,7 @@ proc gw::stress::parse_probabilities {context text} {
     }
     set result [dict create]
     foreach {pin value} $text {
+        if {$pin ni $inputs && $pin in $others} continue
         if {$pin ni $inputs} { gw::fail USAGE "-sp names $pin, which is not an input of $cell (inputs: $inputs)" }
         if {![gw::is_number $value] || $value < 0 || $value > 1} {
             gw::fail USAGE "-sp gives $pin the probability '$value', which is not a number from 0 to 1"
@@ -50,7 +52,6 @@ proc gw::stress::states {context probabilities} {
         set vectors $next
     }
     set stored [dict get $spec stored]
-    set source [dict get $spec probability]
     set result {}
     foreach vector $vectors {
         set probability 1.0
@@ -58,6 +59,12 @@ proc gw::stress::states {context probabilities} {
             set p [dict get $probabilities $pin]
             set probability [expr {$probability * ($value ? $p : 1.0 - $p)}]
         }
+        # a gate without storage: the input vector is the whole state
+        if {$stored eq ""} {
+            if {$probability > 0.0} { lappend result [dict create inputs $vector probability $probability] }
+            continue
+        }
+        set source [dict get $spec probability]
         foreach q {0 1} {
             if {[transparent $spec $vector]} {
                 set pq [expr {$q == [dict get $vector $source] ? 1.0 : 0.0}]
@@ -106,10 +113,15 @@ proc gw::stress::state_deck {context state} {
     variable hold_ps
     set spec [dict get $context spec state]
     set stored [dict get $spec stored]
-    set write [dict get $spec write [dict get $state $stored]]
     set output [dict get $spec output]
+    if {$stored eq ""} {
+        set write [dict create init [dict get $state inputs] steps {}]
+    } else {
+        set write [dict get $spec write [dict get $state $stored]]
+    }
     set steps [dict get $write steps]
     foreach pin [dict get $spec order] {
+        if {$stored eq ""} break
         lappend steps [list $pin [dict get $state inputs $pin] $output]
     }
     set load [gw::char::small_load $context $output]
@@ -127,14 +139,20 @@ proc gw::stress::state_deck {context state} {
             "echo \"gwres $name \$&$name\""
         lappend names $name
     }
-    set label [join [lmap {pin value} [dict get $state inputs] {string cat $pin = $value}] { }]
-    set title "[dict get $context cell] stress state $label $stored=[dict get $state $stored]"
+    set title "[dict get $context cell] stress state [state_label $state $stored]"
     set deck [gw::deck::fill [gw::deck::template state] [dict create \
         head [gw::deck::head $title $context] sources [gw::char::source_lines $points] \
         output [string tolower $output] load [format %.6g [expr {$load * 1e-15}]] \
         step [seconds $::gw::char::time_step] stop [seconds $end] \
         max_step [seconds $::gw::stress::max_step_ps] measures [join $lines \n]]]
     return [list $deck $names $map]
+}
+
+# Inputs and stored value of a state, as "CLK=1 D=0 Q=0".
+proc gw::stress::state_label {state stored} {
+    set label [join [lmap {pin value} [dict get $state inputs] {string cat $pin = $value}] { }]
+    if {$stored ne ""} { append label " $stored=[dict get $state $stored]" }
+    return $label
 }
 
 # Operating point of one state: node -> volts.
@@ -223,7 +241,8 @@ proc gw::stress::cell {context probabilities years constants vth} {
         dict set shifts $name [gw::nbti::shift $mine $years $temperature $vth $constants]
     }
     return [dict create cell [dict get $context cell] states $rows shifts $shifts \
-        stacked [gw::netlist::stacked_pmos $prepared] vth $vth years $years probabilities $probabilities]
+        stacked [gw::netlist::stacked_pmos $prepared] vth $vth years $years probabilities $probabilities \
+        stored [dict get $context spec state stored]]
 }
 
 # Shift file: the corner the shifts were computed at, then one line
@@ -305,9 +324,7 @@ proc gw::stress::report {results constants vth vth_tt corner command commit} {
         }
         append text "$header\n$rule\n"
         foreach state [dict get $result states] {
-            set label [join [lmap {pin value} [dict get $state inputs] {string cat $pin = $value}] { }]
-            append label " Q=[dict get $state Q]"
-            set line "| $label | [format %.4g [dict get $state probability]] |"
+            set line "| [state_label $state [dict get $result stored]] | [format %.4g [dict get $state probability]] |"
             foreach entry [dict get $state devices] {
                 lassign $entry device v condition
                 append line [format " %.3f %s |" $v [letter $condition]]

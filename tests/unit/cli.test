@@ -221,6 +221,26 @@ test cli-stats-budget-garbled {a budget that is not a number is a usage error} -
     list $code $errors
 } -result {2 {gatewear stats: -max must be a positive number of runs a search, not '4.5runs'}}
 
+# A stand-in ngspice that fails every run: char must name each failed chain
+# of the cell, write no Liberty for it, and exit 1.
+test cli-char-failed-runs {failed runs name their chains and leave no Liberty} -body {
+    set bin [file join $scratch fake_bin]
+    gw::write_text [file join $bin ngspice] "#!/bin/sh\necho 'Error: nokit stand-in'\nexit 1\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    set saved $::env(PATH)
+    set ::env(PATH) "$bin:$saved"
+    try {
+        set folder [file join $scratch failed_runs]
+        file mkdir $folder
+        set code [catch {exec tclsh $gatewear char -cells [cells_file failed_runs {INVx1_ASAP7_75t_R}] -corner tt \
+            -out [file join $folder out] -build [file join $folder build] -jobs 1 2> [file join $folder stderr.txt]} output]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    list $code [llength [regexp -all -inline -line {^failed: INVx1_ASAP7_75t_R } $output]] \
+        [string match "*no result*" $output] [liberty_files failed_runs]
+} -result {1 2 0 {}}
+
 file delete -force $scratch
 catch {file delete [file dirname $scratch]}
 cleanupTests

@@ -86,11 +86,16 @@ test fit-predict-missing-shift {a PMOS of the fit with no shift fails} -body {
 
 # unseen loads and shift sets
 test fit-unseen-loads {a load below the cell's index is taken at 2 fF} -body {
-    list [gw::fit::unseen_loads {0.72 1.44}] [gw::fit::unseen_loads {1.44 2.88}] \
-        [gw::fit::unseen_loads {1.0 2.0}] [gw::fit::unseen_loads {1.0001 2.0}]
+    list [gw::fit::unseen_loads {0.72 46.08}] [gw::fit::unseen_loads {1.44 92.16}] \
+        [gw::fit::unseen_loads {1.0 46.08}] [gw::fit::unseen_loads {1.0001 46.08}]
 } -result {{1.0 4.1 16.3 35} {2.0 4.1 16.3 35} {1.0 4.1 16.3 35} {2.0 4.1 16.3 35}}
 
-test fit-random-set {a seed draws the same set each time, within 0 to twice each shift} -body {
+test fit-unseen-loads-high {a load above the cell's index is taken at 0.9 of its largest} -body {
+    list [gw::fit::unseen_loads {0.36 23.04}] [gw::fit::unseen_loads {0.36 35.0}] \
+        [gw::fit::unseen_loads {0.36 34.999}]
+} -match glob -result {{1.0 4.1 16.3 20.73*} {1.0 4.1 16.3 35} {1.0 4.1 16.3 31.49*}}
+
+test fit-random-set {a seed draws the same set each time, within 0 to twice each shift, and a cell's set needs no other cell} -body {
     set shifts {B_cell {M1 0.01 M2 0.02} A_cell {M9 0.03}}
     set first [gw::fit::random_set $shifts 1]
     set again [gw::fit::random_set $shifts 1]
@@ -101,8 +106,10 @@ test fit-random-set {a seed draws the same set each time, within 0 to twice each
             if {$value < 0 || $value > 2.0 * [dict get $shifts $cell $device]} { set inside 0 }
         }
     }
-    list [expr {$first eq $again}] [expr {$first ne $other}] $inside [dict keys $first]
-} -result {1 1 1 {A_cell B_cell}}
+    set alone [gw::fit::random_set [dict remove $shifts A_cell] 1]
+    list [expr {$first eq $again}] [expr {$first ne $other}] $inside [dict keys $first] \
+        [expr {[dict get $alone B_cell] eq [dict get $first B_cell]}]
+} -result {1 1 1 {A_cell B_cell} 1}
 
 # summary of the check
 proc row {direct paper extended {fresh 100.0} {t0 100.0}} {
@@ -142,6 +149,10 @@ test fit-uneven {a set is uneven when its largest shift is more than 0.1 % above
     list [gw::fit::uneven {M1 0.02 M2 0.02002}] [gw::fit::uneven {M1 0.02 M2 0.02003}] \
         [gw::fit::uneven {M1 0.02003 M2 0.02}]
 } -result {0 1 1}
+
+test fit-signed-percent {a percentage keeps its sign, and none is a dash} -body {
+    list [gw::fit::signed_percent 12.345] [gw::fit::signed_percent -0.04] [gw::fit::signed_percent ""]
+} -result {{+12.3 %} {-0.0 %} -}
 
 # fit table
 test fit-table-round-trip {a written table reads back to the same coefficients} -body {

@@ -56,4 +56,15 @@ test liberty-merge-nocell {a file with no cell group fails naming it} -body {
     gw::liberty::merge gatewear_tt [list [file join $cases first.lib] [file join $cases nocell.lib]]
 } -returnCodes error -result "[file join $cases nocell.lib] holds no cell group"
 
+test liberty-merge-templates {a template only a later file has is added once, before the cells} -body {
+    set text [gw::liberty::merge gatewear_tt [list [file join $cases tpl_seq.lib] [file join $cases tpl_inv.lib]]]
+    list [count $text {^  lu_table_template \(delay_template_7x7\) \{$}] \
+        [count $text {^  lu_table_template \(delay_template_7x7_x1\) \{$}] \
+        [expr {[string first delay_template_7x7_x1 $text] < [string first "cell (tiny_flop)" $text]}]
+} -result {1 1 1}
+
+test liberty-merge-template-clash {one template name with two bodies fails naming the file} -body {
+    gw::liberty::merge gatewear_tt [list [file join $cases tpl_seq.lib] [file join $cases tpl_clash.lib]]
+} -returnCodes error -result "[file join $cases tpl_clash.lib] defines the template delay_template_7x7 differently from the libraries before it"
+
 cleanupTests

@@ -49,6 +49,11 @@ test stress-sp-unknown-pin {a pin the cell does not have fails naming it} -body 
     gw::stress::parse_probabilities $latch {D 0.5 CLK 0.5 nokit_pin 0.5}
 } -returnCodes error -result {-sp names nokit_pin, which is not an input of DHLx2_ASAP7_75t_R (inputs: CLK D)}
 
+test stress-sp-other-cell {a pin of another cell of the command is passed over, one of none still fails} -body {
+    list [gw::stress::parse_probabilities $latch {D 0.5 CLK 0.5 A 0.25} {CLK D A}] \
+        [catch {gw::stress::parse_probabilities $latch {D 0.5 CLK 0.5 B 0.25} {CLK D A}} message] $message
+} -result {{D 0.5 CLK 0.5} 1 {-sp names B, which is not an input of DHLx2_ASAP7_75t_R (inputs: CLK D)}}
+
 test stress-sp-output-pin {an output pin is not an input} -body {
     gw::stress::parse_probabilities $latch {D 0.5 CLK 0.5 Q 0.5}
 } -returnCodes error -match glob -result {-sp names Q, which is not an input of *}
