@@ -95,7 +95,8 @@ Checks
   prepared netlist, with one parameter per PMOS from the shift file. The aged
   ``cell_rise`` entry must lie within 1 % of the hand deck, its increase over
   the fresh entry within 10 % of the hand deck's increase, and no aged
-  ``cell_rise`` entry of any cell may lie below the fresh one,
+  entry of the CLK to QN ``cell_rise`` table may lie below the fresh one (a
+  rule for this arc, not for every cell: ``doc/path_cells.rst``),
 * ``tests/cases/age/discriminates.tcl``, which shows the same check failing
   with the hand deck's shifts doubled, with them on the NMOS, and with the
   table's rise and fall entries swapped,
@@ -112,9 +113,11 @@ the arc lie below fresh.
 Results on the sample cells at TT
 ---------------------------------
 
-The figures below come from the CI run of commit 31c61d3 on a clean clone
+The figures below come from the CI run of commit dcc1459 on a clean clone
 (``.ci/run``, empty HOME). ``doc/age_tt.md`` is the ageing report that run
-wrote, and ``doc/stress_tt.md`` its stress report.
+wrote, and ``doc/stress_tt.md`` its stress report. They cover DHLx2 and
+DFFHQNx1; the path cells are in ``doc/path_cells.rst``. The figures of these
+two cells did not change from the first clean run of the age step (31c61d3).
 
 ====================================== ============ ======================== ========
 figure                                 fresh        aged                     limit
@@ -154,8 +157,9 @@ near the island.
 Run time
 --------
 
-On this machine with two jobs, ``age`` on the two sample cells took 5.3
-minutes in that run for 1940 runs (252 more came from the cache), against 7.2
-minutes and 2380 runs for ``char``. ``check`` on the aged library took 0.9
-minutes, and ``signoff run signoff/ci_aged.toml`` with the fault build 1.0
-minute. The whole run took 16.2 minutes.
+On this machine with two jobs, ``age`` took 5.3 minutes for 1940 runs on
+DHLx2 and DFFHQNx1 alone in the clean run of 31c61d3 (252 more came from the
+cache), against 7.2 minutes and 2380 runs for ``char``. With the fit and the
+path cells it took 11.9 minutes for 2305 runs in the run of dcc1459, of 27.6
+minutes in all. ``check`` on the aged library took 0.9 to 1.1 minutes, and
+``signoff run signoff/ci_aged.toml`` with the fault build 1.0 to 1.4 minutes.

@@ -113,7 +113,9 @@ where each point had its own before.
 Constraint, pulse and capacitance runs use the smallest load of the output's
 delay table, a 2 ps time step and ``.option gminsteps=5``. ``gatewear check``
 settles the time step on its own. Stress decks keep the default operating
-point, for the reason given under "Tables against the first version".
+point, for the reason given under "Tables against the first version". Delay
+decks skip the first Newton solve of the operating point
+(``.option noopiter``), for the reason given in ``doc/path_cells.rst``.
 
 Pulses narrower than their ramps
 --------------------------------

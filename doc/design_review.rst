@@ -4,7 +4,8 @@ Design review
 This table keeps the findings on the plan: R1 to R13 from the design review
 held before design work, D1 to D3 from a second reading of the plan and the
 specification, S1 to S5 from the review of the faster constraint search, and
-B1 and B2, which turned up while that search was built and measured. Each finding came with a failing case worked through the plan,
+B1 to B4, which turned up while the search, the aged library and the path
+cells were built and measured. Each finding came with a failing case worked through the plan,
 and the plan was changed where the case held. The last column names the test
 or run that covers the finding, or the step that will bring it.
 
@@ -229,3 +230,22 @@ or run that covers the finding, or the step that will bring it.
        that drives every stack node would remove the dependence.
      - The stress check in ``tests/run``. The pulse entries are named in
        ``doc/characterisation.rst``.
+   * - B3
+     - An operating point can come out wrong without an error. On the aged
+       NOR2xp33 at a 7 ps slew with one drawn shift set, the first Newton
+       solve ended at v(y) = 8.6e15 V, and the transient stopped at 10 fs.
+     - medium
+     - Delay decks go straight to gmin stepping (``.option noopiter``), which
+       changed no sample table beyond the sixth digit. Other decks keep their
+       operating point. A wrong operating point that does not stop the
+       transient would not be seen.
+     - The fit's check on unseen points in ``tests/run``
+       (``doc/path_cells.rst``).
+   * - B4
+     - ABC will not map onto a library of INVx1 and NOR2xp33 alone ("only 2
+       cell classes"), and with a third gate but no buffer its mapper stops.
+     - high
+     - BUFx2 joins the CI sample, and the mapping check needs it in every
+       library it maps onto.
+     - ``tests/cases/yosys/check_mapping.tcl`` and its discrimination in
+       ``tests/run``.

@@ -80,53 +80,60 @@ and fails when the estimate is doubled.
 Results on the sample cells at TT
 ---------------------------------
 
-The figures below come from the CI run of commit eb1d575 on a clean clone
-(``.ci/run``, empty HOME). ``doc/fit_tt.md`` is the fit report that run wrote,
-and ``doc/fit_histograms.png`` was drawn from its data by
-``doc/fit_histograms.gp`` (gnuplot), as ``tests/run`` draws it.
+The figures below come from the CI run of commit dcc1459 on a clean clone
+(``.ci/run``, empty HOME), with the five cells of ``cells/sample.txt``.
+``doc/fit_tt.md`` is the fit report that run wrote, and
+``doc/fit_histograms.png`` was drawn from its data by ``doc/fit_histograms.gp``
+(gnuplot), as ``tests/run`` draws it.
 
 ======================================== ================== ==================
 figure                                   paper's form       with slew term
 ======================================== ================== ==================
-worst error on unseen points             -9.52 %            -2.65 %
-the same without DHLx2 D to Q fall       -3.15 %            -2.65 %
-arcs and edges beyond 5 % or 2 ps        1 of 6 (15 points) none
-worst increase error                     +276.5 %           -58.2 %
+worst error on unseen points             -14.93 %           -11.49 %
+arcs and edges beyond 5 % or 2 ps        5 of 14            3 of 14
+worst error on the 9 that pass both      -3.90 %            -3.12 %
 DFFHQNx1 CLK to QN rise, increase error  +121.1 %           -22.8 %
 pair of M23 against the hand deck        g -0.04 %,         (not checked)
                                          h +0.16 %
 ======================================== ================== ==================
 
-Both forms keep the aged delay close, but only the form with a slew term
-follows the increase. The paper's form misses it by more than 100 % at the
-slow corners of every rising arc, as the scratch probe of the design review
-found (119 % on DFFHQNx1 CLK to QN rise at 240 ps and 1 fF, 121.1 % here).
-The slew term predicts the aged delay better on five of the six arcs and
-edges; on DFFHQNx1 CLK to QN fall the paper's form is ahead by 0.1 %.
+Both forms keep the aged delay of the flop and the latch close, but only the
+form with a slew term follows the increase. The paper's form misses it by more
+than 100 % at the slow corners of most arcs, as the scratch probe of the
+design review found (119 % on DFFHQNx1 CLK to QN rise at 240 ps and 1 fF,
+121.1 % here). The slew term predicts the aged delay better on ten of the
+fourteen arcs and edges.
 
-DHLx2 D to Q fall is the one miss: the paper's form puts it up to 9.52 %
-below the direct run at 15 of its unseen points. It is left out of the fit
-table and stands on ``signoff/pending``. With the slew term it keeps within
-1.44 %, so the miss lies in how the increase depends on the input slew, which
-t0 alone does not carry.
+Five arcs and edges miss and are left out of the fit table, each on
+``signoff/pending`` with its worst error: the falling edges of BUFx2 and of
+DHLx2 D to Q, where only the paper's form misses, and the rising edges of
+INVx1 and NOR2xp33, where both forms miss. On the single-stage gates the
+misses come at the slow input slews and small loads (INVx1 rise at 240 ps and
+1.0 fF with the ten-year set: -13.2 % with the paper's form, -5.9 % with the
+slew term). There t0 itself, read from the fresh table, lies 2.4 % below a
+direct fresh run (39.65 ps against 40.62 ps), which takes up half the bound
+before ageing is counted.
 
-At D 0.9 the shifts of the sample cells range only from 27.2 to 29.2 mV,
-because the duty-cycle factor is flat (``doc/stress.rst``). The traditional
-estimate there overestimates the increase by a median of 1.1 % to 4.9 % per
-arc against the form (6.2 % at most). With the random sets, where shifts range
-from 0 to twice the ten-year value, the median overestimate reaches 170 % to
-730 % on the falling edges, whose increases are small. A negative median (DHLx2
-CLK to Q fall, random1, -12.4 %) comes from PMOS whose shift speeds the arc
-up, so the worst shift on every PMOS is not always the slowest case.
+At D 0.9 the shifts of DHLx2 and DFFHQNx1 range only from 27.2 to 29.2 mV,
+because the duty-cycle factor is flat (``doc/stress.rst``), and the path
+cells do not see D. The traditional estimate there overestimates the
+increase by a median of 1.1 % to 4.9 % per arc against the form (6.2 % at
+most). With the random sets, where shifts range from 0 to twice the ten-year
+value, the median overestimate on the NOR2xp33 rising edges is 14.6 % to
+61.5 %, and it reaches several hundred percent on falling edges whose
+increases are small. A negative median comes from PMOS whose shift speeds
+the arc up, so the worst shift on every PMOS is not always the slowest case.
 
 The paper reports a model error of at most 1.8 % (Table 2, NOR3) and a
 traditional overestimate of 29.8 % (NOR2) to 50.0 % (NOR4), for NOR gates and
 an inverter in a 90 nm bulk CMOS model, with the error taken at one point a
-gate. Ours are an ASAP7 FinFET flip-flop and latch with parasitics, with the
-error taken at 16 unseen points an edge for each of six shift sets. The model
-errors are of the same order where the form holds (within 3.2 %), and our
-overestimate is far smaller at D 0.9 because the shifts barely differ. The
-NOR gates of the paper come with the path cells.
+gate and the shifts from its own stress model. Ours are ASAP7 FinFET cells
+with parasitics at 7 nm, with the error taken at 16 unseen points an edge for
+each of six shift sets. The model errors are of the same order where the form
+holds (within 3.9 %). On our NOR2xp33 the overestimate with the random sets
+brackets the paper's NOR2 figure, but our own stress model gives both PMOS of
+the stack the same shift at equal input probabilities (``doc/path_cells.rst``),
+so there the traditional estimate overestimates nothing.
 
-The fit adds 183 runs to ``age`` (2123 in all, against 1940 without it), and
-``age`` took 10.0 minutes of the 22.6-minute CI run.
+With the fit, ``age`` ran 2305 runs and took 11.9 minutes of the 27.6-minute
+CI run.

@@ -14,8 +14,9 @@ States
 
 A state is one input vector together with the stored value it can hold. Its
 probability is the product of the input probabilities and the probability of
-the stored value, which for both sample cells is SP(D). While a latch is
-transparent its Q equals D, so DHLx2 has six states and DFFHQNx1 eight.
+the stored value, which for DHLx2 and DFFHQNx1 is SP(D). While a latch is
+transparent its Q equals D, so DHLx2 has six states and DFFHQNx1 eight. A gate
+without storage (INVx1, NOR2xp33, BUFx2) has one state per input vector.
 States of zero probability are dropped before any stress condition is formed.
 
 The cell template says how each state is set up. The stored value is written
@@ -59,6 +60,12 @@ at SP 0.5), but the duty-cycle factor is flat (xi(0.25) equals xi(0.5)), so all
 0.911). The stacking effect of
 the model shows in these cells only through the duty cycle, and only where
 p_s is far from 0.25 to 0.5.
+
+The stacked PMOS of NOR2xp33 (M3, gate B, between M2 and Y) sees no partial
+stress either: with A high the node above it discharges through it into the
+low Y, and its V_sg is 29 mV. It is stressed only with both inputs low, so
+its duty cycle is 0.25 against 0.5 for M2, and both end at 27.3 mV
+(``doc/path_cells.rst``).
 
 Checks
 ------

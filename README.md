@@ -23,11 +23,13 @@ TT characterisation, `gatewear stats` with its budget of 4.5 runs a search,
 `gatewear check`, a hand-written deck for one setup point, `gatewear stress`
 with its hand-written check, `gatewear age` with the same stats and check on
 the aged library, its gate-level fit and the fit's check on unseen points,
-hand-written decks for one aged arc and one fitted pair, the fit histograms
-(gnuplot), and signoff on signoff/ci.toml and signoff/ci_aged.toml. It prints the minutes of each step
+hand-written decks for one aged arc, one fitted pair and one NOR2xp33 arc,
+the fit histograms (gnuplot), the Yosys mapping of a small design onto the
+fresh and aged libraries (checked in Icarus Verilog), and signoff on
+signoff/ci.toml and signoff/ci_aged.toml. It prints the minutes of each step
 and ends with a line `N passed, N failed`.
 
-The machine also needs ngspice, sta (OpenSTA), yosys and signoff on PATH, and
+The machine also needs ngspice, sta (OpenSTA), yosys, iverilog and signoff on PATH, and
 $PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
 `tcllib-critcl` gives a compiled sha256, because the pure Tcl one is slow.
 `char` writes lib/fresh/tt/CELL.lib and the merged lib/fresh/tt/gatewear_tt.lib.
@@ -37,7 +39,7 @@ cases), from which `check` and the aged search start. Build files go to build/.
 
 The NBTI shifts of the sample cells after ten years, and the aged library:
 
-    bin/gatewear stress -cells cells/sample.txt -sp "D 0.5 CLK 0.5" -years 10 -out lib/stress/shifts.tcl
+    bin/gatewear stress -cells cells/sample.txt -sp "D 0.5 CLK 0.5 A 0.5 B 0.5" -years 10 -out lib/stress/shifts.tcl
     bin/gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y
 
 `age` writes the aged netlists to build/aged/tt/CELL.sp, which signoff/ci_aged.toml

@@ -1,9 +1,13 @@
 # Increase from fresh to aged
 
-Made by `gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y` at commit 31c61d3. Each entry is the aged table less the fresh one at the same point, over every point of the table, in ps. The last column is the greatest increase of a delay or slew relative to its fresh value at the same point.
+Made by `gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y -unseen {lib/stress/shifts5y.tcl lib/stress/shifts20y.tcl lib/stress/shifts_d09.tcl}` at commit dcc1459. Each entry is the aged table less the fresh one at the same point, over every point of the table, in ps. The last column is the greatest increase of a delay or slew relative to its fresh value at the same point.
 
 | cell | arc | table | median (ps) | least (ps) | greatest (ps) | greatest (%) |
 |---|---|---|---|---|---|---|
+| BUFx2 | A to Y combinational | cell_rise | 2.66 | -0.28 | 17.32 | 8.45 |
+| BUFx2 | A to Y combinational | cell_fall | 2.42 | 1.05 | 14.06 | 18.99 |
+| BUFx2 | A to Y combinational | rise_transition | 4.04 | 0.24 | 30.99 | 7.47 |
+| BUFx2 | A to Y combinational | fall_transition | 0.15 | 0.04 | 0.98 | 4.84 |
 | DFFHQNx1 | CLK to QN rising_edge | cell_rise | 5.45 | 1.82 | 20.06 | 8.32 |
 | DFFHQNx1 | CLK to QN rising_edge | cell_fall | 3.12 | 1.13 | 3.62 | 5.32 |
 | DFFHQNx1 | CLK to QN rising_edge | rise_transition | 4.32 | 0.89 | 31.29 | 7.57 |
@@ -30,3 +34,15 @@ Made by `gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged
 | DHLx2 | CLK to D hold_falling | fall_constraint | -1.50 | -13.25 | 7.25 |  |
 | DHLx2 | CLK to CLK min_pulse_width when D | rise_constraint | 0.25 | -1.50 | 0.50 |  |
 | DHLx2 | CLK to CLK min_pulse_width when !D | rise_constraint | 0.25 | -1.25 | 1.50 |  |
+| INVx1 | A to Y combinational | cell_rise | 6.69 | 0.60 | 26.22 | 30.14 |
+| INVx1 | A to Y combinational | cell_fall | -0.01 | -2.84 | 0.03 | 0.26 |
+| INVx1 | A to Y combinational | rise_transition | 4.02 | 0.23 | 30.95 | 7.53 |
+| INVx1 | A to Y combinational | fall_transition | 0.00 | -0.04 | 0.80 | 1.39 |
+| NOR2xp33 | A to Y combinational | cell_rise | 8.73 | 1.06 | 41.29 | 36.08 |
+| NOR2xp33 | A to Y combinational | cell_fall | -0.05 | -3.05 | -0.03 | -0.02 |
+| NOR2xp33 | A to Y combinational | rise_transition | 6.31 | 0.78 | 51.24 | 8.62 |
+| NOR2xp33 | A to Y combinational | fall_transition | -0.14 | -0.16 | 0.78 | 0.99 |
+| NOR2xp33 | B to Y combinational | cell_rise | 8.63 | 1.08 | 39.06 | 31.01 |
+| NOR2xp33 | B to Y combinational | cell_fall | -0.04 | -3.00 | 0.04 | 0.3 |
+| NOR2xp33 | B to Y combinational | rise_transition | 6.45 | 0.60 | 51.24 | 8.62 |
+| NOR2xp33 | B to Y combinational | fall_transition | 0.00 | -0.04 | 0.96 | 1.35 |

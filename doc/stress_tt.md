@@ -1,6 +1,6 @@
 # NBTI stress at TT
 
-Made by `gatewear stress -cells cells/sample.txt -sp {D 0.5 CLK 0.5} -years 10 -corner TT -out lib/stress/shifts.tcl -report lib/stress/stress_report.md` at commit 31c61d3. Each state was simulated once in ngspice and every PMOS terminal read at the end of the hold.
+Made by `gatewear stress -cells cells/sample.txt -sp {D 0.5 CLK 0.5 A 0.5 B 0.5} -years 10 -corner TT -out lib/stress/shifts.tcl -report lib/stress/stress_report.md` at commit dcc1459. Each state was simulated once in ngspice and every PMOS terminal read at the end of the hold.
 
 ## Assumptions
 
@@ -83,4 +83,48 @@ Signal probabilities: D 0.5 CLK 0.5. Years: 10. Stacked PMOS are marked with a s
 | M21 | no | 0.5 | 27.320 |
 | M22 | no | 0.5 | 27.320 |
 | M23 | no | 0.5 | 27.320 |
+
+## INVx1_ASAP7_75t_R
+
+Signal probabilities: A 0.5. Years: 10. Stacked PMOS are marked with a star. Each entry is V_sg in volts and the condition (F full, P partial, R relaxed).
+
+| state | p | M1 |
+|---|---|---|
+| A=0 | 0.5 | 0.700 F |
+| A=1 | 0.5 | 0.000 R |
+
+| PMOS | stacked | duty cycle p_s | shift (mV) |
+|---|---|---|---|
+| M1 | no | 0.5 | 27.320 |
+
+## NOR2xp33_ASAP7_75t_R
+
+Signal probabilities: A 0.5 B 0.5. Years: 10. Stacked PMOS are marked with a star. Each entry is V_sg in volts and the condition (F full, P partial, R relaxed).
+
+| state | p | M2 | M3* |
+|---|---|---|---|
+| A=0 B=0 | 0.25 | 0.700 F | 0.700 F |
+| A=0 B=1 | 0.25 | 0.700 F | 0.000 R |
+| A=1 B=0 | 0.25 | 0.000 R | 0.029 R |
+| A=1 B=1 | 0.25 | 0.000 R | -0.029 R |
+
+| PMOS | stacked | duty cycle p_s | shift (mV) |
+|---|---|---|---|
+| M2 | no | 0.5 | 27.320 |
+| M3 | yes | 0.25 | 27.320 |
+
+## BUFx2_ASAP7_75t_R
+
+Signal probabilities: A 0.5. Years: 10. Stacked PMOS are marked with a star. Each entry is V_sg in volts and the condition (F full, P partial, R relaxed).
+
+| state | p | M3 | M4 | M5 |
+|---|---|---|---|---|
+| A=0 | 0.5 | 0.700 F | 0.000 R | 0.000 R |
+| A=1 | 0.5 | 0.000 R | 0.700 F | 0.700 F |
+
+| PMOS | stacked | duty cycle p_s | shift (mV) |
+|---|---|---|---|
+| M3 | no | 0.5 | 27.320 |
+| M4 | no | 0.5 | 27.320 |
+| M5 | no | 0.5 | 27.320 |
 
