@@ -31,3 +31,16 @@ proc hand_stop {prefix message} {
     puts "$prefix: $message"
     exit 1
 }
+
+# Runs each altered variant {name script arguments} of a check, which must
+# fail, prints what it said, and exits 1 when any variant passed.
+proc hand_altered {folder variants what} {
+    set missed 0
+    foreach {name script arguments} $variants {
+        set status [catch {exec tclsh [file join $folder $script] {*}$arguments} output]
+        foreach line [split $output \n] { puts "discrimination, $name: $line" }
+        if {!$status} { incr missed }
+    }
+    puts "discrimination: $missed of [expr {[llength $variants] / 3}] $what passed"
+    exit [expr {$missed > 0}]
+}

@@ -4,15 +4,9 @@
 # the table's rise and fall entries are swapped.
 
 set here [file dirname [file normalize [info script]]]
-set missed 0
-foreach {name arguments} {
-    doubled {-hand doubled}
-    nmos    {-hand nmos}
-    swapped {-table swapped}
-} {
-    set status [catch {exec tclsh [file join $here compare_dffhqnx1.tcl] {*}$arguments} output]
-    foreach line [split $output \n] { puts "discrimination, $name: $line" }
-    if {!$status} { incr missed }
-}
-puts "discrimination: $missed of 3 altered comparisons passed the aged hand check"
-exit [expr {$missed > 0}]
+source [file join [file dirname $here] hand_deck.tcl]
+hand_altered $here {
+    doubled compare_dffhqnx1.tcl {-hand doubled}
+    nmos    compare_dffhqnx1.tcl {-hand nmos}
+    swapped compare_dffhqnx1.tcl {-table swapped}
+} "altered comparisons of the aged hand check"

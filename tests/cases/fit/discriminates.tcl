@@ -4,17 +4,9 @@
 # estimate must fail when the estimated increase is doubled.
 
 set here [file dirname [file normalize [info script]]]
-set aged [lindex $argv 0]
-set extra [expr {$aged eq "" ? {} : [list -aged $aged]}]
-set missed 0
-foreach {name script arguments} {
+source [file join [file dirname $here] hand_deck.tcl]
+hand_altered $here {
     doubled     compare_pair.tcl {-pair doubled}
     edge        compare_pair.tcl {-edge cell_fall}
     traditional traditional.tcl  {-estimate doubled}
-} {
-    set status [catch {exec tclsh [file join $here $script] {*}$extra {*}$arguments} output]
-    foreach line [split $output \n] { puts "discrimination, $name: $line" }
-    if {!$status} { incr missed }
-}
-puts "discrimination: $missed of 3 altered comparisons passed"
-exit [expr {$missed > 0}]
+} "altered comparisons of the fit checks"

@@ -3,14 +3,8 @@
 # doubled and when it is taken from the other input.
 
 set here [file dirname [file normalize [info script]]]
-set missed 0
-foreach {name arguments} {
-    doubled {-table doubled}
-    swapped {-table swapped}
-} {
-    set status [catch {exec tclsh [file join $here compare_nor2.tcl] {*}$arguments} output]
-    foreach line [split $output \n] { puts "discrimination, $name: $line" }
-    if {!$status} { incr missed }
-}
-puts "discrimination: $missed of 2 altered entries passed the path cell hand check"
-exit [expr {$missed > 0}]
+source [file join [file dirname $here] hand_deck.tcl]
+hand_altered $here {
+    doubled compare_nor2.tcl {-table doubled}
+    swapped compare_nor2.tcl {-table swapped}
+} "altered entries of the path cell hand check"
