@@ -112,7 +112,8 @@ or run that covers the finding, or the step that will bring it.
      - medium
      - Absolute arrivals against OpenSTA with the aged library, ratios against
        ngspice.
-     - Derate step (not built yet, pending row ``plan:step:derate``).
+     - ``tests/cases/flop2flop/check_paths.tcl`` in ``tests/run``, and the
+       ``least_ratio`` fault of ``signoff/ci_aged.toml`` (``doc/derate.rst``).
    * - R12
      - "About 6 steps" a constraint point is the minimum, not the mean.
      - medium

@@ -25,7 +25,8 @@ with its hand-written check, `gatewear age` with the same stats and check on
 the aged library, its gate-level fit and the fit's check on unseen points,
 hand-written decks for one aged arc, one fitted pair and one NOR2xp33 arc,
 the fit histograms (gnuplot), the Yosys mapping of a small design onto the
-fresh and aged libraries (checked in Icarus Verilog), and signoff on
+fresh and aged libraries (checked in Icarus Verilog), `gatewear derate` with
+the flop-to-flop path checks against OpenSTA and ngspice, and signoff on
 signoff/ci.toml and signoff/ci_aged.toml. It prints the minutes of each step
 and ends with a line `N passed, N failed`.
 
@@ -42,6 +43,10 @@ The NBTI shifts of the sample cells after ten years, and the aged library:
     bin/gatewear stress -cells cells/sample.txt -sp "D 0.5 CLK 0.5 A 0.5 B 0.5" -years 10 -out lib/stress/shifts.tcl
     bin/gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y
 
+The late derates for OpenSTA, one `set_timing_derate` line per cell:
+
+    bin/gatewear derate -fresh lib/fresh -aged lib/aged10y -sdc lib/age10y.sdc
+
 `age` writes the aged netlists to build/aged/tt/CELL.sp, which signoff/ci_aged.toml
 simulates, and lib/aged10y/tt in the same form as lib/fresh/tt, with a report of
 the increase of every table (age_report.md). It also fits the paper's gate-level
@@ -57,7 +62,7 @@ as tests/run does with the 5-year, 20-year and D 0.9 sets.
 | `gatewear merge` | merges cell Liberty files into one library (`make merge`) |
 | `gatewear stress` | per-PMOS NBTI threshold shifts from one operating point per input state |
 | `gatewear age` | the aged netlists, the aged library and the gate-level g/h fit from the fresh library and the shifts |
-| `gatewear derate` | planned: per-cell OpenSTA derates from the fresh and aged libraries |
+| `gatewear derate` | per-cell OpenSTA late derates (SDC) from the fresh and aged libraries |
 
 ## Signoff
 
