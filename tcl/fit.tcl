@@ -142,6 +142,15 @@ proc gw::fit::jobs {context sets} {
     set devices [gw::netlist::pmos [dict get $context prepared]]
     set zero [dict create]
     foreach device $devices { dict set zero $device 0.0 }
+    set perturbed [dict create]
+    foreach device $devices {
+        dict set perturbed $device [gw::char::aged_context $context [dict replace $zero $device $perturbation]]
+    }
+    set aged [dict create]
+    foreach {name shifts} $sets {
+        if {[catch {gw::char::aged_context $context $shifts} found]} { gw::fail FIT "shift set $name: $found" }
+        dict set aged $name $found
+    }
     set jobs {}
     foreach arc [dict get $context spec delays] number [lsearch -all [dict get $context spec delays] *] {
         set label "$cell [arc_label $arc]"
@@ -152,15 +161,14 @@ proc gw::fit::jobs {context sets} {
         lappend jobs [list "$label fit, fresh" fit,$cell,$number,fresh \
             [list gw::fit::delays $context $arc $fit_slews $fit_loads]]
         foreach device $devices {
-            set perturbed [gw::char::aged_context $context [dict replace $zero $device $perturbation]]
             lappend jobs [list "$label fit, $device" fit,$cell,$number,pmos,$device \
-                [list gw::fit::delays $perturbed $arc $fit_slews $fit_loads]]
+                [list gw::fit::delays [dict get $perturbed $device] $arc $fit_slews $fit_loads]]
         }
         lappend jobs [list "$label unseen, fresh" unseen,$cell,$number,fresh \
             [list gw::fit::delays $context $arc $unseen_slews $unseen]]
-        foreach {name shifts} $sets {
+        dict for {name set_context} $aged {
             lappend jobs [list "$label unseen, $name" unseen,$cell,$number,set,$name \
-                [list gw::fit::delays [gw::char::aged_context $context $shifts] $arc $unseen_slews $unseen]]
+                [list gw::fit::delays $set_context $arc $unseen_slews $unseen]]
         }
     }
     return $jobs

@@ -40,7 +40,7 @@ proc gw::liberty::emit_item {item indent} {
 }
 
 # Library header re-emitted from the kit's parsed header groups.
-proc gw::liberty::header {header name {origin "gatewear char from ngspice runs of the kit netlist"}} {
+proc gw::liberty::header {header name origin} {
     set library [lindex [dict get $header groups] 0]
     if {[lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
         gw::fail LIBERTY "kit header does not start with a library group"
@@ -160,13 +160,8 @@ proc gw::liberty::cell_group {context result} {
 }
 
 # One complete library for one cell, readable on its own.
-proc gw::liberty::cell_library {context result name {origin ""}} {
-    if {$origin eq ""} {
-        set head [header [dict get $context header] $name]
-    } else {
-        set head [header [dict get $context header] $name $origin]
-    }
-    return "$head[cell_group $context $result]\}\n"
+proc gw::liberty::cell_library {context result name {origin "gatewear char from ngspice runs of the kit netlist"}} {
+    return "[header [dict get $context header] $name $origin][cell_group $context $result]\}\n"
 }
 
 # Table templates of a header, as {name text}. The kit names its delay

@@ -120,9 +120,10 @@ proc gw::stress::state_deck {context state} {
         set write [dict get $spec write [dict get $state $stored]]
     }
     set steps [dict get $write steps]
-    foreach pin [dict get $spec order] {
-        if {$stored eq ""} break
-        lappend steps [list $pin [dict get $state inputs $pin] $output]
+    if {$stored ne ""} {
+        foreach pin [dict get $spec order] {
+            lappend steps [list $pin [dict get $state inputs $pin] $output]
+        }
     }
     set load [gw::char::small_load $context $output]
     lassign [gw::char::schedule $context $steps 0 $load] events end
@@ -305,9 +306,10 @@ proc gw::stress::report {results constants vth vth_tt corner command commit} {
     append text [format "| V_th (pmos_rvt) | %.4f | V | our own DC sweep of one fin at a drain-source voltage of 50 mV: the gate-source voltage at which the drain current reaches 100 nA x W_eff / L |\n\n" $vth]
     set vsg [dict get $constants calibration_vsg value]
     set years [dict get $constants calibration_years value]
-    set full [gw::nbti::shift [list [list $vsg 1.0]] $years [dict get $constants T_TT value] $vth_tt $constants]
-    append text [format "With A solved at TT (|V_th| %.4f V), a PMOS under full DC stress at %g V and 25 C shifts by %.3f mV after %g years.\n\n" \
-        $vth_tt $vsg [expr {1000.0 * $full}] $years]
+    set temperature [dict get $constants T_TT value]
+    set full [gw::nbti::shift [list [list $vsg 1.0]] $years $temperature $vth_tt $constants]
+    append text [format "With A solved at TT (|V_th| %.4f V), a PMOS under full DC stress at %g V and %g K shifts by %.3f mV after %g years.\n\n" \
+        $vth_tt $vsg $temperature [expr {1000.0 * $full}] $years]
     foreach result $results {
         set cell [dict get $result cell]
         set stacked [dict get $result stacked]

@@ -149,7 +149,7 @@ test cli-check-no-result {check without a characterisation result fails naming t
 
 test cli-check-no-cases {check with a result but no case file stops naming the case file} -body {
     set folder [file join $::scratch check_cases]
-    gw::write_text [file join $folder lib tt DHLx2_ASAP7_75t_R.result] "cell DHLx2_ASAP7_75t_R\n"
+    gw::write_text [file join $folder lib tt DHLx2_ASAP7_75t_R.result] "cell DHLx2_ASAP7_75t_R timings {}\n"
     set errors [file join $folder stderr.txt]
     set code 0
     if {[catch {exec tclsh $::gatewear check -cells [cells_file check_cases {DHLx2_ASAP7_75t_R}] -corner TT \
