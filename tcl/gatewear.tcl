@@ -3,8 +3,8 @@ package require Tcl 8.6
 namespace eval gw {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach module {util kit netlist table search deck pool cell char liberty check nbti stress age fit derate} {
-    set path [file join [file dirname [info script]] $module.tcl]
-    if {[file exists $path]} { source $path }
+foreach module {util kit netlist table search deck pool cell char delay constraint pulse result
+        liberty check nbti stress age fit fit_report derate} {
+    source [file join [file dirname [info script]] $module.tcl]
 }
 package provide gatewear 0.1

@@ -164,7 +164,7 @@ proc run_stats {name results args} {
     set folder [file join $::scratch $name]
     set cells {}
     dict for {cell stats} $results {
-        gw::write_text [file join $folder lib tt $cell.result] "cell $cell stats [list $stats]\n"
+        gw::write_text [file join $folder lib tt $cell.result] "cell $cell timings {} stats [list $stats]\n"
         lappend cells $cell
     }
     set errors [file join $folder stderr.txt]

@@ -26,8 +26,8 @@ proc stop {message} { hand_stop "aged hand check" $message }
 
 proc result_of {folder cell} {
     set path [file join $folder tt $cell.result]
-    if {![file exists $path]} { stop "no result $path" }
-    return [gw::read_text $path]
+    if {[catch {gw::char::read_result $path $cell} result]} { stop $result }
+    return $result
 }
 
 proc clock_to_qn {result} {

@@ -16,9 +16,9 @@ set clock_slew 80
 
 # table value at the point
 set path [file join $lib tt $cell.result]
-if {![file exists $path]} { puts "constraint hand check: no result $path"; exit 1 }
+if {[catch {gw::char::read_result $path $cell} result]} { puts "constraint hand check: $result"; exit 1 }
 set table ""
-foreach timing [dict get [gw::read_text $path] timings] {
+foreach timing [dict get $result timings] {
     if {[dict get $timing timing_type] eq "setup_falling"} {
         set table [dict get $timing tables rise_constraint]
     }

@@ -32,7 +32,7 @@ set worst [tcl::mathfunc::max {*}[dict values $shifts]]
 set everywhere [dict map {device value} $shifts { set worst }]
 
 # t0 from the fresh table, as a user of the fit reads it
-set fresh_result [gw::read_text [file join [dict get $options -fresh] tt $cell.result]]
+set fresh_result [gw::char::read_result [file join [dict get $options -fresh] tt $cell.result] $cell]
 set timing [gw::age::fresh_timing $fresh_result QN CLK rising_edge ""]
 set t0 [gw::table::lookup [dict get $timing tables $edge] $slew $load]
 set estimate [expr {[gw::fit::predict $t0 $slew [dict get $table $cell $arc_label $edge paper] $everywhere] - $t0}]

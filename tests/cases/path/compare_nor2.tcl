@@ -22,8 +22,7 @@ set options [hand_options "path cell hand check" [dict create -lib [file join $r
 proc stop {message} { hand_stop "path cell hand check" $message }
 
 set path [file join [dict get $options -lib] tt $cell.result]
-if {![file exists $path]} { stop "no result $path" }
-set result [gw::read_text $path]
+if {[catch {gw::char::read_result $path $cell} result]} { stop $result }
 set related [expr {[dict get $options -table] eq "swapped" ? "B" : "A"}]
 set found ""
 foreach timing [dict get $result timings] {

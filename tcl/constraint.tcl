@@ -1,0 +1,207 @@
+# setup, hold and capture searches
+namespace eval gw::char {
+    variable constraint_step 2.0
+    variable ratio_limit 1.1
+    variable rail_fraction 0.1
+}
+
+# How each pass test places its data edge and what it reads: a setup offset
+# leads the clock edge and a hold offset lags it, so a larger offset is always
+# the easier one. A delay test measures from the named edge.
+proc gw::char::test_kind {test} {
+    switch -- $test {
+        flop_setup   { return {lead 1 judge delay from clock} }
+        latch_setup  { return {lead 1 judge delay from data} }
+        flop_capture { return {lead -1 judge delay from clock} }
+        flop_hold    { return {lead -1 judge quiet from ""} }
+        latch_hold   { return {lead -1 judge quiet from ""} }
+    }
+    gw::fail CELL "unknown constraint pass test '$test'"
+}
+
+# One run of a setup or hold case at one offset.
+proc gw::char::constraint_deck {context spec case data_slew clock_slew offset step} {
+    set test [dict get $case test]
+    set kind [test_kind $test]
+    set output [dict get $spec output]
+    set load [small_load $context $output]
+    lassign [prefix $context $case $load] events available
+    lassign [dict get $case data] data_pin data_value
+    lassign [dict get $case clock] clock_pin clock_value
+    lassign [ramp_parts $context $data_slew] data_half data_tail
+    lassign [ramp_parts $context $clock_slew] clock_half clock_tail
+    set lead [expr {[dict get $kind lead] * $offset}]
+    set clock_time [expr {$available + max($clock_half, $data_half + $lead)}]
+    set data_time [expr {$clock_time - $lead}]
+    lappend events [list $clock_pin $clock_time $clock_value $clock_slew] \
+        [list $data_pin $data_time $data_value $data_slew]
+    set end [expr {max($clock_time + $clock_tail, $data_time + $data_tail) + [settle $context $load]}]
+    set points [sources $context [dict get $case init] $events]
+
+    set out [string tolower $output]
+    set expect [dict get $case expect]
+    set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"}]
+    set names {vend}
+    set optional {}
+    if {[dict get $kind judge] eq "delay"} {
+        if {[dict get $kind from] eq "clock"} {
+            set from $clock_pin; set from_value $clock_value; set from_time [expr {$clock_time - $clock_half}]
+        } else {
+            set from $data_pin; set from_value $data_value; set from_time [expr {$data_time - $data_half}]
+        }
+        lassign [crossing $context $from $from_value] level input_edge
+        set out_edge [expr {$expect ? "rise" : "fall"}]
+        set out_level [threshold $context output_threshold_pct_$out_edge]
+        lappend lines "meas tran dq trig v([string tolower $from]) val=$level td=[ps $from_time] $input_edge=1 targ v($out) val=$out_level td=[ps $from_time] $out_edge=1" \
+            {echo "gwres dq $&dq"}
+        lappend names dq
+        lappend optional dq
+    } else {
+        set begin [expr {min($clock_time - $clock_half, $data_time - $data_half)}]
+        lappend lines "meas tran vmax max v($out) from=[ps $begin] to=[ps $end]" \
+            "meas tran vmin min v($out) from=[ps $begin] to=[ps $end]" \
+            {echo "gwres vmax $&vmax"} {echo "gwres vmin $&vmin"}
+        lappend names vmax vmin
+    }
+    set title "[dict get $context cell] [dict get $spec type] $test, $data_pin [format %g $data_slew] ps to $data_value, $clock_pin [format %g $clock_slew] ps, offset [format %.4f $offset] ps"
+    set deck [single_run $context $title $points $out $load $step $end $lines]
+    return [list $deck $names $optional]
+}
+
+proc gw::char::ample {context data_slew clock_slew} {
+    return [expr {[ramp_length $context $data_slew] + [ramp_length $context $clock_slew] + 100.0}]
+}
+
+proc gw::char::ramp_length {context slew} {
+    return [gw::deck::ramp_length $context $slew]
+}
+
+# Pass test of one run, as {pass MARGIN} or {fail MARGIN}. A delay test wants
+# the output at the expected rail at the end and a delay at most 1.1 times the
+# reference, and its margin is the delay left (ps). A quiet test wants the
+# output within 10 % of the expected rail over the whole window, and its
+# margin is the swing left (V). A delay run that fails on the end value or
+# never crosses has no margin (none).
+proc gw::char::judge {context judge expect values reference} {
+    variable ratio_limit
+    variable rail_fraction
+    set vdd [dict get $context vdd]
+    set rail [expr {$expect ? $vdd : 0.0}]
+    if {$judge eq "delay"} {
+        if {abs([dict get $values vend] - $rail) > $rail_fraction * $vdd} { return {fail none} }
+        if {![dict exists $values dq]} { return {fail none} }
+        set delay [dict get $values dq]
+        set margin [expr {($ratio_limit * $reference - $delay) * 1e12}]
+        if {$delay <= $ratio_limit * $reference} {
+            return [list pass [expr {max($margin, 0.0)}]]
+        }
+        return [list fail $margin]
+    }
+    if {$expect} {
+        set low [dict get $values vmin]
+        set margin [expr {$rail_fraction * $vdd - ($vdd - $low)}]
+        set pass [expr {$low >= (1.0 - $rail_fraction) * $vdd}]
+    } else {
+        set high [dict get $values vmax]
+        set margin [expr {$rail_fraction * $vdd - $high}]
+        set pass [expr {$high <= $rail_fraction * $vdd}]
+    }
+    if {$pass} { return [list pass [expr {max($margin, 0.0)}]] }
+    return [list fail $margin]
+}
+
+# Delay of the run with ample margin. The edge the delay is not measured from
+# settles long before the other and plays no part, so it is driven at the
+# auxiliary slew. The reference deck is then the same along a row or column
+# of the table, and the cache runs it once.
+proc gw::char::constraint_reference {context spec case data_slew clock_slew step} {
+    variable aux_slew
+    set kind [test_kind [dict get $case test]]
+    if {[dict get $kind judge] ne "delay"} { return "" }
+    if {[dict get $kind from] eq "clock"} { set data_slew $aux_slew } else { set clock_slew $aux_slew }
+    set offset [ample $context $data_slew $clock_slew]
+    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional
+    set values [gw::pool::simulate $deck $names $optional]
+    set expect [dict get $case expect]
+    set vdd [dict get $context vdd]
+    if {![dict exists $values dq]
+        || abs([dict get $values vend] - ($expect ? $vdd : 0.0)) > $::gw::char::rail_fraction * $vdd} {
+        gw::fail CHAR "[dict get $context cell] [dict get $spec type] [dict get $case test]: the reference run with ample margin does not write [dict get $spec output] to $expect"
+    }
+    return [dict get $values dq]
+}
+
+proc gw::char::constraint_probe {context spec case data_slew clock_slew step reference offset} {
+    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional
+    set values [gw::pool::simulate $deck $names $optional]
+    set judge [dict get [test_kind [dict get $case test]] judge]
+    return [judge $context $judge [dict get $case expect] $values $reference]
+}
+
+proc gw::char::case_name {context spec edge case data_slew clock_slew} {
+    return "[dict get $context cell] [dict get $spec type] $edge [dict get $case test] at [format %g $data_slew] ps and [format %g $clock_slew] ps"
+}
+
+# Search of one case at one point. Runs stay within the ample offset of the
+# reference run on either side. Returns {value runs}.
+proc gw::char::case_search {context spec edge case data_slew clock_slew guess step} {
+    set reference [constraint_reference $context $spec $case $data_slew $clock_slew $step]
+    set ample [ample $context $data_slew $clock_slew]
+    set probe [list gw::char::constraint_probe $context $spec $case $data_slew $clock_slew $step $reference]
+    set result [gw::search::threshold $probe $guess -lower [expr {-$ample}] -upper $ample \
+        -what [case_name $context $spec $edge $case $data_slew $clock_slew]]
+    return [list [dict get $result value] [dict get $result runs]]
+}
+
+# Every case of the edge at one point, each from its own guess. The table
+# takes the largest result, because the constraint must hold in every case.
+# Returns {largest runs values}.
+proc gw::char::constraint_point {context spec edge data_slew clock_slew guesses {step ""}} {
+    if {$step eq ""} { set step $::gw::char::constraint_step }
+    set cases [dict get $spec $edge]
+    if {[llength $guesses] != [llength $cases]} {
+        gw::fail CHAR "[dict get $context cell] [dict get $spec type] $edge: [llength $guesses] guesses for [llength $cases] cases"
+    }
+    set values {}
+    set runs 0
+    foreach case $cases guess $guesses {
+        lassign [case_search $context $spec $edge $case $data_slew $clock_slew $guess $step] value count
+        lappend values $value
+        incr runs $count
+    }
+    return [list [tcl::mathfunc::max {*}$values] $runs $values]
+}
+
+# One constraint table of one case, row after row. Each search starts from
+# the results around it: along the first row and down the first column by
+# extrapolation, inside the table by adding the step the row above made
+# between the same two columns. Returns the rows of results and the rows of
+# run counts.
+proc gw::char::constraint_table {context spec edge case data_slews clock_slews} {
+    set rows {}
+    set counts {}
+    set above {}
+    set column {}
+    foreach data_slew $data_slews {
+        set ys {}
+        set row_counts {}
+        foreach clock_slew $clock_slews index [lsearch -all $clock_slews *] {
+            if {[llength $above] == 0} {
+                set guess [gw::search::extrapolate $ys 10.0]
+            } elseif {$index == 0} {
+                set guess [gw::search::extrapolate $column 10.0]
+            } else {
+                set guess [expr {[lindex $ys end] + [lindex $above $index] - [lindex $above $index-1]}]
+            }
+            lassign [case_search $context $spec $edge $case $data_slew $clock_slew $guess \
+                $::gw::char::constraint_step] value count
+            lappend ys $value
+            lappend row_counts $count
+        }
+        lappend rows $ys
+        lappend counts $row_counts
+        lappend column [lindex $ys 0]
+        set above $ys
+    }
+    return [list $rows $counts]
+}

@@ -1,0 +1,191 @@
+# cell results: assembly, the CELL.result and CELL.cases files
+
+# Element-wise maximum of two tables of equal shape.
+proc gw::char::larger {first second} {
+    lmap row_a $first row_b $second {
+        lmap a $row_a b $row_b { expr {max($a, $b)} }
+    }
+}
+
+proc gw::char::result {key} {
+    variable results
+    if {![info exists results($key)]} { gw::fail CHAR "no result for $key" }
+    return $results($key)
+}
+
+# Sums the run counts of the first row and of the later rows of one table.
+proc gw::char::row_counts {counts} {
+    set first [lindex $counts 0]
+    set later [concat {*}[lrange $counts 1 end]]
+    return [list [llength $first] [tcl::mathop::+ 0 {*}$first] [llength $later] [tcl::mathop::+ 0 {*}$later]]
+}
+
+# Collects the finished parts of one cell into the form the Liberty writer
+# takes. The result also holds every case table on its own (cases), because
+# the aged search and the check start each case from its own value, and the
+# run counts of each table (stats).
+proc gw::char::assemble {context} {
+    set cell [dict get $context cell]
+    set timings {}
+    set cases {}
+    set stats [dict create delay {} constraint {} pulse {}]
+    set number -1
+    foreach arc [dict get $context spec delays] {
+        incr number
+        set done [result $cell,delay,$number]
+        lappend timings [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
+            timing_type [dict get $arc type] timing_sense [dict get $arc sense] \
+            when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}] \
+            tables [dict get $done tables]]
+        dict lappend stats delay [list "[dict get $arc related_pin] to [dict get $arc pin]" \
+            [dict get $done points] [dict get $done added]]
+    }
+    set number -1
+    foreach spec [dict get $context spec constraints] {
+        incr number
+        set tables [dict create]
+        foreach edge {rise fall} {
+            if {![dict exists $spec $edge]} continue
+            lassign [kit_index $context [dict get $spec pin] [dict get $spec related_pin] \
+                [dict get $spec type] ${edge}_constraint] data_slews clock_slews
+            set rows {}
+            set sums {0 0 0 0}
+            set references 0
+            foreach case [dict get $spec $edge] index [lsearch -all [dict get $spec $edge] *] {
+                lassign [result $cell,constraint,$number,$edge,$index] case_rows case_counts
+                set rows [expr {$index == 0 ? $case_rows : [larger $rows $case_rows]}]
+                set sums [lmap total $sums count [row_counts $case_counts] { expr {$total + $count} }]
+                set kind [test_kind [dict get $case test]]
+                if {[dict get $kind judge] eq "delay"} {
+                    incr references [llength [expr {[dict get $kind from] eq "clock" ? $clock_slews : $data_slews}]]
+                }
+                lappend cases [dict create timing_type [dict get $spec type] when "" edge $edge \
+                    test [dict get $case test] index_1 $data_slews index_2 $clock_slews values $case_rows]
+            }
+            dict set tables ${edge}_constraint [dict create index_1 $data_slews index_2 $clock_slews values $rows]
+            dict lappend stats constraint [list "[dict get $spec type] $edge" {*}$sums $references]
+        }
+        lappend timings [dict create pin [dict get $spec pin] related_pin [dict get $spec related_pin] \
+            timing_type [dict get $spec type] timing_sense "" when "" tables $tables]
+    }
+    set number -1
+    foreach spec [dict get $context spec pulses] {
+        incr number
+        set tables [dict create]
+        set pin [dict get $spec pin]
+        foreach edge {rise fall} {
+            if {![dict exists $spec $edge]} continue
+            lassign [kit_index $context $pin $pin min_pulse_width ${edge}_constraint [dict get $spec when]] slews
+            lassign [result $cell,pulse,$number,$edge] values counts
+            dict set tables ${edge}_constraint [dict create index_1 $slews values $values]
+            lappend cases [dict create timing_type min_pulse_width when [dict get $spec when] edge $edge \
+                test pulse index_1 $slews values $values]
+            dict lappend stats pulse [list "min_pulse_width when [dict get $spec when] $edge" [llength $counts] \
+                [tcl::mathop::+ 0 {*}$counts] [llength $counts]]
+        }
+        lappend timings [dict create pin $pin related_pin $pin timing_type min_pulse_width \
+            timing_sense "" when [dict get $spec when] tables $tables]
+    }
+    set pins [dict create]
+    dict for {pin spec} [dict get $context spec pins] {
+        if {[dict get $spec direction] eq "input"} {
+            lassign [result $cell,capacitance,$pin] rise fall
+            dict set spec rise_capacitance $rise
+            dict set spec fall_capacitance $fall
+            dict set spec capacitance [expr {max($rise, $fall)}]
+        }
+        dict set pins $pin $spec
+    }
+    return [dict create cell $cell corner [dict get $context corner] area [dict get $context area] \
+        pins $pins group [dict get $context spec group] timings $timings cases $cases stats $stats]
+}
+
+# The case tables are written beside the library, one dict a line.
+proc gw::char::write_cases {path result command} {
+    set lines [list "# Constraint and pulse results of every case of [dict get $result cell] at [dict get $result corner]" \
+        "# Generated by $command"]
+    foreach case [dict get $result cases] { lappend lines [list {*}$case] }
+    gw::write_text $path "[join $lines \n]\n"
+}
+
+# A cell with no constraint or pulse table has an empty case file, which is
+# read only when required is 0.
+proc gw::char::read_cases {path {required 1}} {
+    if {![file exists $path]} {
+        gw::fail FILE "no case file $path (char writes it beside the library)"
+    }
+    set cases {}
+    set number 0
+    foreach line [split [gw::read_text $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[catch {dict size $line}]} { gw::fail FORMAT "$path line $number: not a case entry" }
+        foreach key {timing_type when edge test index_1 values} {
+            if {![dict exists $line $key]} { gw::fail FORMAT "$path line $number: no $key" }
+        }
+        set values [concat {*}[dict get $line values]]
+        set indexes [dict get $line index_1]
+        if {[dict exists $line index_2]} { lappend indexes {*}[dict get $line index_2] }
+        foreach value [concat $values $indexes] {
+            if {![gw::is_number $value]} { gw::fail FORMAT "$path line $number: \"$value\" is not a number" }
+        }
+        lappend cases $line
+    }
+    if {[llength $cases] == 0 && $required} { gw::fail FORMAT "$path holds no case" }
+    return $cases
+}
+
+# The one case table of a case file with this type, condition, edge and test.
+proc gw::char::find_case {cases timing_type when edge test} {
+    set found {}
+    foreach case $cases {
+        if {[dict get $case timing_type] eq $timing_type && [dict get $case when] eq $when
+            && [dict get $case edge] eq $edge && [dict get $case test] eq $test} {
+            lappend found $case
+        }
+    }
+    if {[llength $found] != 1} {
+        set name "$timing_type[expr {$when ne "" ? " when $when" : ""}] $edge $test"
+        gw::fail CHECK "[llength $found] case tables for $name, expected one"
+    }
+    return [lindex $found 0]
+}
+
+# Value of one case table at a point, interpolated as the Liberty table is.
+proc gw::char::case_value {cases timing_type when edge test x {y ""}} {
+    set table [dict filter [find_case $cases $timing_type $when $edge $test] key index_1 index_2 values]
+    if {$y eq ""} { return [gw::table::lookup $table $x] }
+    return [gw::table::lookup $table $x $y]
+}
+
+# Characterisation result of one cell, checked to be one.
+proc gw::char::read_result {path cell} {
+    if {![file exists $path]} { gw::fail FILE "no characterisation result $path" }
+    set result [gw::read_text $path]
+    if {[catch {dict get $result timings}] || [catch {dict get $result cell} name] || $name ne $cell} {
+        gw::fail FORMAT "$path is not the characterisation result of $cell"
+    }
+    return $result
+}
+
+# Every file of one finished cell: the case tables, the result without them,
+# and the cell's own Liberty library.
+proc gw::char::write_cell {folder context result library command {origin ""}} {
+    set cell [dict get $result cell]
+    write_cases [file join $folder $cell.cases] $result $command
+    gw::write_text [file join $folder $cell.result] "[dict remove $result cases]\n"
+    set arguments [list $context $result $library]
+    if {$origin ne ""} { lappend arguments $origin }
+    gw::write_text [file join $folder $cell.lib] [gw::liberty::cell_library {*}$arguments]
+}
+
+# Cells of a corner folder: those with a characterisation result.
+proc gw::char::library_cells {folder} {
+    lsort [lmap path [glob -nocomplain -directory $folder *.result] {file rootname [file tail $path]}]
+}
+
+# The corner's merged library from the cell libraries of the folder.
+proc gw::char::merge {folder corner name cells} {
+    set paths [lmap cell $cells {file join $folder $cell.lib}]
+    gw::write_text [file join $folder gatewear_$corner.lib] [gw::liberty::merge $name $paths]
+}
