@@ -1,7 +1,7 @@
-# gatewear: library merge and test entry points
+# gatewear: library merge, the whole-library build and the test entry point
 GATEWEAR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))bin/gatewear
 
-.PHONY: merge test
+.PHONY: merge library test
 
 NAME ?= gatewear_$(CORNER)
 
@@ -10,6 +10,30 @@ NAME ?= gatewear_$(CORNER)
 merge:
 	$(GATEWEAR) merge -name $(NAME) -out $(OUT)/gatewear_$(CORNER).lib \
 		$(foreach cell,$(CELLS),$(OUT)/$(cell).lib)
+
+# make library: every cell of cells/library.txt, fresh and aged, with our own
+# checks and signoff on the whole-library configurations. TT only so far.
+LIBRARY_CELLS := cells/library.txt
+SP := D 0.5 CLK 0.5 A 0.5 B 0.5
+library:
+	$(GATEWEAR) char -cells $(LIBRARY_CELLS) -corner TT -out lib/fresh
+	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "$(SP)" -years 10 -corner TT \
+		-out lib/stress/shifts.tcl -report lib/stress/stress_report.md
+	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "$(SP)" -years 5 -corner TT \
+		-out lib/stress/shifts5y.tcl -report lib/stress/stress_report5y.md
+	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "$(SP)" -years 20 -corner TT \
+		-out lib/stress/shifts20y.tcl -report lib/stress/stress_report20y.md
+	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "D 0.9 CLK 0.5 A 0.5 B 0.5" -years 10 -corner TT \
+		-out lib/stress/shifts_d09.tcl -report lib/stress/stress_report_d09.md
+	$(GATEWEAR) age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y -cells $(LIBRARY_CELLS) \
+		-unseen "lib/stress/shifts5y.tcl lib/stress/shifts20y.tcl lib/stress/shifts_d09.tcl"
+	$(GATEWEAR) derate -fresh lib/fresh -aged lib/aged10y -sdc lib/age10y.sdc -cells $(LIBRARY_CELLS)
+	$(GATEWEAR) check -cells $(LIBRARY_CELLS) -corner TT -lib lib/fresh
+	$(GATEWEAR) check -cells $(LIBRARY_CELLS) -corner TT -lib lib/aged10y
+	$(GATEWEAR) stats -cells $(LIBRARY_CELLS) -corner TT -lib lib/fresh
+	$(GATEWEAR) stats -cells $(LIBRARY_CELLS) -corner TT -lib lib/aged10y
+	signoff run signoff/fresh.toml
+	signoff run signoff/aged.toml
 
 test:
 	tests/run

@@ -4,10 +4,12 @@ Design review
 This table keeps the findings on the plan: R1 to R13 from the design review
 held before design work, D1 to D3 from a second reading of the plan and the
 specification, S1 to S5 from the review of the faster constraint search, and
-B1 to B4, which turned up while the search, the aged library and the path
-cells were built and measured. Each finding came with a failing case worked through the plan,
+B1 to B5, which turned up while the search, the aged library, the path
+cells and the restart from a saved state were built and measured. Each finding came with a failing case worked through the plan,
 and the plan was changed where the case held. The last column names the test
-or run that covers the finding, or the step that will bring it.
+or run that covers the finding, or the step that will bring it. T1 to T5, from
+the review of the remaining cells, corners and library builds, stand in their
+own section below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +252,144 @@ or run that covers the finding, or the step that will bring it.
        library it maps onto.
      - ``tests/cases/yosys/check_mapping.tcl`` and its discrimination in
        ``tests/run``.
+   * - B5
+     - A probe that restarts from the saved prefix state with a ``.nodeset``
+       line for every node does not start in that state. The operating point
+       lets go of nodes that no input drives, and net 13 of DFFHQNx1 (between
+       M16 and M17) went from 0.15 V after the prefix to 0.67 V. At 40 ps by
+       40 ps the ``setup_rising`` fall entry moved from -1.0 to -2.75 ps and
+       the ``hold_rising`` entries by up to 1.75 ps, while runs with 500 and
+       3000 ps of quiet after the prefix left the setup entry at -1.0 ps.
+     - high
+     - The saved state is applied with ``.ic`` cards and no ``uic``. The
+       operating point is still solved, with every saved node held, so the
+       nodes inside the device models start consistent with the state, and a
+       node that no input drives keeps the charge the prefix left on it.
+       Every DFFHQNx1 constraint and pulse table then gave its full-prefix
+       value at 40 ps by 40 ps.
+     - ``restart-matches-full-prefix`` in ``tests/unit/restart.test``, and
+       ``gatewear check``, whose probes keep the full prefix. The table
+       comparison with the full-prefix tables is in
+       ``doc/characterisation.rst``.
+
+Review of the remaining cells, corners and library builds
+---------------------------------------------------------
+
+The plan gained the four remaining cells, constraint probes that restart from
+a saved prefix state, the SS and FF corners, ``make library`` with our own
+checks on every cell, a new gate for the fit and a larger CI sample. The whole
+plan, as changed, was then read against the requirements in an independent
+review. Facts were checked against the kit's Liberty and netlist and against
+the built project, the budgets were recomputed, and no simulation was run.
+Each finding was checked against the kit files or by arithmetic before the
+plan was changed. The fixes stand in the plan, gatewear architecture, in its
+sections "The other four cells", "Ageing", "Library builds and release",
+"Sign-off configurations" and "CI and budgets".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - T1
+     - The ``non_seq`` pass tests held for one direction only. The kit has
+       ``non_seq`` tables on RESETN related to SETN and on SETN related to
+       RESETN, and with both pins low QN is 0 (``clear_preset_var1 : L``). In
+       SETN's hold, RESETN is released first and SETN keeps QN at 0, so the
+       delay test sees no QN edge, the reference run fails and all three
+       tables stop. In SETN's setup, RESETN's preset raises QN, so the quiet
+       test fails even at the ample offset.
+     - high
+     - The pass test follows from the two pins, not from the timing type.
+       Where the expected end value of QN is its value with both pins low,
+       the test is a quiet one. Otherwise it is a delay test from the release
+       that leaves the other pin alone asserted. Both directions are built,
+       and the DFFASRHQNx1 CI part holds one table of each direction.
+     - Not built yet (pending row ``plan:cell:DFFASRHQNx1_ASAP7_75t_R``).
+       The issue "DFFASRHQNx1 at TT, fresh and aged" brings unit tests of
+       the test choice for all four ``non_seq`` tables, the DFFASRHQNx1 CI
+       part and a hand-written deck for one ``non_seq`` hold point.
+   * - T2
+     - The CI budget came to about 71 minutes. The restart from the written
+       state gains nothing where a probe has no prefix (DHLx2, the clock gate
+       and the asynchronous constraints, about half the new searches). The
+       first count also left out the delay, refinement and fit decks of the
+       new cells (about 600 decks) and signoff on four configurations.
+     - medium
+     - The five cells of the present sample stay whole in CI. Every other
+       cell, and DFFHQNx1 at SS and FF, enters CI as a CI part, a fixed set
+       of fresh tables named in the cell list that CI reads. The recount
+       comes to about 44 minutes against the budget of 45. Each issue
+       measures CI on a clean clone, and where CI runs over, the cost is
+       taken down by a cheaper run or a smaller CI part, never by dropping a
+       check of the five whole cells.
+     - ``tests/run`` prints the minutes of each step. The first CI part,
+       DFFLQx4 with CLK to Q, setup and hold of D (rise) and the low CLK
+       pulse with D high, is named in ``cells/ci.txt``. CI is measured on a
+       clean clone for each change of the sample, and the figure is given
+       with that change, not here.
+   * - T3
+     - The corner sample could not pass the Yosys mapping check. A library
+       of INVx1 and DFFHQNx1 alone fails ``check_mapping.tcl`` ("no
+       NOR2xp33"), because abc needs NOR2xp33 and BUFx2 (B4), and leaving
+       the check out at SS and FF would skip it silently.
+     - high
+     - NOR2xp33 and BUFx2 join the corner sample, and a library with no flop
+       is mapped with a combinational design.
+     - Not built yet (pending rows ``plan:corner:ss`` and
+       ``plan:corner:ff``). The issue that builds the SS and FF corners brings
+       NOR2xp33 and BUFx2 into the corner sample and maps a combinational design onto a
+       library with no flop, so that every library CI writes is mapped.
+   * - T4
+     - The fit gate moved to whichever form passed. INVx1 rise misses with
+       the paper's form (-14.93 %), while the slew-and-load form passes the
+       same 64 points, so that form would be named the arc's model and the
+       arc would leave the list. A form chosen on the check points is also
+       no longer measured on points it never saw.
+     - high
+     - The paper's form is gated at the unseen points, as the statement of
+       work asks, and an arc where it misses stays listed with its error. The
+       slew-and-load form was chosen in a study at those points, so it is
+       gated on a second grid that took no part in the choice. No form is
+       chosen per arc.
+     - Not built yet. The issue on the gate-level fit brings fit points
+       spanning each table, and the slew-and-load form gated on its own
+       grid.
+   * - T5
+     - The release rule could never be met, and a withheld cell failed
+       signoff. The ASYNC_DFFHx1 row never clears on this kit. A cell taken
+       out of one corner's library with no
+       ``fresh:liberty:CELL/ss/present`` row makes ``signoff/fresh.toml``
+       end in FAIL, not OPEN.
+     - medium
+     - The rule stands. No release is cut while the pending list holds a
+       row, and the ASYNC_DFFHx1 row gives this as the reason why none is
+       cut on this kit. ``make library`` writes the present row of every
+       cell it withholds, with the measured error as its reason.
+     - ``signoff/fresh.toml`` and ``signoff/aged.toml`` over the sample cells
+       and DFFLQx4 at TT, run by ``make library``. The ss and ff corners have
+       no ``lib`` in them yet and stand in the pending list. The rows of
+       withheld cells, and a unit test that a withheld cell gets its row,
+       come with the issue on SDFHx1 and ``make library`` (pending row
+       ``plan:step:release_checks``).
+
+Two counts were corrected in the same review, and the plan now uses the
+corrected values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - count
+     - first count
+     - corrected
+   * - searches of DFFASRHQNx1 at one corner
+     - 1,500
+     - about 940
+   * - fresh searches of the whole library at one corner
+     - 5,300
+     - about 4,000

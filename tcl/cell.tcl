@@ -92,19 +92,27 @@ proc gw::cell::dsl::state {stored args} {
 }
 
 # Reads the cell list file: one full cell name a line, # starts a comment.
-proc gw::cell::read_list {path} {
+# A name may be followed by the tables of a part of the cell, each a braced
+# table name (CLK to Q, setup_falling rise, min_pulse_width fall when D).
+# Returns the cells in order, each with its part (empty for the whole cell).
+proc gw::cell::read_parts {path} {
     if {![file exists $path]} { gw::fail FILE "cells file $path does not exist" }
-    set names {}
+    set cells [dict create]
     set number 0
     foreach line [split [gw::read_text $path] \n] {
         incr number
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
-        if {![regexp {^[A-Za-z0-9_]+$} $line]} {
+        if {[catch {lassign $line name} ] || ![regexp {^[A-Za-z0-9_]+$} $name]} {
             gw::fail CELL "$path line $number: '$line' is not a cell name"
         }
-        lappend names $line
+        if {[dict exists $cells $name]} { gw::fail CELL "$path line $number: $name is listed twice" }
+        dict set cells $name [lrange $line 1 end]
     }
-    if {[llength $names] == 0} { gw::fail CELL "cells file $path names no cell" }
-    return $names
+    if {[dict size $cells] == 0} { gw::fail CELL "cells file $path names no cell" }
+    return $cells
+}
+
+proc gw::cell::read_list {path} {
+    dict keys [read_parts $path]
 }

@@ -12,8 +12,9 @@ proc gw::char::has_cases {spec} {
 
 # With shifts (PMOS name to volts) every deck of the context runs on the aged
 # netlist instead of the prepared kit netlist.
-proc gw::char::context {cell corner {shifts {}}} {
+proc gw::char::context {cell corner {shifts {}} {part {}}} {
     set spec [gw::cell::load $cell]
+    if {[llength $part]} { set spec [part_spec $spec $part] }
     set library [gw::kit::library_file $corner [dict get $spec family]]
     set header [gw::kit::read_header $library]
     set prepared [gw::netlist::prepare $cell]
@@ -25,9 +26,51 @@ proc gw::char::context {cell corner {shifts {}}} {
     check_template $spec [gw::kit::cell_pins $library $cell] $prepared
     set context [dict create cell $cell corner [gw::corner_name $corner] spec $spec \
         library $library header $header prepared $prepared netlist_file $file \
-        vdd $vdd temp $temp tables $tables area [gw::kit::lef_area $lef $cell] shifts {}]
+        vdd $vdd temp $temp tables $tables area [gw::kit::lef_area $lef $cell] shifts {} restart 1 \
+        part $part]
     if {[dict size $shifts]} { set context [aged_context $context $shifts] }
     return $context
+}
+
+# Name of a template table as a cell list names it in a part.
+proc gw::char::table_name {kind spec {edge ""}} {
+    switch -- $kind {
+        delay {
+            set name "[dict get $spec related_pin] to [dict get $spec pin]"
+            if {[dict exists $spec when] && [dict get $spec when] ne ""} { append name " when [dict get $spec when]" }
+            return $name
+        }
+        constraint { return "[dict get $spec type] $edge" }
+        pulse { return "min_pulse_width $edge when [dict get $spec when]" }
+    }
+}
+
+# The template cut down to the tables of a part. Input capacitance stays,
+# because every input pin needs it.
+proc gw::char::part_spec {spec part} {
+    set kept {}
+    set delays {}
+    foreach arc [dict get $spec delays] {
+        set name [table_name delay $arc]
+        if {$name in $part} { lappend delays $arc; lappend kept $name }
+    }
+    foreach kind {constraint pulse} {
+        set entries {}
+        foreach entry [dict get $spec ${kind}s] {
+            foreach edge {rise fall} {
+                if {![dict exists $entry $edge]} continue
+                set name [table_name $kind $entry $edge]
+                if {$name in $part} { lappend kept $name } else { dict unset entry $edge }
+            }
+            if {[dict exists $entry rise] || [dict exists $entry fall]} { lappend entries $entry }
+        }
+        dict set spec ${kind}s $entries
+    }
+    dict set spec delays $delays
+    foreach name $part {
+        if {$name ni $kept} { gw::fail CELL "[dict get $spec name]: the part names the table '$name', which the template does not have" }
+    }
+    return $spec
 }
 
 # The same cell on its aged netlist, with shifts mapping every PMOS to volts.

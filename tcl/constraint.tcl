@@ -25,9 +25,12 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
     set kind [test_kind $test]
     set output [dict get $spec output]
     set load [small_load $context $output]
-    lassign [prefix $context $case $load] events available
     lassign [dict get $case data] data_pin data_value
     lassign [dict get $case clock] clock_pin clock_value
+    set what [case_name $context $spec [expr {$data_value ? "rise" : "fall"}] $case $data_slew $clock_slew]
+    set start [probe_start $context $case $output $load $step $what]
+    set events [dict get $start events]
+    set available [dict get $start available]
     lassign [ramp_parts $context $data_slew] data_half data_tail
     lassign [ramp_parts $context $clock_slew] clock_half clock_tail
     set lead [expr {[dict get $kind lead] * $offset}]
@@ -36,12 +39,13 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
     lappend events [list $clock_pin $clock_time $clock_value $clock_slew] \
         [list $data_pin $data_time $data_value $data_slew]
     set end [expr {max($clock_time + $clock_tail, $data_time + $data_tail) + [settle $context $load]}]
-    set points [sources $context [dict get $case init] $events]
+    set points [sources $context [dict get $start init] $events]
 
     set out [string tolower $output]
     set expect [dict get $case expect]
-    set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"}]
-    set names {vend}
+    set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"} \
+        {*}[dict get $start measures]]
+    set names [list vend {*}[dict get $start names]]
     set optional {}
     if {[dict get $kind judge] eq "delay"} {
         if {[dict get $kind from] eq "clock"} {
@@ -64,8 +68,8 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
         lappend names vmax vmin
     }
     set title "[dict get $context cell] [dict get $spec type] $test, $data_pin [format %g $data_slew] ps to $data_value, $clock_pin [format %g $clock_slew] ps, offset [format %.4f $offset] ps"
-    set deck [single_run $context $title $points $out $load $step $end $lines]
-    return [list $deck $names $optional]
+    set deck [single_run $context $title $points $out $load $step $end $lines [dict get $start include]]
+    return [list $deck $names $optional $start]
 }
 
 proc gw::char::ample {context data_slew clock_slew} {
@@ -120,8 +124,9 @@ proc gw::char::constraint_reference {context spec case data_slew clock_slew step
     if {[dict get $kind judge] ne "delay"} { return "" }
     if {[dict get $kind from] eq "clock"} { set data_slew $aux_slew } else { set clock_slew $aux_slew }
     set offset [ample $context $data_slew $clock_slew]
-    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional
+    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional start
     set values [gw::pool::simulate $deck $names $optional]
+    check_start $context $start $values
     set expect [dict get $case expect]
     set vdd [dict get $context vdd]
     if {![dict exists $values dq]
@@ -132,8 +137,9 @@ proc gw::char::constraint_reference {context spec case data_slew clock_slew step
 }
 
 proc gw::char::constraint_probe {context spec case data_slew clock_slew step reference offset} {
-    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional
+    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional start
     set values [gw::pool::simulate $deck $names $optional]
+    check_start $context $start $values
     set judge [dict get [test_kind [dict get $case test]] judge]
     return [judge $context $judge [dict get $case expect] $values $reference]
 }

@@ -230,9 +230,11 @@ proc gw::char::ramp_parts {context slew} {
 }
 
 # Deck with one transient, from templates/constraint.sp.
-proc gw::char::single_run {context title points output load step end lines} {
+proc gw::char::single_run {context title points output load step end lines {include ""}} {
+    set sources [source_lines $points]
+    if {$include ne ""} { append sources \n$include }
     return [gw::deck::fill [gw::deck::template constraint] [dict create \
-        head [gw::deck::head $title $context] sources [source_lines $points] \
+        head [gw::deck::head $title $context] sources $sources \
         output $output load [format %.6g [expr {$load * 1e-15}]] \
         step [ps $step] stop [ps $end] measures [join $lines \n]]]
 }

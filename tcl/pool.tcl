@@ -41,8 +41,22 @@ proc gw::pool::worker_script {build osdi} {
             close $channel
             set values [dict create]
             set problems {}
+            set saving 0
             foreach line [split $log \n] {
-                if {[regexp {^gwres (\S+)\s*(\S*)} $line -> name value]} {
+                if {$line eq "gwstate begin"} {
+                    set saving 1
+                    dict set values state {}
+                } elseif {$line eq "gwstate end"} {
+                    set saving 0
+                } elseif {$saving} {
+                    # one point prints as "name = value", several as "name = ( v1 v2 ... )"
+                    if {![regexp {^(\S+) = \(?\s*([^()]*?)\s*\)?\s*$} $line -> name points]
+                            || ![string is double -strict [lindex $points end]]} {
+                        lappend problems "unreadable state line: $line"
+                    } else {
+                        dict set values state $name [lindex $points end]
+                    }
+                } elseif {[regexp {^gwres (\S+)\s*(\S*)} $line -> name value]} {
                     if {[string is double -strict $value]} { dict set values $name $value }
                 } elseif {[regexp -nocase {error|fatal|abort|timestep too small} $line]} {
                     set allowed 0
@@ -52,6 +66,7 @@ proc gw::pool::worker_script {build osdi} {
                     if {!$allowed} { lappend problems [string trim $line] }
                 }
             }
+            if {$saving} { lappend problems "the saved state has no end line" }
             if {$status} { lappend problems "ngspice exited with an error: [string trim $message]" }
             foreach name $names {
                 if {![dict exists $values $name] && $name ni $optional} {

@@ -16,13 +16,16 @@ proc gw::char::pulse_deck {context spec edge slew width step} {
     if {$level == $leading} {
         gw::fail CELL "[dict get $context cell]: a $edge pulse on $pin must start from [expr {!$leading}]"
     }
-    lassign [prefix $context $case $load] events available
+    set start [probe_start $context $case $output $load $step \
+        "[dict get $context cell] min_pulse_width $edge when [dict get $spec when] at [format %g $slew] ps"]
+    set events [dict get $start events]
+    set available [dict get $start available]
     lassign [ramp_parts $context $slew] half tail
     set first [expr {$available + $half}]
     set second [expr {$first + $width}]
     lappend events [list $pin $first $leading $slew] [list $pin $second [expr {!$leading}] $slew]
     set end [expr {$second + $tail + [settle $context $load]}]
-    set points [sources $context [dict get $case init] $events]
+    set points [sources $context [dict get $start init] $events]
 
     if {[dict get $case from] eq "leading"} {
         set from_time [expr {$first - $half}]; set from_value $leading
@@ -35,16 +38,17 @@ proc gw::char::pulse_deck {context spec edge slew width step} {
     set out [string tolower $output]
     set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"} \
         "meas tran dq trig v([string tolower $pin]) val=$level_in td=[ps $from_time] $input_edge=1 targ v($out) val=[threshold $context output_threshold_pct_$out_edge] td=[ps $from_time] $out_edge=1" \
-        {echo "gwres dq $&dq"}]
+        {echo "gwres dq $&dq"} {*}[dict get $start measures]]
     set title "[dict get $context cell] min_pulse_width $edge when [dict get $spec when], $pin [format %g $slew] ps, width [format %.4f $width] ps"
-    set deck [single_run $context $title $points $out $load $step $end $lines]
-    return [list $deck {vend dq} {dq}]
+    set deck [single_run $context $title $points $out $load $step $end $lines [dict get $start include]]
+    return [list $deck [list vend dq {*}[dict get $start names]] {dq} $start]
 }
 
 proc gw::char::pulse_reference {context spec edge slew step} {
     set width [wide_pulse $context $slew]
-    lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional
+    lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional start
     set values [gw::pool::simulate $deck $names $optional]
+    check_start $context $start $values
     set vdd [dict get $context vdd]
     set expect [dict get $spec $edge expect]
     if {![dict exists $values dq] || abs([dict get $values vend] - ($expect ? $vdd : 0.0)) > $::gw::char::rail_fraction * $vdd} {
@@ -57,8 +61,9 @@ proc gw::char::pulse_reference {context spec edge slew step} {
 # times that of a wide pulse. A width of zero or less is no pulse and fails.
 proc gw::char::pulse_probe {context spec edge slew step reference width} {
     if {$width <= 0} { return {fail none} }
-    lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional
+    lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional start
     set values [gw::pool::simulate $deck $names $optional]
+    check_start $context $start $values
     return [judge $context delay [dict get $spec $edge expect] $values $reference]
 }
 

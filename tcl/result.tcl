@@ -97,7 +97,8 @@ proc gw::char::assemble {context} {
         dict set pins $pin $spec
     }
     return [dict create cell $cell corner [dict get $context corner] area [dict get $context area] \
-        pins $pins group [dict get $context spec group] timings $timings cases $cases stats $stats]
+        pins $pins group [dict get $context spec group] timings $timings cases $cases stats $stats \
+        part [dict get $context part]]
 }
 
 # The case tables are written beside the library, one dict a line.
@@ -156,6 +157,11 @@ proc gw::char::case_value {cases timing_type when edge test x {y ""}} {
     set table [dict filter [find_case $cases $timing_type $when $edge $test] key index_1 index_2 values]
     if {$y eq ""} { return [gw::table::lookup $table $x] }
     return [gw::table::lookup $table $x $y]
+}
+
+# The part of the cell that a result holds, empty for the whole cell.
+proc gw::char::result_part {result} {
+    expr {[dict exists $result part] ? [dict get $result part] : {}}
 }
 
 # Characterisation result of one cell, checked to be one.

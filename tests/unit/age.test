@@ -254,6 +254,16 @@ test age-cli-corner {shifts made at another corner fail naming both} -body {
     run_age corner $both [write_file corner.tcl "corner ss\n[join $good \n]\n"]
 } -result {1 {gatewear age: corner.tcl holds shifts for corner ss, the library is at tt}}
 
+test age-cli-cells-part {a cell list that names a part of a cell fails} -body {
+    run_age cells_part $both [write_file cells_part.tcl "[join $good \n]\n"] \
+        -cells [write_file cells_part.txt "$flop {CLK to QN}\n"]
+} -result {2 {gatewear age: cells_part.txt names a part of DFFHQNx1_ASAP7_75t_R; give whole cells}}
+
+test age-cli-cells-missing {a listed cell with no fresh result fails naming it} -body {
+    run_age cells_missing $both [write_file cells_missing.tcl "[join $good \n]\n"] \
+        -cells [write_file cells_missing.txt "$flop\nDFFLQx4_ASAP7_75t_R\n"]
+} -result {1 {gatewear age: DFFLQx4_ASAP7_75t_R of cells_missing.txt has no characterisation result in both/tt}}
+
 test age-cli-out-is-lib {an out folder that is the fresh library fails} -body {
     set folder [file join $scratch out_is_lib]
     file mkdir $folder

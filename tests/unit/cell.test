@@ -77,7 +77,31 @@ test cell-list-empty {a list with no names fails} -body {
     gw::cell::read_list [file join $cases empty.txt]
 } -returnCodes error -result "cells file [file join $cases empty.txt] names no cell"
 
-foreach cell {DHLx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} {
+test cell-parts-read {a part follows its cell name, a whole cell has none} -body {
+    gw::cell::read_parts [file join $cases part.txt]
+} -result {DHLx2_ASAP7_75t_R {} DFFHQNx1_ASAP7_75t_R {{CLK to QN} {setup_rising rise}}}
+
+test cell-parts-unclosed {a part with an unclosed brace fails naming its line} -body {
+    gw::cell::read_parts [file join $cases unclosed.txt]
+} -returnCodes error -match glob -result "[file join $cases unclosed.txt] line 2: *is not a cell name"
+
+test cell-parts-twice {a cell listed twice fails} -body {
+    gw::cell::read_parts [file join $cases twice.txt]
+} -returnCodes error -result "[file join $cases twice.txt] line 3: DHLx2_ASAP7_75t_R is listed twice"
+
+test cell-part-spec {a part keeps only the tables it names} -body {
+    set spec [gw::char::part_spec [gw::cell::load DFFHQNx1_ASAP7_75t_R] {{CLK to QN} {hold_rising fall} {min_pulse_width rise when !D}}]
+    list [lmap arc [dict get $spec delays] {gw::char::table_name delay $arc}] \
+        [lmap entry [dict get $spec constraints] {list [dict get $entry type] [dict exists $entry rise] [llength [dict get $entry fall]]}] \
+        [lmap entry [dict get $spec pulses] {list [dict get $entry when] [dict exists $entry rise] [dict exists $entry fall]}] \
+        [dict keys [dict get $spec capacitance]]
+} -result {{{CLK to QN}} {{hold_rising 0 2}} {{!D 1 0}} {CLK D}}
+
+test cell-part-unknown {a part that names a table the template lacks fails naming it} -body {
+    gw::char::part_spec [gw::cell::load DFFHQNx1_ASAP7_75t_R] {{CLK to QN} {setup_falling rise}}
+} -returnCodes error -result {DFFHQNx1_ASAP7_75t_R: the part names the table 'setup_falling rise', which the template does not have}
+
+foreach cell {DHLx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R DFFLQx4_ASAP7_75t_R} {
     test cell-kit-tables-$cell "$cell template and kit Liberty have the same tables" -body {
         set ours [template_tables [gw::cell::load $cell]]
         set theirs [kit_tables $cell]

@@ -99,6 +99,31 @@ test pool-optional {an optional measurement may be missing} -body {
     list [dict keys $values] [dict get $values vout]
 } -match glob -result {vout 0.5*}
 
+# A saved state as the prefix deck prints it, one vector a line
+proc state_deck {title lines} {
+    divider $title [join [list {echo "gwstate begin"} {*}[lmap line $lines {string cat "echo \"$line\""}]] \n]
+}
+
+test pool-state {a saved state takes the last value of each vector} -body {
+    set deck [state_deck "state" {"qn = 6.993900e-01" "xdut.n_13_1 = (  1.5e-01\t1.512e-01\t)" "gwstate end"}]
+    dict get [gw::pool::simulate $deck {vout state}] state
+} -result {qn 6.993900e-01 xdut.n_13_1 1.512e-01}
+
+test pool-state-garbled {a state line that is not a vector and a number fails the run} -body {
+    set deck [state_deck "garbled state" {"qn = high" "gwstate end"}]
+    list [catch {gw::pool::simulate $deck {vout state}} message] [string match "*unreadable state line: qn = high*" $message]
+} -result {1 1}
+
+test pool-state-unended {a state without its end line fails the run} -body {
+    set deck [state_deck "unended state" {"qn = 0.7"}]
+    list [catch {gw::pool::simulate $deck {vout state}} message] [regexp {unreadable state line|the saved state has no end line} $message]
+} -result {1 1}
+
+test pool-state-missing {a deck that saves no state fails when the state is asked for} -body {
+    set deck [divider "no state" ""]
+    list [catch {gw::pool::simulate $deck {vout state}} message] [string match "*measurement state failed*" $message]
+} -result {1 1}
+
 gw::pool::stop
 set gw::verbose $verbose
 file delete -force $build

@@ -19,8 +19,10 @@ The second installs the same packages and passes the tests:
     .ci/run
 
 `.ci/run` calls the test command `tests/run`, which runs the unit tests, the
-TT characterisation, `gatewear stats` with its budget of 4.5 runs a search,
-`gatewear check`, a hand-written deck for one setup point, `gatewear stress`
+TT characterisation of the cells in cells/ci.txt (the five sample cells whole
+and a fixed part of every other cell), `gatewear stats` with its budget of 4.5
+runs a search, `gatewear check`, hand-written decks for one DHLx2 and one
+DFFLQx4 setup point, `gatewear stress`
 with its hand-written check, `gatewear age` with the same stats and check on
 the aged library, its gate-level fit and the fit's check on unseen points,
 hand-written decks for one aged arc, one fitted pair and one NOR2xp33 arc,
@@ -33,19 +35,32 @@ and ends with a line `N passed, N failed`.
 The machine also needs ngspice, sta (OpenSTA), yosys, iverilog and signoff on PATH, and
 $PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
 `tcllib-critcl` gives a compiled sha256, because the pure Tcl one is slow.
-`char` writes lib/fresh/tt/CELL.lib and the merged lib/fresh/tt/gatewear_tt.lib.
+A cell list names one cell a line. A name followed by braced table names
+(`DFFLQx4_ASAP7_75t_R {CLK to Q} {setup_falling rise}`) asks for that part of
+the cell only, which is how CI keeps the cells beyond the sample within its
+time. `char` writes lib/fresh/tt/CELL.lib and the merged lib/fresh/tt/gatewear_tt.lib.
 Beside them, CELL.result holds the tables and run counts, and CELL.cases the
 table of every constraint case on its own (a DFFHQNx1 hold point has two
 cases), from which `check` and the aged search start. Build files go to build/.
+A constraint or pulse case whose stored value is written by a prefix runs that
+prefix once, saves every node voltage at its end (build/states), and starts
+each of its probes there with `.ic` cards, so a probe simulates only its own
+window.
 
 The NBTI shifts of the sample cells after ten years, and the aged library:
 
     bin/gatewear stress -cells cells/sample.txt -sp "D 0.5 CLK 0.5 A 0.5 B 0.5" -years 10 -out lib/stress/shifts.tcl
-    bin/gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y
+    bin/gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y -cells cells/sample.txt
 
 The late derates for OpenSTA, one `set_timing_derate` line per cell:
 
-    bin/gatewear derate -fresh lib/fresh -aged lib/aged10y -sdc lib/age10y.sdc
+    bin/gatewear derate -fresh lib/fresh -aged lib/aged10y -sdc lib/age10y.sdc -cells cells/sample.txt
+
+Without `-cells`, `age` and `derate` take every cell of the fresh library.
+The whole library (cells/library.txt) is built fresh and aged at TT, checked
+and signed off with signoff/fresh.toml and signoff/aged.toml by
+
+    make library
 
 `age` writes the aged netlists to build/aged/tt/CELL.sp, which signoff/ci_aged.toml
 simulates, and lib/aged10y/tt in the same form as lib/fresh/tt, with a report of
@@ -57,7 +72,7 @@ as tests/run does with the 5-year, 20-year and D 0.9 sets.
 | command | what it does |
 |---|---|
 | `gatewear char` | characterises the cells at one corner and writes Liberty |
-| `gatewear check` | our own constraint check: direct bisections, within 2 ps |
+| `gatewear check` | our own constraint check: direct bisections that run the full prefix, within 2 ps |
 | `gatewear stats` | runs a search per constraint and pulse table, from the results `char` wrote; `-max` fails above a budget |
 | `gatewear merge` | merges cell Liberty files into one library (`make merge`) |
 | `gatewear stress` | per-PMOS NBTI threshold shifts from one operating point per input state |
