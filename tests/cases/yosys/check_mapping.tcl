@@ -19,6 +19,7 @@ set flops 4
 set abc_script "+strash;&get -n;&fraig -x;&put;dc2;strash;&get -n;&dch -f;&nf;&put"
 
 proc fail {library message} {
+    if {[info exists ::env(TMPDIR)] && [string match /tmp/gwmap.* $::env(TMPDIR)]} { file delete -force $::env(TMPDIR) }
     puts "mapping check: $library: $message"
     exit 1
 }
@@ -47,7 +48,15 @@ foreach library $argv {
     set folder [file join $root build yosys [string map {/ _} [file tail [file dirname [file dirname $library]]]]]
     file delete -force $folder
     file mkdir $folder
+
+    # Temporary files go to a folder of this run, and abc reads the Liberty
+    # file without its SCL cache. By default abc's work folders and that cache
+    # sit under TMPDIR, shared by every Yosys run on the machine, and a failed
+    # rename into the cache is a warning. The folder stays under /tmp, because
+    # abc hangs with a TMPDIR of 45 characters or more when TERM is unset.
+    set ::env(TMPDIR) [exec mktemp -d /tmp/gwmap.XXXXXX]
     gw::write_text [file join $folder map.ys] [join [list \
+        "libcache -scl -disable" \
         "read_verilog [file join $here pipe.v]" \
         "synth -top pipe -flatten -noabc" \
         "dfflibmap -liberty $library" \
@@ -85,5 +94,6 @@ foreach library $argv {
     if {$mismatches} { fail $library "the mapped netlist differs from the RTL in $mismatches of $cycles cycles" }
     puts [format "mapping check: %s: %s, %d cycles equal to the RTL" $library \
         [join [lmap {type count} $used {string cat "$count $type"}] {, }] $cycles]
+    file delete -force $::env(TMPDIR)
 }
 puts "mapping check: pass"
