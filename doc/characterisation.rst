@@ -178,7 +178,8 @@ and 0.125 ps, until two results in a row agree within 0.25 ps. Each case
 starts from its own table in ``CELL.cases``, and the point takes the largest
 case as the table does. The table value (interpolated between grid points)
 must lie within 2 ps of that result. A search that never settles counts as a
-miss.
+miss. Every probe of the check runs its full prefix, so tables whose probes
+start from a saved state are checked against runs that do not.
 
 Because the check reuses our own deck generator, one point is also checked by
 a deck written out by hand. ``tests/cases/constraint/dhlx2_setup.sp`` drives
@@ -187,6 +188,18 @@ rising (10 ps) far ahead, 3 ps earlier than the table's ``setup_falling``
 rise value, and 3 ps later. The first two must capture D and the last must
 not. ``tests/cases/constraint/discriminates.tcl`` shows that the same check
 fails when that table entry is doubled, halved, or taken from the fall table.
+
+``tests/cases/constraint/dfflqx4_setup.sp`` does the same for the falling-edge
+flop at the same point of its ``setup_falling`` rise table. Each copy first
+writes Q low with a falling CLK edge, and the script stops if any copy has not
+stored it. With the table value of -26.0 ps the ample copy gives a CLK-to-Q
+delay of 100.05 ps, the copy 3 ps above passes at 106.86 ps (limit 110.05 ps)
+and the copy 3 ps below does not capture D. A scan of the hand deck puts its
+own edge between -24.25 ps (passes, 109.68 ps) and -25.25 ps (122.98 ps), so
+the table sits 1 to 1.75 ps below it. The hand deck drives straight ramps and
+the table's decks the kit's driver waveform, and the gap lies inside the
+3 ps step. The same companion shows the check failing on the entry doubled,
+halved and taken from the fall table.
 
 Runs per table
 --------------

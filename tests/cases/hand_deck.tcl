@@ -44,3 +44,22 @@ proc hand_altered {folder variants what} {
     puts "discrimination: $missed of [expr {[llength $variants] / 3}] $what passed"
     exit [expr {$missed > 0}]
 }
+
+# Entry of one constraint table of a characterisation result at a point of
+# its grid. A missing result, table or point ends the script with a failure
+# line under prefix.
+proc hand_table_entry {prefix lib cell timing_type table data_slew clock_slew} {
+    set path [file join $lib tt $cell.result]
+    if {[catch {gw::char::read_result $path $cell} result]} { hand_stop $prefix $result }
+    set found ""
+    foreach timing [dict get $result timings] {
+        if {[dict get $timing timing_type] eq $timing_type && [dict exists $timing tables $table]} {
+            set found [dict get $timing tables $table]
+        }
+    }
+    if {$found eq ""} { hand_stop $prefix "$path has no $timing_type $table table" }
+    set row [lsearch -exact -real [dict get $found index_1] $data_slew]
+    set column [lsearch -exact -real [dict get $found index_2] $clock_slew]
+    if {$row < 0 || $column < 0} { hand_stop $prefix "the table has no point at $data_slew ps, $clock_slew ps" }
+    return [lindex [dict get $found values] $row $column]
+}

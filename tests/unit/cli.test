@@ -238,8 +238,9 @@ test cli-char-failed-runs {failed runs name their chains and leave no Liberty} -
         set ::env(PATH) $saved
     }
     list $code [llength [regexp -all -inline -line {^failed: INVx1_ASAP7_75t_R } $output]] \
-        [string match "*no result*" $output] [liberty_files failed_runs]
-} -result {1 2 0 {}}
+        [string match "*no result*" $output] [liberty_files failed_runs] \
+        [regexp -line {^char tt: 0 of 1 cells written} $output]
+} -result {1 2 0 {} 1}
 
 file delete -force $scratch
 catch {file delete [file dirname $scratch]}

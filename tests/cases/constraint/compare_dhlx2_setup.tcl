@@ -15,22 +15,10 @@ set data_slew 10
 set clock_slew 80
 
 # table value at the point
-set path [file join $lib tt $cell.result]
-if {[catch {gw::char::read_result $path $cell} result]} { puts "constraint hand check: $result"; exit 1 }
-set table ""
-foreach timing [dict get $result timings] {
-    if {[dict get $timing timing_type] eq "setup_falling"} {
-        set table [dict get $timing tables rise_constraint]
-    }
-}
-if {$table eq ""} { puts "constraint hand check: $path has no setup_falling table"; exit 1 }
-set row [lsearch -exact -real [dict get $table index_1] $data_slew]
-set column [lsearch -exact -real [dict get $table index_2] $clock_slew]
-if {$row < 0 || $column < 0} { puts "constraint hand check: the table has no point at $data_slew ps, $clock_slew ps"; exit 1 }
-set value [lindex [dict get $table values] $row $column]
+source [file join $root tests cases hand_deck.tcl]
+set value [hand_table_entry "constraint hand check" $lib $cell setup_falling rise_constraint $data_slew $clock_slew]
 
 # hand deck run
-source [file join $root tests cases hand_deck.tcl]
 set log [hand_deck_run $root $cell [file join $here dhlx2_setup.sp] setup_dhlx2 \
     [dict create offset.inc ".param table_offset=[format %.4f $value]p\n"]]
 set runs [dict create]
