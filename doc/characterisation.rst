@@ -111,7 +111,8 @@ the table, and the cache runs it once, 42 reference runs for the sample cells
 where each point had its own before.
 
 Constraint, pulse and capacitance runs use the smallest load of the output's
-delay table, a 2 ps time step and ``.option gminsteps=5``. ``gatewear check``
+delay table, a 2 ps time step and ``.option gminsteps=5``. Flop probes start
+from the state their prefix wrote, as described below. ``gatewear check``
 settles the time step on its own. Stress decks keep the default operating
 point, for the reason given under "Tables against the first version". Delay
 decks skip the first Newton solve of the operating point
@@ -169,6 +170,96 @@ prefix is the largest part. Cutting its wait after the QN edge from 134 ps to
 46 ps saves another 7 %, but QN at the smallest load is still moving 46 ps
 after the CLK edge, so the prefix was left as it is.
 
+Probes that start from the written state
+----------------------------------------
+
+A flop's constraint or pulse probe spends about half its run writing the
+stored value (the prefix) and finding an operating point, and the prefix is
+the same for every point of a case: its edges use the 10 ps auxiliary slew and
+its load is the cell's smallest. So each case with a prefix runs it once, as a
+deck of its own (``templates/prefix.sp``), up to the time at which the
+probe's own edges would start. That deck prints every node voltage of its last
+time point, and ``char`` writes them as ``.ic`` cards to
+``build/states/SHA.sp``, named by the sha256 of the text. Each probe of the
+case includes that file, starts its sources at the levels the prefix left,
+and places its edges 5 ps after time zero. The prefix deck is cached like any
+other, and it runs again for another corner or netlist, so the aged probes
+start from a state written on the aged netlist. Cases without a prefix (the
+DHLx2 setup and hold cases) run as before.
+
+The cards are ``.ic`` without ``uic``. ngspice then still solves the
+operating point, with every saved node held at its voltage, so the nodes
+inside the BSIM-CMG instances start consistent with the state. We first used
+``.nodeset``, which only steers the operating point, and it did not give the
+prefix's state back: the operating point lets go of nodes that no input
+drives, and net 13 of DFFHQNx1 (between M16 and M17) went from 0.15 V after
+the prefix to 0.67 V. At 40 ps by 40 ps that moved the ``setup_rising`` fall
+entry from -1.0 to -2.75 ps and the hold entries by up to 1.75 ps. Runs with
+500 and 3000 ps of quiet after the full prefix left the setup entry at
+-1.0 ps, so the difference was the state, not a time step or a settling time
+(design review B5). With ``.ic`` every DFFHQNx1 table gave its full-prefix
+value at that point.
+
+Each probe measures its output at time zero, and a probe whose output lies
+more than 10 % of VDD from the rail the prefix stored stops the search with a
+message naming the case. A state file that is missing, that no longer hashes
+to its name, or that holds a line other than an ``.ic`` card stops it too, and
+so does a prefix that leaves its output away from both rails.
+``tests/unit/restart.test`` holds these cases, among them a saved state of
+the other rail, and a probe of DFFHQNx1 ``setup_rising`` at a 20 ps offset
+whose CLK-to-QN delay must match the full prefix within 0.1 ps.
+``gatewear check`` and the hand-written decks keep the full prefix.
+
+One deck of each kind, counted with ``valgrind --tool=callgrind`` (ngspice
+alone, instructions in billions), DFFHQNx1 at TT and 2 ps steps:
+
+========================================================== =========== ==============
+deck                                                       full prefix from the state
+========================================================== =========== ==============
+``setup_rising`` rise probe, 40 ps by 40 ps, 20 ps offset  2.02 G      1.01 G
+high CLK pulse with D high, 40 ps slew, 60 ps wide         2.40 G      0.97 G
+prefix of that setup case, run once a case                 \-          1.15 G
+CLK to QN delay deck, 40 ps slew, seven loads              41.5 G      unchanged
+capacitance of CLK with D low                              1.55 G      unchanged
+========================================================== =========== ==============
+
+The setup probe runs a 429 ps transient with the full prefix and 213 ps from
+the state.
+
+A probe from the state costs about half, because its operating point is
+taken with every node held and its transient covers the window alone. The
+prefix deck costs a little more than one full probe, so the restart pays from
+the second probe of a case on.
+
+``char`` and ``age`` of the five sample cells from an empty build folder,
+with two jobs, in clean clones of commit 448cf68 (full prefix) and commit
+909ec77 (from the state), run one after the other on this machine with no
+other simulation running (``gatewear stress`` ran between the two steps and
+is not counted):
+
+=============================== ====================== ======================== =====
+step                            full prefix (448cf68)  from the state (909ec77) ratio
+=============================== ====================== ======================== =====
+``char``                        824 s, 2446 runs       560 s, 2463 runs         0.68
+``age`` with the fit            1058 s, 2305 runs      709 s, 2329 runs         0.67
+both                            1882 s                 1269 s                   0.67
+=============================== ====================== ======================== =====
+
+The delay, refinement, capacitance and fit decks, the latch cases and the
+reference runs are unchanged, which is why the whole gains a third where the
+flop probes gain a half. The extra runs are the 12 prefix decks, fresh and aged
+alike, and 5 fresh and 12 aged search runs: 4.23 runs a search fresh (4.22
+before) and 3.46 aged (3.43).
+
+Every constraint and pulse entry of the two runs agrees within 0.25 ps, the
+grid step of the search: of 434 fresh entries 6 moved by 0.25 ps and the rest
+not at all, and of 434 aged entries 12 moved by 0.25 ps. No entry was further
+off, so none needed the run at a 0.125 ps step with the full prefix that we
+kept for that case. ``gatewear check`` (full prefix) on the fresh tables of
+the same code found all 28 points within 2 ps, the largest difference again
+1.5 ps at the point between grid points of the DFFHQNx1 high pulse with D
+high.
+
 Our own constraint check
 ------------------------
 
@@ -192,14 +283,12 @@ fails when that table entry is doubled, halved, or taken from the fall table.
 ``tests/cases/constraint/dfflqx4_setup.sp`` does the same for the falling-edge
 flop at the same point of its ``setup_falling`` rise table. Each copy first
 writes Q low with a falling CLK edge, and the script stops if any copy has not
-stored it. With the table value of -26.0 ps the ample copy gives a CLK-to-Q
-delay of 100.05 ps, the copy 3 ps above passes at 106.86 ps (limit 110.05 ps)
-and the copy 3 ps below does not capture D. A scan of the hand deck puts its
-own edge between -24.25 ps (passes, 109.68 ps) and -25.25 ps (122.98 ps), so
-the table sits 1 to 1.75 ps below it. The hand deck drives straight ramps and
-the table's decks the kit's driver waveform, and the gap lies inside the
-3 ps step. The same companion shows the check failing on the entry doubled,
-halved and taken from the fall table.
+stored it. On the CI part of DFFLQx4 built at commit 65dd15f the table holds
+-26.0 ps there. The ample copy gives a CLK-to-Q delay of 100.05 ps, the copy
+3 ps above passes at 106.86 ps (limit 110.05 ps), and the copy 3 ps below
+does not capture D. The hand deck drives straight ramps and the table's decks
+the kit's driver waveform. The same companion shows the check failing on the
+entry doubled, halved and taken from the fall table.
 
 Runs per table
 --------------
@@ -229,7 +318,6 @@ DFFHQNx1_ASAP7_75t_R        min_pulse_width when D rise             7     55    
 DFFHQNx1_ASAP7_75t_R        min_pulse_width when D fall             7     70      -      -  10.00          7
 DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D rise            7     56      -      -   8.00          7
 DFFHQNx1_ASAP7_75t_R        min_pulse_width when !D fall            7     70      -      -  10.00          7
-=========================== ================================ ======== ====== ====== ====== ====== ==========
 all                         runs a search: 4.22                   532   2245   5.69   3.55   8.45         84
 =========================== ================================ ======== ====== ====== ====== ====== ==========
 
@@ -306,6 +394,10 @@ gives a full-swing pulse of unclipped width with a CLK-to-GCLK delay at most
 1.1 times the delay with ample margin. Reading GCLK only at the end of the
 window would pass a glitch or a late pulse.
 
-CI runs ``gatewear check`` on the sample cells at TT only. The release target
-must run it, and the fit check, on every cell at every corner, fresh and aged,
-and leave out any cell that misses. Both items stand in ``signoff/pending``.
+CI runs ``gatewear check`` on the cells of ``cells/ci.txt`` at TT: the five
+sample cells whole and the CI part of DFFLQx4 (CLK to Q, setup and hold of a
+rising D, the setup of a falling D, and the low CLK pulse with D high).
+``make library`` runs it on every cell of ``cells/library.txt`` at TT, fresh
+and aged, and stops at a miss. The release target must also run the fit
+check on every cell at every corner and leave out any cell that misses, and
+that stands in ``signoff/pending``.

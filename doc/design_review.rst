@@ -328,8 +328,9 @@ sections "The other four cells", "Ageing", "Library builds and release",
        taken down by a cheaper run or a smaller CI part, never by dropping a
        check of the five whole cells.
      - ``tests/run`` prints the minutes of each step. The first CI part,
-       DFFLQx4 with CLK to Q, setup and hold of D (rise) and the low CLK
-       pulse with D high, is named in ``cells/ci.txt``. CI is measured on a
+       DFFLQx4 with CLK to Q, setup and hold of D (rise), the setup of a
+       falling D (for the hand check's companion) and the low CLK pulse with
+       D high, is named in ``cells/ci.txt``. CI is measured on a
        clean clone for each change of the sample, and the figure is given
        with that change, not here.
    * - T3

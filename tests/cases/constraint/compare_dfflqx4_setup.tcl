@@ -47,7 +47,12 @@ if {![passes [dict get $runs ample] $reference]} {
 }
 set above [passes [dict get $runs above] $reference]
 set below [passes [dict get $runs below] $reference]
-puts [format "constraint hand check: table %.3f ps at D %s ps, CLK %s ps; ample delay %.2f ps; 3 ps above %s, 3 ps below %s" \
+proc delay {run} {
+    set dq [lindex $run 2]
+    expr {[string is double -strict $dq] ? [format "%.2f ps" [expr {$dq * 1e12}]] : "none"}
+}
+puts [format "constraint hand check: table %.3f ps at D %s ps, CLK %s ps; ample delay %.2f ps; 3 ps above %s (delay %s), 3 ps below %s (delay %s)" \
     $value $data_slew $clock_slew [expr {$reference * 1e12}] \
-    [expr {$above ? "passes" : "fails"}] [expr {$below ? "passes" : "fails"}]]
+    [expr {$above ? "passes" : "fails"}] [delay [dict get $runs above]] \
+    [expr {$below ? "passes" : "fails"}] [delay [dict get $runs below]]]
 exit [expr {!$above || $below}]
