@@ -283,7 +283,7 @@ fails when that table entry is doubled, halved, or taken from the fall table.
 ``tests/cases/constraint/dfflqx4_setup.sp`` does the same for the falling-edge
 flop at the same point of its ``setup_falling`` rise table. Each copy first
 writes Q low with a falling CLK edge, and the script stops if any copy has not
-stored it. On the CI part of DFFLQx4 built at commit 65dd15f the table holds
+stored it. In the clean-clone CI run of commit 45be72d the table holds
 -26.0 ps there. The ample copy gives a CLK-to-Q delay of 100.05 ps, the copy
 3 ps above passes at 106.86 ps (limit 110.05 ps), and the copy 3 ps below
 does not capture D. The hand deck drives straight ramps and the table's decks

@@ -159,6 +159,19 @@ test cli-check-no-cases {check with a result but no case file stops naming the c
     list $code [string map [list $folder FOLDER] [string trim [gw::read_text $errors]]]
 } -result {1 {gatewear check: no case file FOLDER/lib/tt/DHLx2_ASAP7_75t_R.cases (char writes it beside the library)}}
 
+test cli-check-other-part {check of a result that holds another part than the cell list names stops} -body {
+    set folder [file join $::scratch check_part]
+    gw::write_text [file join $folder lib tt DHLx2_ASAP7_75t_R.result] \
+        "cell DHLx2_ASAP7_75t_R timings {} part {{CLK to Q}}\n"
+    set errors [file join $folder stderr.txt]
+    set code 0
+    if {[catch {exec tclsh $::gatewear check -cells [cells_file check_part {DHLx2_ASAP7_75t_R}] -corner TT \
+            -lib [file join $folder lib] -build [file join $folder build] 2> $errors} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    list $code [string map [list $folder FOLDER] [string trim [gw::read_text $errors]]]
+} -result {1 {gatewear check: FOLDER/lib/tt/DHLx2_ASAP7_75t_R.result holds the part {{CLK to Q}}, the cell list names {}}}
+
 # Runs gatewear stats on result files written here; returns {exit stdout stderr}.
 proc run_stats {name results args} {
     set folder [file join $::scratch $name]
