@@ -103,7 +103,7 @@ proc gw::cell::read_parts {path} {
         incr number
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
-        if {[catch {lassign $line name} ] || ![regexp {^[A-Za-z0-9_]+$} $name]} {
+        if {[catch {lassign $line name}] || ![regexp {^[A-Za-z0-9_]+$} $name]} {
             gw::fail CELL "$path line $number: '$line' is not a cell name"
         }
         if {[dict exists $cells $name]} { gw::fail CELL "$path line $number: $name is listed twice" }

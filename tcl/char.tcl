@@ -133,8 +133,7 @@ proc gw::char::parts {context} {
     set number -1
     foreach arc [dict get $context spec delays] {
         incr number
-        lappend parts [dict create kind delay key $cell,delay,$number arc $arc \
-            label "[dict get $arc related_pin] to [dict get $arc pin]"]
+        lappend parts [dict create kind delay key $cell,delay,$number arc $arc label [table_name delay $arc]]
     }
     set number -1
     foreach spec [dict get $context spec constraints] {
@@ -147,7 +146,7 @@ proc gw::char::parts {context} {
             foreach case [dict get $spec $edge] {
                 incr index
                 lappend parts [dict create kind constraint key $cell,constraint,$number,$edge,$index \
-                    label "[dict get $spec type] $edge [dict get $case test]" spec $spec edge $edge \
+                    label "[table_name constraint $spec $edge] [dict get $case test]" spec $spec edge $edge \
                     case $case data_slews $data_slews clock_slews $clock_slews]
             }
         }
@@ -160,7 +159,7 @@ proc gw::char::parts {context} {
             set pin [dict get $spec pin]
             lassign [kit_index $context $pin $pin min_pulse_width ${edge}_constraint [dict get $spec when]] slews
             lappend parts [dict create kind pulse key $cell,pulse,$number,$edge spec $spec edge $edge \
-                slews $slews label "min_pulse_width $edge when [dict get $spec when]"]
+                slews $slews label [table_name pulse $spec $edge]]
         }
     }
     foreach pin [dict keys [dict get $context spec capacitance]] {

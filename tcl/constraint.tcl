@@ -124,9 +124,7 @@ proc gw::char::constraint_reference {context spec case data_slew clock_slew step
     if {[dict get $kind judge] ne "delay"} { return "" }
     if {[dict get $kind from] eq "clock"} { set data_slew $aux_slew } else { set clock_slew $aux_slew }
     set offset [ample $context $data_slew $clock_slew]
-    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional start
-    set values [gw::pool::simulate $deck $names $optional]
-    check_start $context $start $values
+    set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step]]
     set expect [dict get $case expect]
     set vdd [dict get $context vdd]
     if {![dict exists $values dq]
@@ -137,9 +135,7 @@ proc gw::char::constraint_reference {context spec case data_slew clock_slew step
 }
 
 proc gw::char::constraint_probe {context spec case data_slew clock_slew step reference offset} {
-    lassign [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] deck names optional start
-    set values [gw::pool::simulate $deck $names $optional]
-    check_start $context $start $values
+    set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step]]
     set judge [dict get [test_kind [dict get $case test]] judge]
     return [judge $context $judge [dict get $case expect] $values $reference]
 }

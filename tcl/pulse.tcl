@@ -46,9 +46,7 @@ proc gw::char::pulse_deck {context spec edge slew width step} {
 
 proc gw::char::pulse_reference {context spec edge slew step} {
     set width [wide_pulse $context $slew]
-    lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional start
-    set values [gw::pool::simulate $deck $names $optional]
-    check_start $context $start $values
+    set values [run_probe $context [pulse_deck $context $spec $edge $slew $width $step]]
     set vdd [dict get $context vdd]
     set expect [dict get $spec $edge expect]
     if {![dict exists $values dq] || abs([dict get $values vend] - ($expect ? $vdd : 0.0)) > $::gw::char::rail_fraction * $vdd} {
@@ -61,9 +59,7 @@ proc gw::char::pulse_reference {context spec edge slew step} {
 # times that of a wide pulse. A width of zero or less is no pulse and fails.
 proc gw::char::pulse_probe {context spec edge slew step reference width} {
     if {$width <= 0} { return {fail none} }
-    lassign [pulse_deck $context $spec $edge $slew $width $step] deck names optional start
-    set values [gw::pool::simulate $deck $names $optional]
-    check_start $context $start $values
+    set values [run_probe $context [pulse_deck $context $spec $edge $slew $width $step]]
     return [judge $context delay [dict get $spec $edge expect] $values $reference]
 }
 

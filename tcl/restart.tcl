@@ -7,14 +7,13 @@ namespace eval gw::char {
 
 # The prefix alone, up to the time the probe's own edges may start, keeping
 # the node voltages of its last time point.
-proc gw::char::prefix_deck {context case load step} {
-    set output [string tolower [dict get $context case_output]]
+proc gw::char::prefix_deck {context case output load step} {
     lassign [prefix $context $case $load] events available
     set points [sources $context [dict get $case init] $events]
     set title "[dict get $context cell] prefix [join [lmap item [dict get $case prefix] {join $item =}] { }], state saved at [format %g $available] ps"
     set deck [gw::deck::fill [gw::deck::template prefix] [dict create \
         head [gw::deck::head $title $context] sources [source_lines $points] \
-        output $output load [format %.6g [expr {$load * 1e-15}]] \
+        output [string tolower $output] load [format %.6g [expr {$load * 1e-15}]] \
         step [ps $step] stop [ps $available] start [ps [expr {$available - $step / 2.0}]]]]
     return $deck
 }
@@ -67,9 +66,9 @@ proc gw::char::verify_state_file {path what} {
 # State written by the prefix of one case: the input levels it leaves, the
 # stored rail of the output, and the file of .nodeset lines. The prefix is the
 # same for every point of a case, so it runs once a case and netlist.
-proc gw::char::written_state {context case load step what} {
+proc gw::char::written_state {context case output load step what} {
     variable states
-    set deck [prefix_deck $context $case $load $step]
+    set deck [prefix_deck $context $case $output $load $step]
     set key [gw::deck::sha256 $deck]
     if {[info exists states($key)]} { return $states($key) }
 
@@ -78,7 +77,7 @@ proc gw::char::written_state {context case load step what} {
         gw::fail STATE "$what: the saved state of the prefix is not a list of nodes and voltages"
     }
     set nodes [state_nodes $context [dict get $values state]]
-    set output [string tolower [dict get $context case_output]]
+    set output [string tolower $output]
     if {![dict exists $nodes $output]} { gw::fail STATE "$what: the saved state has no output node $output" }
     set vdd [dict get $context vdd]
     set level [dict get $nodes $output]
@@ -101,13 +100,12 @@ proc gw::char::written_state {context case load step what} {
 # line, and the measurement that checks the start.
 proc gw::char::probe_start {context case output load step what} {
     variable restart_lead
-    dict set context case_output $output
     if {![dict get $context restart] || [llength [dict get $case prefix]] == 0} {
         lassign [prefix $context $case $load] events available
         return [dict create init [dict get $case init] events $events available $available \
             include {} measures {} names {} rail "" what $what]
     }
-    set state [written_state $context $case $load $step $what]
+    set state [written_state $context $case $output $load $step $what]
     set path [dict get $state file]
     verify_state_file $path $what
     set relative [string map [list $::gw::deck::build/ ../../] $path]
@@ -116,6 +114,14 @@ proc gw::char::probe_start {context case output load step what} {
         include ".include \"$relative\"" names {v0} \
         measures [list "meas tran v0 find v($out) at=0" {echo "gwres v0 $&v0"}] \
         rail [dict get $state rail] what $what]
+}
+
+# One probe deck as {deck names optional start}, run, with its start checked.
+proc gw::char::run_probe {context built} {
+    lassign $built deck names optional start
+    set values [gw::pool::simulate $deck $names $optional]
+    check_start $context $start $values
+    return $values
 }
 
 # A probe that starts from a saved state must find its output on the stored rail.

@@ -28,13 +28,11 @@ proc probe {context spec case offset} {
 }
 
 proc state_of {case} {
-    set context [dict replace $::flop case_output QN]
-    gw::char::written_state $context $case $::load 2.0 test
+    gw::char::written_state $::flop $case QN $::load 2.0 test
 }
 
 proc key_of {case} {
-    set context [dict replace $::flop case_output QN]
-    gw::deck::sha256 [gw::char::prefix_deck $context $case $::load 2.0]
+    gw::deck::sha256 [gw::char::prefix_deck $::flop $case QN $::load 2.0]
 }
 
 test restart-prefix-state {the prefix of a case is run once and leaves QN on its rail} -body {
@@ -123,15 +121,14 @@ test restart-state-drops-driven {inputs, supplies, branches and device nodes are
 
 # Prefix results put straight into the cache, so no run is made.
 proc cached_prefix {case state} {
-    set context [dict replace $::flop case_output QN]
-    set deck [gw::char::prefix_deck $context $case $::load 2.0]
+    set deck [gw::char::prefix_deck $::flop $case QN $::load 2.0]
     set key [gw::deck::sha256 $deck]
     unset -nocomplain gw::char::states($key)
     set path [gw::pool::cache_path $key]
     set saved [expr {[file exists $path] ? [gw::read_text $path] : ""}]
     gw::write_text $path [dict create state $state]
     try {
-        set code [catch {gw::char::written_state $context $case $::load 2.0 "the test case"} message]
+        set code [catch {gw::char::written_state $::flop $case QN $::load 2.0 "the test case"} message]
     } finally {
         unset -nocomplain gw::char::states($key)
         if {$saved eq ""} { file delete $path } else { gw::write_text $path $saved }
