@@ -15,6 +15,8 @@ merge:
 # checks and signoff on the whole-library configurations. TT only so far.
 LIBRARY_CELLS := cells/library.txt
 SP := D 0.5 CLK 0.5 A 0.5 B 0.5
+# uneven shift sets of the fit's check, each with its own points
+UNEVEN_SETS := tests/cases/fit/dfflqx4_uneven1.tcl tests/cases/fit/dfflqx4_uneven2.tcl
 library:
 	$(GATEWEAR) char -cells $(LIBRARY_CELLS) -corner TT -out lib/fresh
 	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "$(SP)" -years 10 -corner TT \
@@ -26,7 +28,7 @@ library:
 	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "D 0.9 CLK 0.5 A 0.5 B 0.5" -years 10 -corner TT \
 		-out lib/stress/shifts_d09.tcl -report lib/stress/stress_report_d09.md
 	$(GATEWEAR) age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y -cells $(LIBRARY_CELLS) \
-		-unseen "lib/stress/shifts5y.tcl lib/stress/shifts20y.tcl lib/stress/shifts_d09.tcl"
+		-unseen "lib/stress/shifts5y.tcl lib/stress/shifts20y.tcl lib/stress/shifts_d09.tcl $(UNEVEN_SETS)"
 	$(GATEWEAR) derate -fresh lib/fresh -aged lib/aged10y -sdc lib/age10y.sdc -cells $(LIBRARY_CELLS)
 	$(GATEWEAR) check -cells $(LIBRARY_CELLS) -corner TT -lib lib/fresh
 	$(GATEWEAR) check -cells $(LIBRARY_CELLS) -corner TT -lib lib/aged10y

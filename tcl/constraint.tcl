@@ -72,6 +72,19 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
     return [list $deck $names $optional $start]
 }
 
+# 10 % of VDD in V, the band around a rail. It carries a relative slack of
+# 1e-9 so that a level exactly 10 % off counts as on the rail, because 0.1
+# times 0.7 V is 0.06999999999999999 in floating point.
+proc gw::char::rail_band {context} {
+    variable rail_fraction
+    return [expr {$rail_fraction * [dict get $context vdd] * (1.0 + 1e-9)}]
+}
+
+# A level more than 10 % of VDD from a rail (in V).
+proc gw::char::off_rail {context level rail} {
+    return [expr {abs($level - $rail) > [rail_band $context]}]
+}
+
 proc gw::char::ample {context data_slew clock_slew} {
     return [expr {[ramp_length $context $data_slew] + [ramp_length $context $clock_slew] + 100.0}]
 }
@@ -92,7 +105,7 @@ proc gw::char::judge {context judge expect values reference} {
     set vdd [dict get $context vdd]
     set rail [expr {$expect ? $vdd : 0.0}]
     if {$judge eq "delay"} {
-        if {abs([dict get $values vend] - $rail) > $rail_fraction * $vdd} { return {fail none} }
+        if {[off_rail $context [dict get $values vend] $rail]} { return {fail none} }
         if {![dict exists $values dq]} { return {fail none} }
         set delay [dict get $values dq]
         set margin [expr {($ratio_limit * $reference - $delay) * 1e12}]
@@ -104,11 +117,11 @@ proc gw::char::judge {context judge expect values reference} {
     if {$expect} {
         set low [dict get $values vmin]
         set margin [expr {$rail_fraction * $vdd - ($vdd - $low)}]
-        set pass [expr {$low >= (1.0 - $rail_fraction) * $vdd}]
+        set pass [expr {$low >= $vdd - [rail_band $context]}]
     } else {
         set high [dict get $values vmax]
         set margin [expr {$rail_fraction * $vdd - $high}]
-        set pass [expr {$high <= $rail_fraction * $vdd}]
+        set pass [expr {$high <= [rail_band $context]}]
     }
     if {$pass} { return [list pass [expr {max($margin, 0.0)}]] }
     return [list fail $margin]
@@ -127,8 +140,7 @@ proc gw::char::constraint_reference {context spec case data_slew clock_slew step
     set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step]]
     set expect [dict get $case expect]
     set vdd [dict get $context vdd]
-    if {![dict exists $values dq]
-        || abs([dict get $values vend] - ($expect ? $vdd : 0.0)) > $::gw::char::rail_fraction * $vdd} {
+    if {![dict exists $values dq] || [off_rail $context [dict get $values vend] [expr {$expect ? $vdd : 0.0}]]} {
         gw::fail CHAR "[dict get $context cell] [dict get $spec type] [dict get $case test]: the reference run with ample margin does not write [dict get $spec output] to $expect"
     }
     return [dict get $values dq]

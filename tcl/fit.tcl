@@ -125,19 +125,66 @@ proc gw::fit::delays {context arc slews loads} {
     return $result
 }
 
+# Delays of one arc at a list of {slew load} points, one deck a slew.
+proc gw::fit::point_delays {context arc points} {
+    set loads [dict create]
+    foreach point $points {
+        lassign $point slew load
+        dict lappend loads $slew $load
+    }
+    set result [dict create cell_rise {} cell_fall {}]
+    dict for {slew slew_loads} $loads {
+        dict for {edge values} [delays $context $arc [list $slew] $slew_loads] {
+            dict set result $edge [dict merge [dict get $result $edge] $values]
+        }
+    }
+    return $result
+}
+
 proc gw::fit::arc_label {arc} {
     return "[dict get $arc related_pin] to [dict get $arc pin]"
 }
 
+# The points that a shift set names for one arc, as {slew load} pairs, from
+# the set_points of a context ({set {{related pin slew load} ...}}). A set
+# with no points of its own returns nothing and runs on the unseen grid.
+proc gw::fit::set_points {context name arc} {
+    if {![dict exists $context set_points $name]} { return {} }
+    set found {}
+    foreach point [dict get $context set_points $name] {
+        lassign $point related pin slew load
+        if {$related eq [dict get $arc related_pin] && $pin eq [dict get $arc pin]} {
+            lappend found [list $slew $load]
+        }
+    }
+    return $found
+}
+
+# Every point a shift set names must lie on an arc of the cell's delays.
+proc gw::fit::check_set_points {context} {
+    if {![dict exists $context set_points]} return
+    set labels [lmap arc [dict get $context spec delays] {arc_label $arc}]
+    dict for {name points} [dict get $context set_points] {
+        foreach point $points {
+            lassign $point related pin slew load
+            if {"$related to $pin" ni $labels} {
+                gw::fail FIT "shift set $name names a point of [dict get $context cell] on $related to $pin, which is not one of its delay arcs"
+            }
+        }
+    }
+}
+
 # Every chain of runs of the fit and of its check on unseen points for one
 # cell, as {label key script}. sets holds {name shifts} pairs with the cell's
-# own shifts of each shift set of the check.
+# own shifts of each shift set of the check. A set that the context's
+# set_points names runs at its own points, and only on the arcs they name.
 proc gw::fit::jobs {context sets} {
     variable perturbation
     variable fit_slews
     variable fit_loads
     variable unseen_slews
     set cell [dict get $context cell]
+    check_set_points $context
     set devices [gw::netlist::pmos [dict get $context prepared]]
     set zero [dict create]
     foreach device $devices { dict set zero $device 0.0 }
@@ -166,6 +213,15 @@ proc gw::fit::jobs {context sets} {
         lappend jobs [list "$label unseen, fresh" unseen,$cell,$number,fresh \
             [list gw::fit::delays $context $arc $unseen_slews $unseen]]
         dict for {name set_context} $aged {
+            if {[dict exists $context set_points $name]} {
+                set points [set_points $context $name $arc]
+                if {[llength $points] == 0} continue
+                lappend jobs [list "$label unseen, fresh at the points of $name" unseen,$cell,$number,fresh,$name \
+                    [list gw::fit::point_delays $context $arc $points]]
+                lappend jobs [list "$label unseen, $name" unseen,$cell,$number,set,$name \
+                    [list gw::fit::point_delays $set_context $arc $points]]
+                continue
+            }
             lappend jobs [list "$label unseen, $name" unseen,$cell,$number,set,$name \
                 [list gw::fit::delays $set_context $arc $unseen_slews $unseen]]
         }
@@ -211,8 +267,13 @@ proc gw::fit::points {context fresh_result fit sets} {
         set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
         set timing [gw::age::fresh_timing $fresh_result [dict get $arc pin] [dict get $arc related_pin] \
             [dict get $arc type] $when]
-        set fresh [gw::char::result unseen,$cell,$number,fresh]
         foreach {name shifts} $sets {
+            if {[dict exists $context set_points $name]} {
+                if {[llength [set_points $context $name $arc]] == 0} continue
+                set fresh [gw::char::result unseen,$cell,$number,fresh,$name]
+            } else {
+                set fresh [gw::char::result unseen,$cell,$number,fresh]
+            }
             set direct [gw::char::result unseen,$cell,$number,set,$name]
             set worst [tcl::mathfunc::max {*}[dict values $shifts]]
             set traditional [dict create]

@@ -96,17 +96,25 @@ proc gw::fit::write_table {path cell_fits command} {
             }
         }
     }
+    lappend lines "# rows [expr {[llength $lines] - 3}]"
     gw::write_text $path "[join $lines \n]\n"
 }
 
 # {cell {arc {edge {paper {device {g h}} extended {device {g h k}}}}}}
+# The last line counts the rows, so a table that every arc missed reads as
+# empty and a table cut short stops.
 proc gw::fit::read_table {path} {
     if {![file exists $path]} { gw::fail FILE "no fit table $path" }
     set result [dict create]
     set number 0
+    set rows 0
+    set stated ""
     foreach line [split [gw::read_text $path] \n] {
         incr number
+        if {[regexp {^# rows (\d+)$} $line -> stated]} continue
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {$stated ne ""} { gw::fail FORMAT "$path line $number: a row after the row count" }
+        incr rows
         if {[catch {llength $line} count] || $count != 9} {
             gw::fail FORMAT "$path line $number: not a fit row of nine fields"
         }
@@ -118,7 +126,8 @@ proc gw::fit::read_table {path} {
         dict set result $cell $arc $edge paper $device [list $g $h]
         dict set result $cell $arc $edge extended $device [list $g2 $h2 $k2]
     }
-    if {[dict size $result] == 0} { gw::fail FORMAT "$path holds no fit row" }
+    if {$stated eq ""} { gw::fail FORMAT "$path has no row count line, so it may be cut short" }
+    if {$stated != $rows} { gw::fail FORMAT "$path counts $stated rows and holds $rows" }
     return $result
 }
 
@@ -142,7 +151,9 @@ proc gw::fit::bin_labels {limits} {
 # summaries come from gw::fit::summary, rows from gw::fit::points (with the
 # cell put in front), sets names each shift set and says where it came from,
 # and uneven holds {cell {set 1}} for the sets whose shifts differ in a cell.
-proc gw::fit::report {summaries rows sets uneven command commit} {
+# Every point of the sets named in pointed (those with points of their own)
+# is listed on its own.
+proc gw::fit::report {summaries rows sets uneven pointed command commit} {
     variable least_increase
     variable perturbation
     variable fit_slews
@@ -181,6 +192,20 @@ proc gw::fit::report {summaries rows sets uneven command commit} {
     }
     append text [format "\nWorst error over every point: %+.2f %% for the paper's form, %+.2f %% with the slew term.\n" \
         [largest [dict get $worst paper]] [largest [dict get $worst extended]]]
+
+    if {[llength $pointed]} {
+        append text "\n## Points of the sets with points of their own\n\n"
+        append text "t0 is read from the fresh table, fresh and aged are direct runs, in ps.\n\n"
+        append text "| cell | arc | edge | shift set | slew (ps) | load (fF) | t0 | fresh | aged | paper's form | slew term |\n"
+        append text "|---|---|---|---|---|---|---|---|---|---|---|\n"
+        foreach row $rows {
+            lassign $row cell arc edge name slew load t0 fresh direct paper extended
+            if {$name ni $pointed} continue
+            append text [format "| %s | %s | %s | %s | %g | %g | %.2f | %.2f | %.2f | %.2f (%+.2f %%) | %.2f (%+.2f %%) |\n" \
+                [string map {_ASAP7_75t_R ""} $cell] $arc $edge $name $slew $load $t0 $fresh $direct \
+                $paper [percent $paper $direct] $extended [percent $extended $direct]]
+        }
+    }
 
     append text "\n## Traditional overestimate\n\n"
     append text "The traditional estimate puts the worst shift of the cell on every PMOS, in the paper's form. "

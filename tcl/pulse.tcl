@@ -49,7 +49,7 @@ proc gw::char::pulse_reference {context spec edge slew step} {
     set values [run_probe $context [pulse_deck $context $spec $edge $slew $width $step]]
     set vdd [dict get $context vdd]
     set expect [dict get $spec $edge expect]
-    if {![dict exists $values dq] || abs([dict get $values vend] - ($expect ? $vdd : 0.0)) > $::gw::char::rail_fraction * $vdd} {
+    if {![dict exists $values dq] || [off_rail $context [dict get $values vend] [expr {$expect ? $vdd : 0.0}]]} {
         gw::fail CHAR "[dict get $context cell] min_pulse_width $edge when [dict get $spec when]: a wide pulse does not write the cell"
     }
     return [dict get $values dq]

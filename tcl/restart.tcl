@@ -64,7 +64,7 @@ proc gw::char::verify_state_file {path what} {
 }
 
 # State written by the prefix of one case: the input levels it leaves, the
-# stored rail of the output, and the file of .nodeset lines. The prefix is the
+# stored rail of the output, and the file of .ic lines. The prefix is the
 # same for every point of a case, so it runs once a case and netlist.
 proc gw::char::written_state {context case output load step what} {
     variable states
@@ -82,7 +82,7 @@ proc gw::char::written_state {context case output load step what} {
     set vdd [dict get $context vdd]
     set level [dict get $nodes $output]
     set rail [expr {$level > $vdd / 2.0 ? 1 : 0}]
-    if {abs($level - $rail * $vdd) > $::gw::char::rail_fraction * $vdd} {
+    if {[off_rail $context $level [expr {$rail * $vdd}]]} {
         gw::fail STATE "$what: the prefix leaves $output at [format %.4f $level] V, not at a rail"
     }
     set init [dict create]
@@ -129,7 +129,7 @@ proc gw::char::check_start {context start values} {
     if {[dict get $start rail] eq ""} return
     set vdd [dict get $context vdd]
     set level [dict get $values v0]
-    if {abs($level - [dict get $start rail] * $vdd) > $::gw::char::rail_fraction * $vdd} {
+    if {[off_rail $context $level [expr {[dict get $start rail] * $vdd}]]} {
         gw::fail STATE "[dict get $start what]: the operating point puts the output at [format %.4f $level] V, not at its stored rail of [expr {[dict get $start rail] * $vdd}] V"
     }
 }

@@ -260,10 +260,15 @@ proc gw::stress::write_shifts {path results command corner} {
 }
 
 # Returns {cell {device volts ...} ...}. The corner line, when the file has
-# one, goes to cornerVar (empty otherwise).
-proc gw::stress::read_shifts {path {cornerVar ""}} {
+# one, goes to cornerVar (empty otherwise). A shift set of the fit's check may
+# also name its own unseen points, as lines `point CELL RELATED PIN SLEW LOAD`
+# (ps and fF); they go to pointsVar as {cell {{related pin slew load} ...}},
+# and a file that has them but no pointsVar stops.
+proc gw::stress::read_shifts {path {cornerVar ""} {pointsVar ""}} {
     if {$cornerVar ne ""} { upvar 1 $cornerVar corner }
+    if {$pointsVar ne ""} { upvar 1 $pointsVar points }
     set corner ""
+    set points [dict create]
     if {![file exists $path]} { gw::fail FILE "shift file $path does not exist" }
     set shifts [dict create]
     set number 0
@@ -276,6 +281,15 @@ proc gw::stress::read_shifts {path {cornerVar ""}} {
             set corner $name
             continue
         }
+        if {[regexp {^point\s+([A-Za-z0-9_]+)\s+([A-Za-z0-9_]+)\s+([A-Za-z0-9_]+)\s+(\S+)\s+(\S+)$} $line \
+                -> cell related pin slew load]} {
+            if {$pointsVar eq ""} { gw::fail FILE "$path line $number: a point line belongs in a shift set of the fit's check" }
+            if {![gw::is_number $slew] || ![gw::is_number $load] || $slew <= 0 || $load <= 0} {
+                gw::fail FILE "$path line $number: the slew and load of a point must be positive numbers: '$line'"
+            }
+            dict lappend points $cell [list $related $pin $slew $load]
+            continue
+        }
         if {![regexp {^shift\s+([A-Za-z0-9_]+)/([A-Za-z0-9_]+)\s+(\S+)$} $line -> cell device value]
             || ![gw::is_number $value]} {
             gw::fail FILE "$path line $number cannot be read: '$line'"
@@ -284,6 +298,9 @@ proc gw::stress::read_shifts {path {cornerVar ""}} {
         dict set shifts $cell $device $value
     }
     if {[dict size $shifts] == 0} { gw::fail FILE "shift file $path holds no shift" }
+    foreach cell [dict keys $points] {
+        if {![dict exists $shifts $cell]} { gw::fail FILE "$path names points of $cell but gives it no shift" }
+    }
     return $shifts
 }
 

@@ -290,6 +290,18 @@ test age-cli-unseen-same-name {two shift sets of one name fail} -body {
     run_age same_name $both [write_file same_base.tcl "[join $good \n]\n"] -unseen [list $first $second]
 } -result {2 {gatewear age: two shift sets are named same}}
 
+test age-cli-unseen-points-other-cell {a shift set with points of a cell that the run does not age fails naming both} -body {
+    set set [concat [shift_lines DFFLQx4_ASAP7_75t_R {M17} 2.7e-02] [list "point DFFLQx4_ASAP7_75t_R CLK Q 81.6 117.53"]]
+    run_age points_other $both [write_file points_base.tcl "[join $good \n]\n"] \
+        -unseen [write_file uneven_other.tcl "[join $set \n]\n"]
+} -result {2 {gatewear age: the shift set uneven_other names points of DFFLQx4_ASAP7_75t_R, which this run does not age}}
+
+test age-cli-unseen-points-other-arc {a shift set with a point on an arc the cell does not have fails naming it} -body {
+    set set [concat [shift_lines $flop $flop_pmos 2.7e-02] [list "point $flop D QN 81.6 11.5"]]
+    run_age points_arc $both [write_file points_arc_base.tcl "[join $good \n]\n"] \
+        -unseen [write_file uneven_arc.tcl "[join $set \n]\n"]
+} -result {1 {gatewear age: shift set uneven_arc names a point of DFFHQNx1_ASAP7_75t_R on D to QN, which is not one of its delay arcs}}
+
 test age-cli-no-library {a library folder with no characterised corner fails naming it} -body {
     file mkdir [file join $scratch empty_library]
     run_age no_library [file join $scratch empty_library] [write_file no_library.tcl "[join $good \n]\n"]

@@ -135,6 +135,41 @@ test cli-stress-no-years {stress without -years is a usage error naming it} -bod
     run_stress years -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5}
 } -result {2 {gatewear stress: option -years is required} 0}
 
+# Runs a command line through bash in its own folder, with bin/ on PATH, and
+# returns {exit_code stdout stderr}.
+proc run_typed {name line} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set script "cd [list $folder] && PATH=[list [file join $::root bin]]:\$PATH && $line"
+    set code 0
+    if {[catch {exec bash -c $script > [file join $folder stdout.txt] 2> [file join $folder stderr.txt]} output options]} {
+        set error [dict get $options -errorcode]
+        set code [expr {[lindex $error 0] eq "CHILDSTATUS" ? [lindex $error 2] : "not run: $output"}]
+    }
+    return [list $code [string trim [gw::read_text [file join $folder stdout.txt]]] \
+        [string trim [gw::read_text [file join $folder stderr.txt]]]]
+}
+
+test cli-stress-typed {the stress command of the statement of work runs as typed in bash} -body {
+    lassign [run_typed typed {gatewear stress -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5} -years 10}] code output
+    set shifts [gw::stress::read_shifts [file join $::scratch typed shifts.tcl]]
+    list $code [lsort -dictionary [dict keys [dict get $shifts DHLx2_ASAP7_75t_R]]]
+} -result {0 {M9 M10 M11 M12 M13 M14 M15 M16 M17}}
+
+test cli-stress-typed-unclosed {the same command with its closing brace missing fails naming -sp} -body {
+    set line "gatewear stress -cell DHLx2_ASAP7_75t_R -sp \{D 0.5 CLK 0.5 -years 10"
+    lassign [run_typed unclosed $line] code output errors
+    list $code $output [string equal $errors "gatewear stress: option -sp has an unclosed brace: '\{D 0.5 CLK 0.5 -years 10'"]
+} -result {2 {} 1}
+
+test cli-braced-one-word {a braced value passed as one word loses its braces} -body {
+    run_stress braced -cell DHLx2_ASAP7_75t_R -sp "{D 0.5 CLK}" -years 10
+} -result {2 {gatewear stress: -sp must be pin and probability pairs, got 'D 0.5 CLK'} 0}
+
+test cli-help {-help and --help after a command print its usage line} -body {
+    list [run_typed help_long {gatewear stress --help}] [lindex [run_typed help_short {gatewear derate -help}] 1]
+} -result {{0 {gatewear stress -cell CELL|-cells FILE -sp {PIN P ...} -years Y ?-corner TT? ?-out FILE? ?-report FILE?} {}} {gatewear derate -fresh DIR -aged DIR -sdc FILE ?-cells FILE? ?-corner TT|SS|FF?}}
+
 test cli-check-no-result {check without a characterisation result fails naming the file} -body {
     set folder [file join $::scratch check]
     file mkdir $folder

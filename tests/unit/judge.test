@@ -60,6 +60,11 @@ test judge-quiet-low {a stored zero may rise to just under 10 % of the rail} -bo
          {*}[gw::char::judge $context quiet 0 {vend 0 vmax 0.0701 vmin 0} ""]
 } -match verdict -result {pass 0.0001 fail -0.0001}
 
+test judge-rail-limit-exact {an output exactly 10 % of VDD off its rail still counts as on it} -body {
+    list {*}[gw::char::judge $context quiet 0 {vend 0 vmax 0.07 vmin 0} ""] \
+         {*}[gw::char::judge $context delay 0 {vend 0.07 dq 50e-12} 100e-12]
+} -match verdict -result {pass 0.0 pass 60.0}
+
 test judge-quiet-margin {the quiet margin is the swing left, in V, in both senses} -body {
     list {*}[gw::char::judge $context quiet 1 {vend 0.7 vmax 0.71 vmin 0.68} ""] \
          {*}[gw::char::judge $context quiet 0 {vend 0.7 vmax 0.7 vmin 0} ""]
@@ -84,5 +89,38 @@ test judge-larger-both-orders {the hold table takes the larger case in either or
     set second {{0.5 -1.0} {4.0 4.0}}
     list [gw::char::larger $first $second] [gw::char::larger $second $first]
 } -result {{{1.0 -1.0} {4.0 4.0}} {{1.0 -1.0} {4.0 4.0}}}
+
+# The reference run of a delay test, with its deck and run stubbed. The kit's
+# TT header gives the ramps that place the ample offset.
+set header [gw::kit::read_header [gw::kit::library_file TT]]
+set reference_context [dict create header $header vdd 0.7 cell DFFHQNx1_ASAP7_75t_R]
+set reference_spec {type setup_rising output QN}
+set reference_case {test flop_setup expect 0}
+proc reference_with {values} {
+    rename gw::char::constraint_deck ::saved_constraint_deck
+    rename gw::char::run_probe ::saved_run_probe
+    proc gw::char::constraint_deck {args} { return {} }
+    proc gw::char::run_probe {context built} [list return $values]
+    try {
+        return [gw::char::constraint_reference $::reference_context $::reference_spec $::reference_case 40 40 2.0]
+    } finally {
+        rename gw::char::constraint_deck {}
+        rename gw::char::run_probe {}
+        rename ::saved_constraint_deck gw::char::constraint_deck
+        rename ::saved_run_probe gw::char::run_probe
+    }
+}
+
+test judge-reference-rail-limit {a reference run that ends exactly 10 % of VDD off its rail gives its delay} -body {
+    reference_with {vend 0.07 dq 30e-12}
+} -result 30e-12
+
+test judge-reference-rail-past {a reference run that ends just past 10 % of VDD off its rail stops the table} -body {
+    reference_with {vend 0.0701 dq 30e-12}
+} -returnCodes error -match glob -result {*reference run with ample margin does not write QN to 0*}
+
+test judge-reference-no-edge {a reference run with no output edge stops the table} -body {
+    reference_with {vend 0.0}
+} -returnCodes error -match glob -result {*reference run with ample margin*}
 
 cleanupTests

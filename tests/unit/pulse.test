@@ -77,4 +77,74 @@ test pulse-confirm-stops-at-full-swing {confirmations stop once the pulse reache
         [expr {[gw::char::pulse_swing $context 40 [lindex $widths end-1]] < 0.9}]
 } -result {4 1 1}
 
+# Stubbed deck and run: each probe returns the given values and is counted.
+proc stub_runs {values} {
+    set ::stub_values $values
+    set ::stub_calls 0
+    rename gw::char::pulse_deck ::saved_pulse_deck
+    rename gw::char::run_probe ::saved_run_probe
+    proc gw::char::pulse_deck {args} { return {} }
+    proc gw::char::run_probe {context built} { incr ::stub_calls; return $::stub_values }
+}
+proc unstub_runs {} {
+    rename gw::char::pulse_deck {}
+    rename gw::char::run_probe {}
+    rename ::saved_pulse_deck gw::char::pulse_deck
+    rename ::saved_run_probe gw::char::run_probe
+}
+set spec {output QN when D fall {expect 1}}
+dict set context cell DFFLQx4_ASAP7_75t_R
+
+test pulse-probe-zero-width {a width of exactly zero fails without a run} -setup {
+    stub_runs {vend 0.7 dq 20e-12}
+} -body {
+    list {*}[gw::char::pulse_probe $context $spec fall 40 2.0 20e-12 0.0] $::stub_calls
+} -cleanup unstub_runs -result {fail none 0}
+
+test pulse-probe-negative-width {a negative width fails without a run} -setup {
+    stub_runs {vend 0.7 dq 20e-12}
+} -body {
+    list {*}[gw::char::pulse_probe $context $spec fall 40 2.0 20e-12 -0.25] $::stub_calls
+} -cleanup unstub_runs -result {fail none 0}
+
+test pulse-probe-smallest-width {the smallest positive width is run and judged} -setup {
+    stub_runs {vend 0.7 dq 20e-12}
+} -body {
+    lassign [gw::char::pulse_probe $context $spec fall 40 2.0 20e-12 0.25] verdict margin
+    list $verdict [format %.6f $margin] $::stub_calls
+} -cleanup unstub_runs -result {pass 2.000000 1}
+
+test pulse-reference-rail-limit {a wide pulse that leaves the output exactly 10 % of VDD short of its rail writes the cell} -setup {
+    stub_runs {vend 0.63 dq 20e-12}
+} -body {
+    gw::char::pulse_reference $context $spec fall 40 2.0
+} -cleanup unstub_runs -result 20e-12
+
+test pulse-reference-rail-past {a wide pulse that leaves the output just past 10 % of VDD short of its rail stops the search} -setup {
+    stub_runs {vend 0.6299 dq 20e-12}
+} -body {
+    gw::char::pulse_reference $context $spec fall 40 2.0
+} -cleanup unstub_runs -returnCodes error -match glob -result {*does not write the cell*}
+
+test pulse-confirm-span-limit {confirmations run up to exactly the wide pulse where it is below 1.5 times the result} -body {
+    set wide [expr {185.0 * 1.05 * 1.05}]
+    set widths [gw::char::confirm_widths $context 320 $wide {value 185.0 lo 184.75 lo_margin none}]
+    set narrower [gw::char::confirm_widths $context 320 [expr {$wide - 0.001}] {value 185.0 lo 184.75 lo_margin none}]
+    list [llength $widths] [lindex $widths end] [llength $narrower]
+} -result {2 203.9625 1}
+
+test pulse-confirm-full-swing-exact {a confirmation whose pulse reaches exactly 90 % of the swing is the last} -setup {
+    rename gw::char::pulse_swing ::saved_pulse_swing
+    set ::swings {0.5 0.9 0.95 0.99}
+    proc gw::char::pulse_swing {context slew width} {
+        set ::swings [lassign $::swings swing]
+        return $swing
+    }
+} -body {
+    gw::char::confirm_widths $context 320 1152 {value 185.0 lo 184.75 lo_margin none}
+} -cleanup {
+    rename gw::char::pulse_swing {}
+    rename ::saved_pulse_swing gw::char::pulse_swing
+} -result {194.2500}
+
 cleanupTests

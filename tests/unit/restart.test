@@ -162,6 +162,12 @@ test restart-start-check-limit {the start check takes just under 10 % of VDD and
         [catch {gw::char::check_start $flop [dict replace $start rail 0] {v0 0.0699}}]
 } -result {0 1 {the test case: the operating point puts the output at 0.6299 V, not at its stored rail of 0.7 V} 1 0}
 
+test restart-start-check-exact {the start check takes an output exactly 10 % of VDD off its rail} -body {
+    set start [dict create rail 0 what "the test case"]
+    list [catch {gw::char::check_start $flop $start {v0 0.07}}] \
+        [catch {gw::char::check_start $flop [dict replace $start rail 1] {v0 0.63}}]
+} -result {0 0}
+
 gw::pool::stop
 set gw::verbose $verbose
 file delete -force [file join /tmp gwtest-[pid]]

@@ -196,6 +196,42 @@ test stress-read-missing {a missing shift file fails naming it} -body {
     gw::stress::read_shifts [file join $scratch nokit_shifts.tcl]
 } -returnCodes error -result "shift file [file join $scratch nokit_shifts.tcl] does not exist"
 
+test stress-read-points {a shift set of the fit's check gives its own points per cell} -body {
+    set path [write_file points.tcl "corner tt\nshift DFFLQx4_ASAP7_75t_R/M17 5.0e-02\npoint DFFLQx4_ASAP7_75t_R CLK Q 81.6 117.53\npoint DFFLQx4_ASAP7_75t_R CLK Q 276.2 133.84\n"]
+    list [gw::stress::read_shifts $path corner points] $points
+} -result {{DFFLQx4_ASAP7_75t_R {M17 5.0e-02}} {DFFLQx4_ASAP7_75t_R {{CLK Q 81.6 117.53} {CLK Q 276.2 133.84}}}}
+
+test stress-read-points-committed {both committed DFFLQx4 sets read, with 17 shifts and one point each} -body {
+    lmap name {dfflqx4_uneven1 dfflqx4_uneven2} {
+        set shifts [gw::stress::read_shifts [file join $root tests cases fit $name.tcl] corner points]
+        list $corner [dict size [dict get $shifts DFFLQx4_ASAP7_75t_R]] [dict get $points DFFLQx4_ASAP7_75t_R]
+    }
+} -result {{tt 17 {{CLK Q 81.6 117.53}}} {tt 17 {{CLK Q 276.2 133.84}}}}
+
+test stress-read-points-in-library-shifts {a point line in a library's own shift file fails naming the line} -body {
+    set path [write_file library_points.tcl "shift DFFLQx4_ASAP7_75t_R/M17 5.0e-02\npoint DFFLQx4_ASAP7_75t_R CLK Q 81.6 117.53\n"]
+    catch {gw::stress::read_shifts $path} message
+    string map [list $path PATH] $message
+} -result {PATH line 2: a point line belongs in a shift set of the fit's check}
+
+test stress-read-points-garbled {a point whose load is not a positive number fails naming the line} -body {
+    set path [write_file garbled_points.tcl "shift DFFLQx4_ASAP7_75t_R/M17 5.0e-02\npoint DFFLQx4_ASAP7_75t_R CLK Q 81.6 0\n"]
+    catch {gw::stress::read_shifts $path corner points} message
+    string map [list $path PATH] $message
+} -result {PATH line 2: the slew and load of a point must be positive numbers: 'point DFFLQx4_ASAP7_75t_R CLK Q 81.6 0'}
+
+test stress-read-points-short {a point line missing its load cannot be read} -body {
+    set path [write_file short_points.tcl "shift DFFLQx4_ASAP7_75t_R/M17 5.0e-02\npoint DFFLQx4_ASAP7_75t_R CLK Q 81.6\n"]
+    catch {gw::stress::read_shifts $path corner points} message
+    string map [list $path PATH] $message
+} -result {PATH line 2 cannot be read: 'point DFFLQx4_ASAP7_75t_R CLK Q 81.6'}
+
+test stress-read-points-no-shift {points of a cell that the set gives no shift fail naming the cell} -body {
+    set path [write_file other_points.tcl "shift DFFLQx4_ASAP7_75t_R/M17 5.0e-02\npoint DHLx2_ASAP7_75t_R CLK Q 81.6 117.53\n"]
+    catch {gw::stress::read_shifts $path corner points} message
+    string map [list $path PATH] $message
+} -result {PATH names points of DHLx2_ASAP7_75t_R but gives it no shift}
+
 test stress-round-trip {written shifts read back to the same values} -body {
     set results {
         {cell DHLx2_ASAP7_75t_R shifts {M12 0.0125 M13 0.0035}}

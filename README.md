@@ -52,6 +52,15 @@ The NBTI shifts of the sample cells after ten years, and the aged library:
     bin/gatewear stress -cells cells/sample.txt -sp "D 0.5 CLK 0.5 A 0.5 B 0.5" -years 10 -out lib/stress/shifts.tcl
     bin/gatewear age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y -cells cells/sample.txt
 
+A value in braces may be typed as the shell passes it, so the stress command
+of one cell runs as
+
+    bin/gatewear stress -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5} -years 10
+
+which writes shifts.tcl and shifts_report.md in the current folder. An
+unclosed brace stops the command, naming the option, and `-help` or `--help`
+after a command prints its usage line.
+
 The late derates for OpenSTA, one `set_timing_derate` line per cell:
 
     bin/gatewear derate -fresh lib/fresh -aged lib/aged10y -sdc lib/age10y.sdc -cells cells/sample.txt
@@ -67,7 +76,10 @@ simulates, and lib/aged10y/tt in the same form as lib/fresh/tt, with a report of
 the increase of every table (age_report.md). It also fits the paper's gate-level
 delay form per PMOS (fit_table.txt) and checks it at points and shift sets the
 fit never saw (fit_report.md); `-unseen "FILE ..."` adds shift sets to that check,
-as tests/run does with the 5-year, 20-year and D 0.9 sets.
+as tests/run does with the 5-year, 20-year and D 0.9 sets. A set file may also
+name points of its own (`point CELL RELATED PIN SLEW LOAD`, in ps and fF), and is
+then run on those cells and arcs at those points only. `make library` adds the two
+uneven DFFLQx4 sets of tests/cases/fit this way.
 
 | command | what it does |
 |---|---|
