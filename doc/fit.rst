@@ -42,6 +42,14 @@ random1    each PMOS uniform from 0 to twice its ten-year shift, seed 1
 random2    the same with seed 2
 ========== ===============================================================
 
+A shift set may also carry points of its own (``point CELL RELATED PIN SLEW
+LOAD`` lines beside its ``shift`` lines). Such a set is run only on the cells
+and arcs it names and only at those points, each with a fresh and an aged
+direct run, and the fit report lists every one of its points. ``make library``
+adds two such sets of DFFLQx4, ``tests/cases/fit/dfflqx4_uneven1.tcl`` and
+``dfflqx4_uneven2.tcl``, in which each PMOS lies between 0 and twice its
+ten-year shift and the largest loads go far past the check's own 35 fF.
+
 The prediction takes t0 from the fresh table by bilinear interpolation, as a
 user of the fit would, and must lie within 5 % or 2 ps, whichever is larger,
 of a direct run on the aged netlist with that shift set. An arc and edge that
@@ -113,6 +121,28 @@ misses come at the slow input slews and small loads (INVx1 rise at 240 ps and
 slew term). There t0 itself, read from the fresh table, lies 2.4 % below a
 direct fresh run (39.65 ps against 40.62 ps), which takes up half the bound
 before ageing is counted.
+
+The two uneven DFFLQx4 sets were run in ``make library`` at commit 331fe81,
+from the build folder of a whole-library run of the same code. The paper's
+form misses at both of their points on both edges of CLK to Q, while the slew
+term holds:
+
+=============== ========== ========= ====== ====== ================= ================
+set             slew, load edge      fresh  aged   paper's form      slew term
+=============== ========== ========= ====== ====== ================= ================
+dfflqx4_uneven1 81.6 ps,   cell_rise 221.53 255.29 270.47 (+5.94 %)  251.74 (-1.39 %)
+                117.53 fF  cell_fall 195.44 206.41 231.71 (+12.26 %) 206.16 (-0.12 %)
+dfflqx4_uneven2 276.2 ps,  cell_rise 268.82 303.04 321.69 (+6.16 %)  301.56 (-0.49 %)
+                133.84 fF  cell_fall 241.90 270.44 290.21 (+7.31 %)  269.83 (-0.23 %)
+=============== ========== ========= ====== ====== ================= ================
+
+Delays are in ps, fresh and aged being direct runs. Both points lie five to
+six times past the largest fit load (23.04 fF), so the paper's form, whose
+increase grows with t0, is extrapolated there and overshoots the direct
+increase (49.0 ps predicted against 33.8 ps direct on the rise at the first
+point). The other 96 points of each edge, at loads up to 35 fF, pass. Both edges of DFFLQx4 CLK to
+Q are therefore left out of the fit table and stand on ``signoff/pending``
+with these errors.
 
 At D 0.9 the shifts of DHLx2 and DFFHQNx1 range only from 27.2 to 29.2 mV,
 because the duty-cycle factor is flat (``doc/stress.rst``), and the path

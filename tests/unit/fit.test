@@ -168,6 +168,36 @@ test fit-set-points-other-arc {a point on an arc the cell does not have stops na
     gw::fit::check_set_points [dict set pointed set_points uneven3 {{D Q 10 5}}]
 } -returnCodes error -result {shift set uneven3 names a point of DFFLQx4_ASAP7_75t_R on D to Q, which is not one of its delay arcs}
 
+test fit-point-delays {points are run one deck a slew and merged per edge} -setup {
+    rename gw::fit::delays ::saved_delays
+    set ::decks {}
+    proc gw::fit::delays {context arc slews loads} {
+        lappend ::decks [list $slews $loads]
+        set result {}
+        foreach edge {cell_rise cell_fall} {
+            foreach load $loads { dict set result $edge [gw::char::key [lindex $slews 0] $load] "$edge [lindex $slews 0]" }
+        }
+        return $result
+    }
+} -body {
+    set result [gw::fit::point_delays {} {} {{81.6 117.53} {276.2 133.84} {81.6 20}}]
+    list $::decks [dict get $result cell_fall]
+} -cleanup {
+    rename gw::fit::delays {}
+    rename ::saved_delays gw::fit::delays
+} -result {{{81.6 {117.53 20}} {276.2 133.84}} {81.6,117.53 {cell_fall 81.6} 81.6,20 {cell_fall 81.6} 276.2,133.84 {cell_fall 276.2}}}
+
+test fit-report-set-points {the report lists each point of a set with points of its own, and no other} -body {
+    set summaries {{DFFLQx4_ASAP7_75t_R {CLK to Q} cell_rise 1 0 5.94 -1.39 45.0 -10.0}}
+    set rows {
+        {DFFLQx4_ASAP7_75t_R {CLK to Q} cell_rise uneven1 81.6 117.53 221.46 221.53 255.29 270.47 251.74 280.0}
+        {DFFLQx4_ASAP7_75t_R {CLK to Q} cell_rise shifts 7 1.0 20.0 20.0 21.0 21.1 21.0 21.1}
+    }
+    lassign [gw::fit::report $summaries $rows {shifts here uneven1 there} {} {uneven1} "gatewear age" abc] text
+    set lines [lsearch -all -inline [split $text \n] "| DFFLQx4 | CLK to Q | cell_rise | *"]
+    lrange $lines 1 end
+} -result {{| DFFLQx4 | CLK to Q | cell_rise | uneven1 | 81.6 | 117.53 | 221.46 | 221.53 | 255.29 | 270.47 (+5.95 %) | 251.74 (-1.39 %) |}}
+
 # fit table
 test fit-table-round-trip {a written table reads back to the same coefficients} -body {
     set fits {nokit_cell {{CLK to Q} {cell_rise {paper {M1 {0.5 20.0}} extended {M1 {0.25 10.0 0.125}}}}}}

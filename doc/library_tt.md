@@ -24,7 +24,7 @@ The arc error is the worst over signoff's delay and slew items of the cell (one 
 | NOR2xp33 | 1.76 % (0.33 ps) | 1.94 % (0.42 ps) | | | -14.26 % (B to Y rise, left out) | -11.49 % | 1.3608 |
 | BUFx2 | 1.32 % (0.51 ps) | 1.26 % (0.53 ps) | | | -10.40 % (fall, left out) | -3.08 % | 1.1899 |
 
-The largest check differences of the flops lie at the point between grid points of a pulse table: the DFFHQNx1 high pulse and the DFFLQx4 low pulse, both with D high (DFFLQx4 aged 64.625 ps in the table against 62.875 ps direct). The DFFLQx4 arc error of 2.57 ps is its aged rise slew at 184.32 fF and a 40 ps input slew, 451.5 ps in the table against 454.1 ps in ngspice. The five arcs and edges that the fit leaves out are those listed in `signoff/pending` before this run, and the DFFLQx4 CLK to Q arc passes in both forms.
+The largest check differences of the flops lie at the point between grid points of a pulse table: the DFFHQNx1 high pulse and the DFFLQx4 low pulse, both with D high (DFFLQx4 aged 64.625 ps in the table against 62.875 ps direct). The DFFLQx4 arc error of 2.57 ps is its aged rise slew at 184.32 fF and a 40 ps input slew, 451.5 ps in the table against 454.1 ps in ngspice. The five arcs and edges that the fit leaves out are those listed in `signoff/pending` before this run, and the DFFLQx4 CLK to Q arc passes in both forms on the shift sets of this run. Two uneven DFFLQx4 shift sets with loads past 100 fF, added to the check later, fail it in the paper's form on both edges (`doc/fit.rst`).
 
 At SP 0.5 every PMOS of DFFLQx4 is fully stressed in some state and relaxed in the others, with a duty cycle of 0.25 or 0.5, and every shift comes out at 27.32 mV, because xi(0.25) equals xi(0.5).
 
