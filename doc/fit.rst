@@ -122,8 +122,9 @@ slew term). There t0 itself, read from the fresh table, lies 2.4 % below a
 direct fresh run (39.65 ps against 40.62 ps), which takes up half the bound
 before ageing is counted.
 
-The two uneven DFFLQx4 sets were run in ``make library`` at commit 331fe81,
-from the build folder of a whole-library run of the same code. The paper's
+The two uneven DFFLQx4 sets were run in ``make library`` at commit 331fe81.
+It took every other run from the cache of an earlier whole-library run in the
+same build folder, so ``age`` ran 4 decks and read 4082 from the cache. The paper's
 form misses at both of their points on both edges of CLK to Q, while the slew
 term holds:
 
