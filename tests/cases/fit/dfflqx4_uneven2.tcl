@@ -1,5 +1,5 @@
 # Uneven shift set of DFFLQx4 with each PMOS between 0 and twice its ten-year shift.
-# The fit's paper form missed CLK to Q rise at the point below by about 6 % in a whole-library run.
+# The paper's form of the fit misses CLK to Q at the point below on both edges (doc/fit.rst).
 corner tt
 shift DFFLQx4_ASAP7_75t_R/M17 0.05058
 shift DFFLQx4_ASAP7_75t_R/M18 0.02634
