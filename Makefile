@@ -14,7 +14,8 @@ merge:
 # make library: every cell of cells/library.txt, fresh and aged, with our own
 # checks and signoff on the whole-library configurations. TT only so far.
 LIBRARY_CELLS := cells/library.txt
-SP := D 0.5 CLK 0.5 A 0.5 B 0.5
+# The clock gate's scan enable is taken high a tenth of the time.
+SP := D 0.5 CLK 0.5 A 0.5 B 0.5 ENA 0.5 SE 0.1
 # uneven shift sets of the fit's check, each with its own points
 UNEVEN_SETS := tests/cases/fit/dfflqx4_uneven1.tcl tests/cases/fit/dfflqx4_uneven2.tcl
 library:
@@ -25,7 +26,7 @@ library:
 		-out lib/stress/shifts5y.tcl -report lib/stress/stress_report5y.md
 	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "$(SP)" -years 20 -corner TT \
 		-out lib/stress/shifts20y.tcl -report lib/stress/stress_report20y.md
-	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "D 0.9 CLK 0.5 A 0.5 B 0.5" -years 10 -corner TT \
+	$(GATEWEAR) stress -cells $(LIBRARY_CELLS) -sp "D 0.9 CLK 0.5 A 0.5 B 0.5 ENA 0.5 SE 0.1" -years 10 -corner TT \
 		-out lib/stress/shifts_d09.tcl -report lib/stress/stress_report_d09.md
 	$(GATEWEAR) age -lib lib/fresh -shifts lib/stress/shifts.tcl -out lib/aged10y -cells $(LIBRARY_CELLS) \
 		-unseen "lib/stress/shifts5y.tcl lib/stress/shifts20y.tcl lib/stress/shifts_d09.tcl $(UNEVEN_SETS)"
@@ -36,6 +37,8 @@ library:
 	$(GATEWEAR) stats -cells $(LIBRARY_CELLS) -corner TT -lib lib/aged10y
 	signoff run signoff/fresh.toml
 	signoff run signoff/aged.toml
+	signoff run signoff/fresh_icg.toml
+	signoff run signoff/aged_icg.toml
 
 test:
 	tests/run

@@ -116,7 +116,7 @@ from the state their prefix wrote, as described below. ``gatewear check``
 settles the time step on its own. Stress decks keep the default operating
 point, for the reason given under "Tables against the first version". Delay
 decks skip the first Newton solve of the operating point
-(``.option noopiter``), for the reason given in ``doc/path_cells.rst``.
+(``.option noopiter``), for the reason given in the note "Path cells and mapping".
 
 Pulses narrower than their ramps
 --------------------------------
@@ -384,19 +384,77 @@ Q=1 read -0.071 V instead of -0.030 V, 41 mV away from the hand-written
 operating-point deck, while every condition and every shift stayed the same
 to six digits.
 
-Rules for parts not built yet
------------------------------
+The clock gate
+--------------
 
-The clock gate ICGx2 needs its own pass test, because its output is a gated
-clock rather than a stored value. A disabled run passes only when GCLK stays
-below 10 % of VDD over the whole window, and an enabled run only when GCLK
-gives a full-swing pulse of unclipped width with a CLK-to-GCLK delay at most
-1.1 times the delay with ample margin. Reading GCLK only at the end of the
-window would pass a glitch or a late pulse.
+ICGx2 holds ENA | SE in a latch (IQ) that is open while CLK is low, and GCLK
+is CLK and IQ through a NAND and an inverter. Its Liberty is a ``statetable``
+on CLK, ENA and SE with ``clock_gating_integrated_cell :
+latch_posedge_precontrol``. GCLK has ``state_function : "CLK & IQ"``, and the
+``clock_gate_*_pin`` flags sit on CLK, ENA, SE and GCLK. ENA counts only
+while SE is low and SE only while ENA is low, so each is searched under that
+one side state (``when : "!SE"``, ``when : "!ENA"``), and the unconditional
+table written beside it is the largest over its side states. With one side
+state it is the same table. ``gatewear check`` compares such a table with
+that largest entry by entry instead of searching it again.
+
+CLK to GCLK is run from each of the three enabling states (ENA, SE or both
+high). At every point and edge the slowest state is written, with the
+transition of that state. The states agree to well under 0.1 ps. The kit's
+``combinational_fall`` arc under ``when : "!ENA & !SE"`` is run with IQ
+written high and both inputs dropped while CLK is high, so that GCLK falls
+with CLK.
+
+A clock-gate run holds one whole CLK pulse, and GCLK is read over the whole
+window, so a glitch, a late pulse or a pulse cut short fails:
+
+============= ===================================================================
+test          passes when
+============= ===================================================================
+gate_pass     GCLK reaches 90 % of VDD and ends low, with a CLK-to-GCLK delay at
+              most 1.1 times and a high time at least 0.9 times those of the
+              run with ample margin
+gate_block    GCLK stays below 10 % of VDD over the whole window
+============= ===================================================================
+
+``gate_pass`` serves the setup of an enabling edge and the hold of a
+disabling one, ``gate_block`` the other two. The margin of ``gate_pass`` is
+the smaller of the delay and width margins (ps), and that of ``gate_block``
+is 10 % of VDD less GCLK's peak (V).
+
+GCLK alone cannot judge a hold. While CLK is high the NAND hides a latch that
+has been pushed most of the way over and has recovered: at 20 ps by 20 ps
+GCLK stays below 3 mV with ENA rising 35 ps before CLK, where the latch node
+has already reached 0.41 V. A hold run therefore also watches the latch node
+(``N_M11_g`` in the R netlist, named by ``latch_node`` in the template, and
+``char`` stops when the prepared netlist has no such node), from CLK's rising
+50 % point to the start of its falling ramp. The rising CLK edge couples into
+that node by itself, 83 mV toward VDD at a 5 ps clock slew with IQ low and
+31 mV at 20 ps, which is more than 10 % of VDD at the fastest slew even with
+ample margin. So the node may move at most 10 % of VDD further from its rail
+than it does in the run with ample margin at the same point. Each hold point
+has that reference run, and a hold's margin is the node's (V). The window
+ends where CLK's falling ramp starts, because at slow clock slews the latch
+input starts to conduct well before the falling 50 % point.
+
+CLK stays high, from its rising 50 % point to the start of its falling ramp,
+for the ample offset, the data ramp's tail after its 50 % point and GCLK's
+settle time at the load. A hold's data edge at the ample offset has then ended
+before CLK starts to fall. The reference runs are taken at the slews of the
+point, because the high time follows the data slew.
+
+The CLK pulse widths have tests of their own. Enabled, a high pulse must come
+through GCLK to 90 % of VDD and back (``gate_pulse``), and a low pulse must
+let the open latch raise IQ from a closed low state, so that GCLK rises with
+CLK in time (the flops' ``write`` test). Disabled, a low pulse must let the
+latch drop IQ, so that GCLK stays below 10 % of VDD after CLK rises again
+(``gate_close``).
 
 CI runs ``gatewear check`` on the cells of ``cells/ci.txt`` at TT: the five
-sample cells whole and the CI part of DFFLQx4 (CLK to Q, setup and hold of a
-rising D, the setup of a falling D, and the low CLK pulse with D high).
+sample cells whole, the CI part of DFFLQx4 (CLK to Q, setup and hold of a
+rising D, the setup of a falling D, and the low CLK pulse with D high) and
+the CI part of ICGx2 (CLK to GCLK, setup and hold of ENA with SE low, and the
+three CLK pulse widths).
 ``make library`` runs it on every cell of ``cells/library.txt`` at TT, fresh
 and aged, and stops at a miss. The release target must also run the fit
 check on every cell at every corner and leave out any cell that misses, and

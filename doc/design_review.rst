@@ -9,7 +9,8 @@ cells and the restart from a saved state were built and measured. Each finding c
 and the plan was changed where the case held. The last column names the test
 or run that covers the finding, or the step that will bring it. T1 to T5, from
 the review of the remaining cells, corners and library builds, stand in their
-own section below in the same form.
+own section below in the same form, and so do U1 to U6 and V1 to V5, from the
+held-back checkers of the remaining cells and the review that followed them.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +63,7 @@ own section below in the same form.
      - ``tests/cases/fit/compare_pair.tcl`` (DFFHQNx1 M23, 5 %) and
        ``tests/cases/fit/traditional.tcl``, with
        ``tests/cases/fit/discriminates.tcl`` failing a doubled pair, the wrong
-       edge and a doubled estimate; the fit report (``doc/fit.rst``).
+       edge and a doubled estimate; the fit report (the note "Gate-level fit").
    * - R5
      - The stack rule read the source field, but the kit puts VDD in the
        drain field of DHLx2 M9 and M14.
@@ -93,7 +94,7 @@ own section below in the same form.
      - medium
      - Budget rebuilt from the kit's table counts and measured run times.
      - ``tests/run`` prints the minutes of each step; see
-       ``doc/characterisation.rst`` for the measured run.
+       the note "Characterisation" for the measured run.
    * - R9
      - Pure Tcl sha256 of decks with inlined netlists costs minutes.
      - medium
@@ -107,7 +108,7 @@ own section below in the same form.
        and columns are run directly, and a midpoint is added to the index
        where bilinear interpolation misses it by more than 2.5 % or 1 ps.
      - ``gatewear char`` on the sample cells (points added are reported in
-       ``doc/characterisation.rst``); sign-off's between-point arc items. The
+       the note "Characterisation"); sign-off's between-point arc items. The
        fit's check reads t0 from the fresh table at every unseen point.
    * - R11
      - The derate bound charged the 10 % path allowance twice.
@@ -115,13 +116,13 @@ own section below in the same form.
      - Absolute arrivals against OpenSTA with the aged library, ratios against
        ngspice.
      - ``tests/cases/flop2flop/check_paths.tcl`` in ``tests/run``, and the
-       ``least_ratio`` fault of ``signoff/ci_aged.toml`` (``doc/derate.rst``).
+       ``least_ratio`` fault of ``signoff/ci_aged.toml`` (the note "Derates and path checks").
    * - R12
      - "About 6 steps" a constraint point is the minimum, not the mean.
      - medium
      - 8 steps a point in the budget. Each search starts from the neighbours
        already found, with a 16 ps bracket.
-     - Runs per table in ``doc/characterisation.rst``.
+     - Runs per table in the note "Characterisation".
    * - R13
      - Stronger cells override the template's load index (DHLx2 reaches
        92.16 fF).
@@ -133,11 +134,14 @@ own section below in the same form.
      - A clock-gate setup or hold run passes while GCLK glitches or arrives
        late, because GCLK is only read at the end of the window.
      - high
-     - The ICGx2 pass test will require GCLK below 10 % of VDD over the whole
-       window when disabled, and a full-swing pulse with a delay at most 1.1
-       times the ample-margin delay when enabled.
-     - ICGx2 is not built yet (pending row
-       ``plan:cell:ICGx2_ASAP7_75t_R:pass_test``).
+     - Every clock-gate run holds one whole CLK pulse and reads GCLK over the
+       whole window. ``gate_block`` wants GCLK below 10 % of VDD throughout,
+       ``gate_pass`` a pulse to 90 % of VDD that ends low, with a delay at
+       most 1.1 times and a high time at least 0.9 times those of the run
+       with ample margin. Done with ICGx2.
+     - ``tests/unit/gate.test``: ``gate-pass-late``, ``gate-pass-short``,
+       ``gate-pass-never``, ``gate-pass-runt``, ``gate-pass-stays-high``,
+       ``gate-block-glitch``. The ICGx2 CI part and ``signoff/ci_icg.toml``.
    * - D2
      - The 2 ps constraint check used the table's own time step, so a table
        4 ps off through step error would check as exact.
@@ -163,7 +167,7 @@ own section below in the same form.
        rows and pulses, and measured on the sample cells before it is relied
        on. The CI budget on this machine is 45 minutes.
      - ``gatewear stats -max 4.5`` in ``tests/run``, and the runs-per-table
-       table in ``doc/characterisation.rst``.
+       table in the note "Characterisation".
    * - S2
      - The growing step had no bound. With a wrong ``expect`` the sign never
        changes, and run 13 would simulate 1.4 us.
@@ -205,7 +209,7 @@ own section below in the same form.
      - ``tests/unit/cases.test`` and ``cli-check-no-cases`` in
        ``tests/unit/cli.test``; ``gatewear check`` in ``tests/run``; the aged
        run counts of ``gatewear stats`` in ``tests/run`` (3.43 runs a search,
-       ``doc/ageing.rst``).
+       the note "Ageing").
    * - B1
      - A pulse that does not reach 90 % of the swing can pass below a band of
        widths that fail. The DFFHQNx1 low pulse with D high at 320 ps passes
@@ -220,7 +224,7 @@ own section below in the same form.
        still missed.
      - ``tests/unit/search.test``: ``search-confirmed-island`` and the other
        ``search-confirmed`` cases; ``tests/unit/pulse.test``; the comparison
-       with the tables of 476eaf3 in ``doc/characterisation.rst``.
+       with the tables of 476eaf3 in the note "Characterisation".
    * - B2
      - Nodes that no input sequence drives keep their operating point value.
        Net 14 of DFFHQNx1 at the source of M9 reads 0.47 V or 0.67 V after
@@ -232,7 +236,7 @@ own section below in the same form.
        hand-written operating-point deck still agrees within 5 mV. A prefix
        that drives every stack node would remove the dependence.
      - The stress check in ``tests/run``. The pulse entries are named in
-       ``doc/characterisation.rst``.
+       the note "Characterisation".
    * - B3
      - An operating point can come out wrong without an error. On the aged
        NOR2xp33 at a 7 ps slew with one drawn shift set, the first Newton
@@ -243,7 +247,7 @@ own section below in the same form.
        operating point. A wrong operating point that does not stop the
        transient would not be seen.
      - The fit's check on unseen points in ``tests/run``
-       (``doc/path_cells.rst``).
+       (the note "Path cells and mapping").
    * - B4
      - ABC will not map onto a library of INVx1 and NOR2xp33 alone ("only 2
        cell classes"), and with a third gate but no buffer its mapper stops.
@@ -270,7 +274,7 @@ own section below in the same form.
      - ``restart-matches-full-prefix`` in ``tests/unit/restart.test``, and
        ``gatewear check``, whose probes keep the full prefix. The table
        comparison with the full-prefix tables is in
-       ``doc/characterisation.rst``.
+       the note "Characterisation".
 
 Review of the remaining cells, corners and library builds
 ---------------------------------------------------------
@@ -394,3 +398,127 @@ corrected values.
    * - fresh searches of the whole library at one corner
      - 5,300
      - about 4,000
+
+Findings of the held-back checkers and the review of the remaining cells
+------------------------------------------------------------------------
+
+Before ICGx2, SDFHx1 and DFFASRHQNx1 were built, an independent checker of
+each ran the plan's pass tests against the kit's own tables at TT (U1 to
+U6), and a review of the amended plan followed (V1 to V5). The fixes stand
+in the plan, gatewear architecture, in its sections "The other four cells",
+"Decks, pool and cache" and "Sign-off configurations". Rows whose cell is not
+built yet name the issue that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - U1
+     - The clock-gate hold tests read GCLK only. The ENA hold of an enabling
+       edge at 20 ps by 20 ps passed at -37.3 ps with the latch node at
+       0.46 V, where the kit holds -21.6 ps.
+     - high
+     - A hold also watches the latch node (``N_M11_g``, named in the
+       template), and ``char`` stops when the netlist lacks it. Because the
+       rising CLK edge alone couples 83 mV into the node at a 5 ps clock
+       slew, more than 10 % of VDD even with ample margin, the node may move
+       at most 10 % of VDD further than in the run with ample margin at the
+       same point. Our hold at 20 ps by 20 ps is -21.5 ps.
+     - ``tests/unit/gate.test``: ``gate-hold-node-low``,
+       ``gate-hold-node-high``, ``gate-hold-node-feedthrough``,
+       ``gate-hold-node-overshoot``, ``gate-hold-node-hidden``,
+       ``gate-latch-node-missing``. The ICGx2 hold hand deck with its
+       companion. The hold tables against the kit's in the report "ICGx2 at TT".
+   * - U2
+     - The clock-gate run's CLK high time and ample offset were unstated. A
+       320 ps data ramp lasts about 430 ps, so a hold data edge at the ample
+       offset could land after CLK falls.
+     - high
+     - CLK stays high for the ample offset, the data ramp's tail and GCLK's
+       settle time, so the ample offset of a hold lies inside the high phase.
+     - ``gate-place-320`` and ``gate-place-fast-clock`` in
+       ``tests/unit/gate.test``.
+   * - U3
+     - The kit's ``combinational_fall`` CLK to GCLK arc under
+       ``when (!ENA & !SE)`` had no run that produces it.
+     - medium
+     - It is run with IQ written high and both inputs dropped while CLK is
+       high, so that GCLK falls with CLK.
+     - The whole ICGx2 at TT (``make library``) and ``signoff/fresh_icg.toml``.
+       The CI part leaves it out, and signoff notes it as missing there.
+   * - U4
+     - SETN's second arc to QN, a ``preset`` arc under ``!RESETN``, was
+       missing.
+     - medium
+     - The plan names the arc.
+     - Not built yet (pending row ``plan:cell:DFFASRHQNx1_ASAP7_75t_R``).
+   * - U5
+     - A probe at its threshold can stop on "timestep too small", and one
+       such probe would stop a whole search.
+     - medium
+     - Such a probe runs once more at half the step as a new deck, and a
+       second failure is an error naming the case.
+     - ``tests/unit/pool.test``: ``pool-retry-half-step``,
+       ``pool-retry-fails-again``, ``pool-retry-other-error``,
+       ``pool-retry-no-tran``, ``pool-retry-not-probe``,
+       ``pool-probe-names-case``.
+   * - U6
+     - Side-state tables were underdefined. A hold ``when`` table from the
+       hold case alone would sit below the unconditional table, and "the
+       slowest is written" left the transition's state open.
+     - medium
+     - The unconditional constraint table is the largest over its side
+       states at every entry, and every delay and transition table comes
+       from the slowest state at each point. SDFHx1's hold ``when`` tables
+       take the larger of their hold and capture cases.
+     - ``tests/unit/sidestate.test``: ``sidestate-largest``,
+       ``sidestate-one-state``, ``sidestate-edge-missing``,
+       ``sidestate-slowest``. The capture rule of SDFHx1 is not built yet
+       (pending row ``plan:cell:SDFHx1_ASAP7_75t_R``).
+   * - V1
+     - The latch-node hold fails signoff's own hold check: 30 % short of the
+       table GCLK is still clean, so ``ci.toml`` would fail on the ICGx2
+       part.
+     - high
+     - ICGx2 is signed off in configurations of its own with
+       ``differs = {hold = ...}`` and the measured reason. Every other cell
+       keeps the full check.
+     - ``signoff/ci_icg.toml`` in CI, ``signoff/fresh_icg.toml`` and
+       ``signoff/aged_icg.toml`` in ``make library``. Without ``differs``,
+       signoff failed the ENA rise holds at two points ("the cell works at
+       -23.72 ps with no glitch"). Our own 2 ps check and the hold hand deck
+       stand in.
+   * - V2
+     - The latch-node window could end after the latch opens: at a 320 ps
+       clock slew the latch input conducts about 50 ps before CLK's falling
+       50 % point.
+     - high
+     - The window ends at the start of CLK's falling ramp.
+     - ``gate-node-window-320`` in ``tests/unit/gate.test``.
+   * - V3
+     - The DFFASRHQNx1 CI part ran one quiet ``non_seq`` experiment twice.
+     - medium
+     - The CI part takes the ``non_seq_setup`` of RESETN and of SETN.
+     - Not built yet (pending row ``plan:cell:DFFASRHQNx1_ASAP7_75t_R``).
+   * - V4
+     - The budgets left out ``gatewear check`` on the new parts and counted
+       searches alone.
+     - medium
+     - The CI table and the library estimate are restated from measured
+       rates.
+     - ``tests/run`` prints the minutes of each step; the closing figures of
+       each issue.
+   * - V5
+     - The clock-gate high-time rule was scoped and sized wrongly: it would
+       have bound the pulse-width runs, and at a 320 ps data slew with a 5 ps
+       clock slew it ended about 213 ps before the data ramp.
+     - medium
+     - The rule applies to setup and hold runs and is the ample offset plus
+       the data ramp's tail plus GCLK's settle time.
+     - ``gate-place-320`` and ``gate-place-fast-clock`` in
+       ``tests/unit/gate.test``.

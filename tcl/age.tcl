@@ -39,7 +39,7 @@ proc gw::age::same_index {first second} {
 proc gw::age::delay_arc {context arc fresh_tables} {
     set grid [dict create]
     set tables [dict create]
-    foreach quantity {cell_rise cell_fall rise_transition fall_transition} {
+    foreach quantity [gw::char::arc_quantities $arc] {
         if {![dict exists $fresh_tables $quantity]} {
             gw::fail AGE "[dict get $context cell]: the fresh arc from [dict get $arc related_pin] has no $quantity table"
         }
@@ -120,7 +120,7 @@ proc gw::age::jobs {context fresh cases} {
                     set script [list gw::age::delay_arc $context $arc [dict get $timing tables]]
                 }
                 constraint {
-                    set values [fresh_case $cell $cases [dict get $spec type] "" $edge [dict get $case test] \
+                    set values [fresh_case $cell $cases [dict get $spec type] [gw::char::when_of $spec] $edge [dict get $case test] \
                         $data_slews $clock_slews]
                     set script [list gw::age::constraint_table $context $spec $edge $case \
                         $data_slews $clock_slews $values]

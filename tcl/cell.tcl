@@ -11,8 +11,8 @@ proc gw::cell::load {name} {
     if {![file exists $path]} {
         gw::fail CELL "no cell template for $name (looked for [file join cells $name.tcl])"
     }
-    set current [dict create name $name family SEQ settle 20 pins {} group {} \
-        delays {} constraints {} pulses {} capacitance {} state {} path $path]
+    set current [dict create name $name family SEQ settle 20 pins {} group {} attributes {} \
+        latch_node "" delays {} constraints {} pulses {} capacitance {} state {} path $path]
     if {[catch {namespace eval dsl [list source $path]} message options]} {
         gw::fail CELL "template [file join cells $name.tcl]: $message"
     }
@@ -46,8 +46,18 @@ proc gw::cell::dsl::settle {ps_per_ff} {
     dict set ::gw::cell::current settle $ps_per_ff
 }
 
+# Cell-level Liberty attributes, such as clock_gating_integrated_cell
+proc gw::cell::dsl::attribute {name value} {
+    dict set ::gw::cell::current attributes $name $value
+}
+
+# Netlist node of a clock gate's latch, which its hold tests watch
+proc gw::cell::dsl::latch_node {node} {
+    dict set ::gw::cell::current latch_node $node
+}
+
 proc gw::cell::dsl::pin {name direction args} {
-    set spec [gw::cell::options $args {clock function}]
+    set spec [gw::cell::options $args {clock function state_function internal_node flags}]
     dict set spec direction $direction
     dict set ::gw::cell::current pins $name $spec
 }
@@ -58,8 +68,16 @@ proc gw::cell::dsl::group {kind variables attributes} {
     dict set ::gw::cell::current group [dict create kind $kind variables $variables attributes $attributes]
 }
 
+# An arc is run from -init with -steps, or in each of several -states
+# ({init .. steps ..} each), of which the slowest is written at every point.
 proc gw::cell::dsl::delay {pin related args} {
-    set spec [gw::cell::options $args {type sense when init steps}]
+    set spec [gw::cell::options $args {type sense when init steps states}]
+    if {[dict exists $spec states] == ([dict exists $spec init] || [dict exists $spec steps])} {
+        error "delay $related to $pin: give -init and -steps, or -states"
+    }
+    if {![dict exists $spec states]} {
+        dict set spec states [list [dict create init [dict get $spec init] steps [dict get $spec steps]]]
+    }
     dict set spec pin $pin
     dict set spec related_pin $related
     dict lappend ::gw::cell::current delays $spec
@@ -115,4 +133,73 @@ proc gw::cell::read_parts {path} {
 
 proc gw::cell::read_list {path} {
     dict keys [read_parts $path]
+}
+
+# A Liberty condition or function (!, & or *, | or +, ^, parentheses) as a
+# Tcl expression over the variables of values. An unknown pin or sign stops.
+proc gw::cell::condition_expr {text values} {
+    set out ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&*|+^()]|\S} $text] {
+        switch -- $token {
+            & - * { append out " && " }
+            | - + { append out " || " }
+            ^ { append out " != " }
+            ! - ( - ) { append out $token }
+            default {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $token]} { error "'$token' in the condition '$text'" }
+                if {![dict exists $values $token]} { error "the condition '$text' names $token, which has no value" }
+                append out [expr {[dict get $values $token] ? 1 : 0}]
+            }
+        }
+    }
+    return $out
+}
+
+# Value (0 or 1) of a condition for one assignment of its pins.
+proc gw::cell::holds {text values} {
+    if {[catch {expr [condition_expr $text $values]} value]} {
+        gw::fail CELL "cannot evaluate the condition '$text': $value"
+    }
+    return [expr {$value ? 1 : 0}]
+}
+
+proc gw::cell::condition_pins {text} {
+    lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]
+}
+
+# Two conditions are the same when they agree on every assignment of their
+# pins, so "(!ENA * !SE)" as the kit writes it matches "!ENA & !SE".
+proc gw::cell::same_condition {first second} {
+    if {[string trim $first] eq "" || [string trim $second] eq ""} {
+        return [expr {[string trim $first] eq [string trim $second]}]
+    }
+    set pins [lsort -unique [concat [condition_pins $first] [condition_pins $second]]]
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values [dict create]
+        foreach pin $pins bit [lsearch -all $pins *] { dict set values $pin [expr {($code >> $bit) & 1}] }
+        if {[holds $first $values] != [holds $second $values]} { return 0 }
+    }
+    return 1
+}
+
+# Probability that a condition holds when each pin is 1 with its own
+# independent probability (probabilities maps pin to P).
+proc gw::cell::probability {text probabilities} {
+    set pins [condition_pins $text]
+    set count [llength $pins]
+    set total 0.0
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values [dict create]
+        set p 1.0
+        foreach pin $pins bit [lsearch -all $pins *] {
+            set value [expr {($code >> $bit) & 1}]
+            dict set values $pin $value
+            if {![dict exists $probabilities $pin]} { gw::fail CELL "no probability for $pin of '$text'" }
+            set pin_p [dict get $probabilities $pin]
+            set p [expr {$p * ($value ? $pin_p : 1.0 - $pin_p)}]
+        }
+        if {[holds $text $values]} { set total [expr {$total + $p}] }
+    }
+    return $total
 }

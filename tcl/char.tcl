@@ -32,6 +32,11 @@ proc gw::char::context {cell corner {shifts {}} {part {}}} {
     return $context
 }
 
+# Side state of a template arc, constraint or pulse, empty when it has none.
+proc gw::char::when_of {spec} {
+    expr {[dict exists $spec when] ? [dict get $spec when] : ""}
+}
+
 # Name of a template table as a cell list names it in a part.
 proc gw::char::table_name {kind spec {edge ""}} {
     switch -- $kind {
@@ -40,7 +45,11 @@ proc gw::char::table_name {kind spec {edge ""}} {
             if {[dict exists $spec when] && [dict get $spec when] ne ""} { append name " when [dict get $spec when]" }
             return $name
         }
-        constraint { return "[dict get $spec type] $edge" }
+        constraint {
+            set name "[dict get $spec type] $edge"
+            if {[when_of $spec] ne ""} { append name " when [when_of $spec]" }
+            return $name
+        }
         pulse { return "min_pulse_width $edge when [dict get $spec when]" }
     }
 }
@@ -89,9 +98,26 @@ proc gw::char::check_template {spec kit_pins prepared} {
         gw::fail CELL "[dict get $spec name]: template pins $ours, kit Liberty pins $theirs"
     }
     set ports [lsort [lsearch -all -inline -not -regexp [dict get $prepared ports] {^(VDD|VSS)$}]]
-    if {$ours ne $ports} {
-        gw::fail CELL "[dict get $spec name]: template pins $ours, netlist ports $ports"
+    set external {}
+    foreach pin $ours {
+        if {[dict get $spec pins $pin direction] ne "internal"} { lappend external $pin }
     }
+    if {$external ne $ports} {
+        gw::fail CELL "[dict get $spec name]: template pins $external, netlist ports $ports"
+    }
+    set node [dict get $spec latch_node]
+    if {$node ne "" && $node ni [device_nodes $prepared]} {
+        gw::fail CELL "[dict get $spec name]: the latch node $node is not a node of the prepared netlist"
+    }
+}
+
+# Every device terminal node of the prepared cell, as the netlist names it.
+proc gw::char::device_nodes {prepared} {
+    set nodes {}
+    dict for {name device} [dict get $prepared devices] {
+        lappend nodes {*}[dict values [dict get $device nodes]]
+    }
+    return [lsort -unique $nodes]
 }
 
 proc gw::char::threshold {context name} {
@@ -103,7 +129,7 @@ proc gw::char::kit_index {context pin related type table {when ""}} {
     foreach entry [dict get $context tables] {
         if {[dict get $entry pin] eq $pin && [dict get $entry related_pin] eq $related
             && [dict get $entry timing_type] eq $type && [dict get $entry table] eq $table
-            && [string map {"\"" ""} [dict get $entry when]] eq $when} {
+            && [gw::cell::same_condition [string map {"\"" ""} [dict get $entry when]] $when]} {
             return [list [dict get $entry index_1] [dict get $entry index_2]]
         }
     }
@@ -141,7 +167,7 @@ proc gw::char::parts {context} {
         foreach edge {rise fall} {
             if {![dict exists $spec $edge]} continue
             lassign [kit_index $context [dict get $spec pin] [dict get $spec related_pin] \
-                [dict get $spec type] ${edge}_constraint] data_slews clock_slews
+                [dict get $spec type] ${edge}_constraint [when_of $spec]] data_slews clock_slews
             set index -1
             foreach case [dict get $spec $edge] {
                 incr index

@@ -47,7 +47,10 @@ proc gw::check::find_spec {context timing} {
     foreach spec [dict get $context spec $key] {
         if {$key eq "pulses"} {
             if {[dict get $spec when] eq [dict get $timing when]} { return $spec }
-        } elseif {[dict get $spec type] eq [dict get $timing timing_type]} {
+        } elseif {[dict get $spec type] eq [dict get $timing timing_type]
+                && [dict get $spec pin] eq [dict get $timing pin]
+                && [dict get $spec related_pin] eq [dict get $timing related_pin]
+                && [gw::char::when_of $spec] eq [dict get $timing when]} {
             return $spec
         }
     }
@@ -60,7 +63,7 @@ proc gw::check::guesses {cases spec timing edge x y} {
         return [list [gw::char::case_value $cases min_pulse_width [dict get $timing when] $edge pulse $x]]
     }
     lmap case [dict get $spec $edge] {
-        gw::char::case_value $cases [dict get $timing timing_type] "" $edge [dict get $case test] $x $y
+        gw::char::case_value $cases [dict get $timing timing_type] [dict get $timing when] $edge [dict get $case test] $x $y
     }
 }
 
@@ -81,8 +84,12 @@ proc gw::check::constraints {work} {
             foreach edge {rise fall} {
                 if {![dict exists $timing tables ${edge}_constraint]} continue
                 set table [dict get $timing tables ${edge}_constraint]
+                set name "[dict get $timing pin] [dict get $timing timing_type][expr {[dict get $timing when] ne "" ? " when [dict get $timing when]" : ""}] $edge"
+                if {[dict exists $timing derived]} {
+                    lappend rows [derived_row $result $timing $edge $name]
+                    continue
+                }
                 set spec [find_spec $context $timing]
-                set name "[dict get $timing timing_type][expr {[dict get $timing when] ne "" ? " when [dict get $timing when]" : ""}] $edge"
                 foreach point [points $table] {
                     lassign $point where x y
                     set expected [expr {$y eq "" ? [gw::table::lookup $table $x] : [gw::table::lookup $table $x $y]}]
@@ -98,6 +105,26 @@ proc gw::check::constraints {work} {
         lappend rows [list miss [lindex $error 0] "" error "" "" "" "" [lindex $error 1]]
     }
     return [lsort -index 1 $rows]
+}
+
+# An unconditional table taken as the largest over its side states is not
+# searched again: it must equal that largest, entry for entry.
+proc gw::check::derived_row {result timing edge name} {
+    set searched {}
+    foreach item [dict get $result timings] {
+        if {[dict get $item timing_type] eq [dict get $timing timing_type] && ![dict exists $item derived]} {
+            lappend searched $item
+        }
+    }
+    set expected ""
+    foreach item [gw::char::unconditional $searched] {
+        if {[dict get $item pin] eq [dict get $timing pin] && [dict get $item related_pin] eq [dict get $timing related_pin]
+                && [dict get $item timing_type] eq [dict get $timing timing_type]} {
+            set expected [dict get $item tables ${edge}_constraint values]
+        }
+    }
+    set status [expr {$expected ne "" && $expected eq [dict get $timing tables ${edge}_constraint values] ? "ok" : "miss"}]
+    return [list $status [dict get $result cell] $name derived "" "" largest "" ""]
 }
 
 proc gw::check::one {context spec edge name where x y expected start} {

@@ -2,27 +2,38 @@
 namespace eval gw::char {
     variable constraint_step 2.0
     variable ratio_limit 1.1
+    variable width_limit 0.9
     variable rail_fraction 0.1
 }
 
 # How each pass test places its data edge and what it reads: a setup offset
 # leads the clock edge and a hold offset lags it, so a larger offset is always
-# the easier one. A delay test measures from the named edge.
-proc gw::char::test_kind {test} {
+# the easier one. A delay test measures from the named edge. The clock-gate
+# tests serve setup and hold alike, so their lead follows the timing type.
+proc gw::char::test_kind {test {type ""}} {
     switch -- $test {
-        flop_setup   { return {lead 1 judge delay from clock} }
-        latch_setup  { return {lead 1 judge delay from data} }
-        flop_capture { return {lead -1 judge delay from clock} }
-        flop_hold    { return {lead -1 judge quiet from ""} }
-        latch_hold   { return {lead -1 judge quiet from ""} }
+        flop_setup   { return {lead 1 judge delay from clock hold 0} }
+        latch_setup  { return {lead 1 judge delay from data hold 0} }
+        flop_capture { return {lead -1 judge delay from clock hold 0} }
+        flop_hold    { return {lead -1 judge quiet from "" hold 0} }
+        latch_hold   { return {lead -1 judge quiet from "" hold 0} }
+        gate_pass - gate_block {
+            if {[string match setup_* $type]} { return [list lead 1 judge $test from clock hold 0] }
+            if {[string match hold_* $type]} { return [list lead -1 judge $test from clock hold 1] }
+            gw::fail CELL "the pass test $test serves setup and hold only, not '$type'"
+        }
     }
     gw::fail CELL "unknown constraint pass test '$test'"
+}
+
+proc gw::char::is_gate {kind} {
+    expr {[dict get $kind judge] in {gate_pass gate_block}}
 }
 
 # One run of a setup or hold case at one offset.
 proc gw::char::constraint_deck {context spec case data_slew clock_slew offset step} {
     set test [dict get $case test]
-    set kind [test_kind $test]
+    set kind [test_kind $test [dict get $spec type]]
     set output [dict get $spec output]
     set load [small_load $context $output]
     lassign [dict get $case data] data_pin data_value
@@ -39,9 +50,20 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
     lappend events [list $clock_pin $clock_time $clock_value $clock_slew] \
         [list $data_pin $data_time $data_value $data_slew]
     set end [expr {max($clock_time + $clock_tail, $data_time + $data_tail) + [settle $context $load]}]
-    set points [sources $context [dict get $start init] $events]
-
+    set title "[dict get $context cell] [dict get $spec type] $test, $data_pin [format %g $data_slew] ps to $data_value, $clock_pin [format %g $clock_slew] ps, offset [format %.4f $offset] ps"
     set out [string tolower $output]
+
+    # a clock gate sees one whole CLK pulse
+    if {[is_gate $kind]} {
+        set times [gate_times $context $data_slew $clock_slew $clock_time $data_time $load]
+        lappend events [list $clock_pin [dict get $times fall] [expr {!$clock_value}] $clock_slew]
+        set points [sources $context [dict get $start init] $events]
+        lassign [gate_measures $context $kind $clock_pin $output $times] lines names optional
+        set deck [single_run $context $title $points $out $load $step [dict get $times end] $lines [dict get $start include]]
+        return [list $deck $names $optional $start]
+    }
+
+    set points [sources $context [dict get $start init] $events]
     set expect [dict get $case expect]
     set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"} \
         {*}[dict get $start measures]]
@@ -67,7 +89,6 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
             {echo "gwres vmax $&vmax"} {echo "gwres vmin $&vmin"}
         lappend names vmax vmin
     }
-    set title "[dict get $context cell] [dict get $spec type] $test, $data_pin [format %g $data_slew] ps to $data_value, $clock_pin [format %g $clock_slew] ps, offset [format %.4f $offset] ps"
     set deck [single_run $context $title $points $out $load $step $end $lines [dict get $start include]]
     return [list $deck $names $optional $start]
 }
@@ -133,7 +154,8 @@ proc gw::char::judge {context judge expect values reference} {
 # of the table, and the cache runs it once.
 proc gw::char::constraint_reference {context spec case data_slew clock_slew step} {
     variable aux_slew
-    set kind [test_kind [dict get $case test]]
+    set kind [test_kind [dict get $case test] [dict get $spec type]]
+    if {[is_gate $kind]} { return [gate_reference $context $spec $case $data_slew $clock_slew $step] }
     if {[dict get $kind judge] ne "delay"} { return "" }
     if {[dict get $kind from] eq "clock"} { set data_slew $aux_slew } else { set clock_slew $aux_slew }
     set offset [ample $context $data_slew $clock_slew]
@@ -148,8 +170,9 @@ proc gw::char::constraint_reference {context spec case data_slew clock_slew step
 
 proc gw::char::constraint_probe {context spec case data_slew clock_slew step reference offset} {
     set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step]]
-    set judge [dict get [test_kind [dict get $case test]] judge]
-    return [judge $context $judge [dict get $case expect] $values $reference]
+    set kind [test_kind [dict get $case test] [dict get $spec type]]
+    if {[is_gate $kind]} { return [gate_judge $context $kind [dict get $case expect] $values $reference] }
+    return [judge $context [dict get $kind judge] [dict get $case expect] $values $reference]
 }
 
 proc gw::char::case_name {context spec edge case data_slew clock_slew} {

@@ -28,8 +28,25 @@ proc gw::char::edge_measures {context name measured} {
     return [list [join $lines \n] [list d$name t$name]]
 }
 
-# One deck for one input slew, with a block for each load.
-proc gw::char::delay_deck {context arc slew loads} {
+# Tables of an arc: a combinational_rise or _fall arc has one edge only.
+proc gw::char::arc_quantities {arc} {
+    switch -- [dict get $arc type] {
+        combinational_rise { return {cell_rise rise_transition} }
+        combinational_fall { return {cell_fall fall_transition} }
+    }
+    return {cell_rise cell_fall rise_transition fall_transition}
+}
+
+proc gw::char::arc_edges {arc} {
+    set edges {}
+    foreach quantity [arc_quantities $arc] {
+        if {[regexp {^cell_(rise|fall)$} $quantity -> edge]} { lappend edges $edge }
+    }
+    return $edges
+}
+
+# One deck for one input slew and one state of the arc, with a block for each load.
+proc gw::char::delay_deck {context arc state slew loads} {
     variable time_step
     set out [dict get $arc pin]
     set blocks {}
@@ -38,8 +55,8 @@ proc gw::char::delay_deck {context arc slew loads} {
     set index -1
     foreach load $loads {
         incr index
-        lassign [schedule $context [dict get $arc steps] $slew $load] events end measured
-        set points [sources $context [dict get $arc init] $events]
+        lassign [schedule $context [dict get $state steps] $slew $load] events end measured
+        set points [sources $context [dict get $state init] $events]
         if {$first eq ""} { set first $points }
         set block [list "alter cload = [format %.6g [expr {$load * 1e-15}]]" [alter_lines $points] \
             "tran [ps $time_step] [ps $end]"]
@@ -52,8 +69,12 @@ proc gw::char::delay_deck {context arc slew loads} {
         lappend block "destroy all"
         lappend blocks [join $block \n]
     }
+    set title "[dict get $context cell] [dict get $arc related_pin] to $out, slew [format %g $slew] ps"
+    if {[llength [dict get $arc states]] > 1} {
+        append title ", with [join [lmap {pin value} [dict get $state init] {string cat $pin = $value}] { }] at the start"
+    }
     set deck [gw::deck::fill [gw::deck::template delay] [dict create \
-        head [gw::deck::head "[dict get $context cell] [dict get $arc related_pin] to $out, slew [format %g $slew] ps" $context] \
+        head [gw::deck::head $title $context] \
         sources [source_lines $first] output [string tolower $out] \
         load [format %.6g [expr {[lindex $loads 0] * 1e-15}]] blocks [join $blocks \n]]]
     return [list $deck $names]
@@ -61,25 +82,39 @@ proc gw::char::delay_deck {context arc slew loads} {
 
 # Runs the decks of one arc at the given slews and loads and stores every
 # point in the arc's grid: grid(slew,load) = {cell_rise .. cell_fall .. ...}.
+# An arc with several states keeps at each point and edge the slowest state,
+# with the transition of that same state.
 proc gw::char::run_delay_points {context arc gridVar slews loads} {
     upvar 1 $gridVar grid
+    set edges [arc_edges $arc]
     foreach slew $slews {
         set missing {}
         foreach load $loads {
             if {![dict exists $grid [key $slew $load]]} { lappend missing $load }
         }
         if {[llength $missing] == 0} continue
-        lassign [delay_deck $context $arc $slew $missing] deck names
-        set values [gw::pool::simulate $deck $names]
+        set runs {}
+        foreach state [dict get $arc states] {
+            lassign [delay_deck $context $arc $state $slew $missing] deck names
+            lappend runs [gw::pool::simulate $deck $names]
+        }
         foreach load $missing index [lsearch -all $missing *] {
             set point [dict create]
-            foreach edge {rise fall} {
+            foreach edge $edges {
                 set e [string index $edge 0]
-                if {![dict exists $values d$index$e]} {
-                    gw::fail CHAR "[dict get $context cell]: deck for slew $slew ps gave no $edge edge"
+                set slowest ""
+                foreach values $runs {
+                    if {![dict exists $values d$index$e] || ![dict exists $values t$index$e]} {
+                        gw::fail CHAR "[dict get $context cell]: deck for slew $slew ps gave no $edge edge"
+                    }
+                    set delay [expr {[dict get $values d$index$e] * 1e12}]
+                    if {$slowest eq "" || $delay > [lindex $slowest 0]} {
+                        set slowest [list $delay [dict get $values t$index$e]]
+                    }
                 }
-                dict set point cell_$edge [expr {[dict get $values d$index$e] * 1e12}]
-                dict set point ${edge}_transition [expr {[dict get $values t$index$e] * 1e12 \
+                lassign $slowest delay transition
+                dict set point cell_$edge $delay
+                dict set point ${edge}_transition [expr {$transition * 1e12 \
                     / [dict get $context header slew_derate_from_library]}]
             }
             dict set grid [key $slew $load] $point
@@ -127,7 +162,7 @@ proc gw::char::delay_arc {context arc} {
     set related [dict get $arc related_pin]
     set type [dict get $arc type]
     set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
-    set quantities {cell_rise cell_fall rise_transition fall_transition}
+    set quantities [arc_quantities $arc]
     set indexes [dict create]
     foreach quantity $quantities {
         dict set indexes $quantity [kit_index $context $pin $related $type $quantity $when]

@@ -118,9 +118,11 @@ proc gw::fit::random_set {shifts seed} {
 proc gw::fit::delays {context arc slews loads} {
     set grid [dict create]
     gw::char::run_delay_points $context $arc grid $slews $loads
-    set result [dict create cell_rise {} cell_fall {}]
+    set edges [lmap edge [gw::char::arc_edges $arc] {string cat cell_ $edge}]
+    set result [dict create]
+    foreach edge $edges { dict set result $edge {} }
     dict for {key point} $grid {
-        foreach edge {cell_rise cell_fall} { dict set result $edge $key [dict get $point $edge] }
+        foreach edge $edges { dict set result $edge $key [dict get $point $edge] }
     }
     return $result
 }
@@ -132,9 +134,10 @@ proc gw::fit::point_delays {context arc points} {
         lassign $point slew load
         dict lappend loads $slew $load
     }
-    set result [dict create cell_rise {} cell_fall {}]
+    set result [dict create]
     dict for {slew slew_loads} $loads {
         dict for {edge values} [delays $context $arc [list $slew] $slew_loads] {
+            if {![dict exists $result $edge]} { dict set result $edge {} }
             dict set result $edge [dict merge [dict get $result $edge] $values]
         }
     }
@@ -142,7 +145,9 @@ proc gw::fit::point_delays {context arc points} {
 }
 
 proc gw::fit::arc_label {arc} {
-    return "[dict get $arc related_pin] to [dict get $arc pin]"
+    set label "[dict get $arc related_pin] to [dict get $arc pin]"
+    if {[dict exists $arc when] && [dict get $arc when] ne ""} { append label " when [dict get $arc when]" }
+    return $label
 }
 
 # The points that a shift set names for one arc, as {slew load} pairs, from
@@ -202,7 +207,7 @@ proc gw::fit::jobs {context sets} {
         set label "$cell [arc_label $arc]"
         set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
         lassign [gw::char::kit_index $context [dict get $arc pin] [dict get $arc related_pin] \
-            [dict get $arc type] cell_rise $when] slews loads
+            [dict get $arc type] [lindex [gw::char::arc_quantities $arc] 0] $when] slews loads
         set unseen [unseen_loads $loads]
         lappend jobs [list "$label fit, fresh" fit,$cell,$number,fresh \
             [list gw::fit::delays $context $arc $fit_slews $fit_loads]]
@@ -241,7 +246,7 @@ proc gw::fit::coefficients {context} {
         set fresh [gw::char::result fit,$cell,$number,fresh]
         foreach device [gw::netlist::pmos [dict get $context prepared]] {
             set perturbed [gw::char::result fit,$cell,$number,pmos,$device]
-            foreach edge {cell_rise cell_fall} {
+            foreach edge [lmap edge [gw::char::arc_edges $arc] {string cat cell_ $edge}] {
                 set points [slopes [dict get $fresh $edge] [dict get $perturbed $edge] $perturbation \
                     $fit_slews $fit_loads "$cell [arc_label $arc] $edge $device"]
                 lassign [pairs $points] paper extended

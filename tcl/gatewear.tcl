@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval gw {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach module {util kit netlist table search deck pool cell char delay constraint pulse restart result
+foreach module {util kit netlist table search deck pool cell char delay constraint gate pulse restart result
         liberty check nbti stress age fit fit_report derate} {
     source [file join [file dirname [info script]] $module.tcl]
 }

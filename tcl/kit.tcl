@@ -169,6 +169,8 @@ proc gw::kit::Cell {path cell} {
                 if {[dict exists $timing $name]} { dict set timing $name [Bare $value] }
             }
             close/pin/timing {
+                # Liberty's default timing_type, which the kit leaves out on ICGx2
+                if {[dict get $timing timing_type] eq ""} { dict set timing timing_type combinational }
                 foreach t $found { lappend out [dict merge [list pin $pin] $timing $t] }
             }
         }

@@ -114,14 +114,25 @@ proc gw::liberty::cell_group {context result} {
     append text "    pg_pin (VDD) \{\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    \}\n"
     append text "    pg_pin (VSS) \{\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    \}\n"
     set waveforms [waveform_names [dict get $context header]]
+    set attributes [expr {[dict exists $result attributes] ? [dict get $result attributes] : {}}]
+    dict for {name value} $attributes {
+        append text "    $name : $value;\n"
+    }
     dict for {pin spec} [dict get $result pins] {
         append text "    pin ($pin) \{\n"
         append text "      direction : [dict get $spec direction];\n"
-        if {[dict exists $spec function]} {
-            append text "      function : \"[dict get $spec function]\";\n"
+        if {[dict get $spec direction] eq "internal"} {
+            append text "      internal_node : \"[dict get $spec internal_node]\";\n    \}\n"
+            continue
+        }
+        foreach name {function state_function} {
+            if {[dict exists $spec $name]} { append text "      $name : \"[dict get $spec $name]\";\n" }
         }
         if {[dict exists $spec clock] && [dict get $spec clock]} {
             append text "      clock : true;\n"
+        }
+        if {[dict exists $spec flags]} {
+            foreach flag [dict get $spec flags] { append text "      $flag : true;\n" }
         }
         append text "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
         set timings [lsearch -all -inline -index 1 -exact \
@@ -149,7 +160,12 @@ proc gw::liberty::cell_group {context result} {
     }
     set group [dict get $result group]
     if {[dict size $group]} {
-        append text "    [dict get $group kind] ([join [dict get $group variables] ,]) \{\n"
+        if {[dict get $group kind] eq "statetable"} {
+            set arguments [join [lmap names [dict get $group variables] {string cat \" [join $names { }] \"}] {, }]
+        } else {
+            set arguments [join [dict get $group variables] ,]
+        }
+        append text "    [dict get $group kind] ($arguments) \{\n"
         dict for {name value} [dict get $group attributes] {
             append text "      $name : \"$value\";\n"
         }

@@ -8,16 +8,19 @@ namespace eval gw::pool {
     variable waiting [dict create]
     variable coroutines [dict create]
     variable errors {}
-    variable counts [dict create done 0 cached 0 failed 0]
+    variable counts [dict create done 0 cached 0 retried 0 failed 0]
+    variable program ngspice
     variable serial 0
     variable report_every 25
 }
 
 # Body of every worker thread. Each worker owns one run folder, because ngspice
 # reads .spiceinit from its working folder and Tcl threads share one cwd. The
-# process id keeps two commands on one build folder apart.
-proc gw::pool::worker_script {build osdi} {
-    return [string map [list @BUILD@ [list $build] @OSDI@ [list $osdi] @PID@ [pid]] {
+# process id keeps two commands on one build folder apart. The program is a
+# command prefix, so the tests can run a shell script in place of ngspice.
+proc gw::pool::worker_script {build osdi program} {
+    return [string map [list @BUILD@ [list $build] @OSDI@ [list $osdi] @PID@ [pid] \
+            @PROGRAM@ [list $program]] {
         set index [tsv::incr gatewear workers]
         set folder [file join @BUILD@ run w$index.@PID@]
         file delete -force $folder
@@ -34,7 +37,8 @@ proc gw::pool::worker_script {build osdi} {
             puts -nonewline $channel $deck
             close $channel
             set status [catch {
-                exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder >& [file join $folder deck.log]
+                exec sh -c {cd "$1" && shift && exec "$@" -b deck.sp} sh $folder {*}@PROGRAM@ \
+                    >& [file join $folder deck.log]
             } message]
             set channel [open [file join $folder deck.log] r]
             set log [read $channel]
@@ -85,14 +89,15 @@ proc gw::pool::start {build_dir {count 2}} {
     variable pool
     variable build
     variable workers
+    variable program
     set build [file normalize $build_dir]
     set workers $count
     if {$pool ne ""} return
-    if {[auto_execok ngspice] eq ""} { gw::fail TOOL "ngspice is not on PATH" }
+    if {[auto_execok [lindex $program 0]] eq ""} { gw::fail TOOL "[lindex $program 0] is not on PATH" }
     file mkdir [file join $build cache] [file join $build failed]
     tsv::set gatewear workers 0
     set pool [tpool::create -minworkers $count -maxworkers $count \
-        -initcmd [worker_script $build [gw::deck::osdi_file]]]
+        -initcmd [worker_script $build [gw::deck::osdi_file] $program]]
 }
 
 proc gw::pool::stop {} {
@@ -111,11 +116,49 @@ proc gw::pool::cache_path {key} {
 
 # Runs one deck and returns its measurements as a dict. Inside a coroutine the
 # caller yields while the job runs; outside it waits. A failed run raises an
-# error, keeps its deck and log, and is never cached.
-proc gw::pool::simulate {deck names {optional {}}} {
+# error, keeps its deck and log, and is never cached. Given the case it
+# belongs to, a probe that stops with "timestep too small" runs once more at
+# half the step: a probe close to its threshold stopped at a 0.5 ps step and
+# converged at 0.25 ps.
+proc gw::pool::simulate {deck names {optional {}} {what ""}} {
+    variable counts
+    lassign [attempt $deck $names $optional] status values keep
+    if {$status eq "ok"} { return $values }
+    set first [lindex $values 0]
+    set stalled [expr {[lsearch -regexp -nocase $values {timestep too small}] >= 0}]
+    if {$what eq "" || !$stalled} {
+        give_up $keep $values "ngspice run failed ($first); deck and log kept as $keep.sp and .log"
+    }
+
+    set half [halve_step $deck]
+    if {$half eq ""} {
+        give_up $keep $values "ngspice run failed ($first) and the deck has no single tran step\
+            to halve; deck and log kept as $keep.sp and .log"
+    }
+    lassign $half step smaller retry
+    dict incr counts retried
+    gw::say "$what: timestep too small at a $step step, running again at $smaller (first deck $keep.sp)"
+    lassign [attempt $retry $names $optional] status values second
+    if {$status eq "ok"} { return $values }
+    give_up $second $values "$what: timestep too small at a $step step, and the run at $smaller\
+        failed too ([lindex $values 0]); decks and logs kept as $keep.sp and .log (at $step)\
+        and $second.sp and .log (at $smaller)"
+}
+
+proc gw::pool::give_up {keep problems message} {
+    variable counts
+    dict incr counts failed
+    gw::say "failed run $keep.sp: [join $problems {; }]"
+    gw::fail SIM $message
+}
+
+# One run of a deck, or its cached result. Returns {ok values ""}, or
+# {failed problems keep} with the deck and log kept under keep.sp and .log.
+proc gw::pool::attempt {deck names optional} {
     variable pool
     variable waiting
     variable counts
+    variable build
     set key [gw::deck::sha256 $deck]
     set path [cache_path $key]
     if {[file exists $path]} {
@@ -126,8 +169,9 @@ proc gw::pool::simulate {deck names {optional {}}} {
             }
         }
         dict incr counts cached
-        return $values
+        return [list ok $values ""]
     }
+
     set job [tpool::post $pool [list run_deck $deck $names $optional]]
     set me [info coroutine]
     if {$me ne ""} {
@@ -140,20 +184,45 @@ proc gw::pool::simulate {deck names {optional {}}} {
         }
         set result [tpool::get $pool $job]
     }
+
     lassign $result status values log
     if {$status ne "ok"} {
-        variable build
-        dict incr counts failed
         set keep [file join $build failed $key]
         gw::write_text $keep.sp $deck
         gw::write_text $keep.log $log
-        gw::say "failed run $keep.sp: [join $values {; }]"
-        gw::fail SIM "ngspice run failed ([lindex $values 0]); deck and log kept as $keep.sp and .log"
+        return [list failed $values $keep]
     }
     dict incr counts done
     progress
     gw::write_text $path $values
-    return $values
+    return [list ok $values ""]
+}
+
+# The deck with the step of its one tran line in the .control block halved,
+# as {step half deck}, or "" when there is no such line with a step in ps.
+proc gw::pool::halve_step {deck} {
+    set lines [split $deck \n]
+    set control 0
+    set found {}
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.control\s*$} $line]} {
+            set control 1
+        } elseif {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            set control 0
+        } elseif {$control && [regexp -nocase {^\s*tran\s} $line]} {
+            lappend found $index
+        }
+        incr index
+    }
+    if {[llength $found] != 1} { return "" }
+
+    set index [lindex $found 0]
+    set pattern {^(\s*tran\s+)([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)p(\s.*)$}
+    if {![regexp -nocase $pattern [lindex $lines $index] -> head number tail]} { return "" }
+    set smaller [format %.6gp [expr {$number / 2.0}]]
+    lset lines $index $head$smaller$tail
+    return [list ${number}p $smaller [join $lines \n]]
 }
 
 proc gw::pool::progress {{final 0}} {
@@ -162,8 +231,9 @@ proc gw::pool::progress {{final 0}} {
     variable report_every
     set done [dict get $counts done]
     if {$final || $done % $report_every == 0} {
-        gw::say [format "runs: done %d, cached %d, failed %d, left %d" \
-            $done [dict get $counts cached] [dict get $counts failed] [dict size $waiting]]
+        gw::say [format "runs: done %d, cached %d, retried %d, failed %d, left %d" $done \
+            [dict get $counts cached] [dict get $counts retried] [dict get $counts failed] \
+            [dict size $waiting]]
     }
 }
 

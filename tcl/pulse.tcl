@@ -33,24 +33,71 @@ proc gw::char::pulse_deck {context spec edge slew width step} {
         set from_time [expr {$second - $half}]; set from_value [expr {!$leading}]
     }
     lassign [crossing $context $pin $from_value] level_in input_edge
+    set test [pulse_test $case]
     set expect [dict get $case expect]
     set out_edge [expr {$expect ? "rise" : "fall"}]
+    # GCLK follows the measured CLK edge
+    if {$test eq "gate_pulse"} { set out_edge $input_edge }
     set out [string tolower $output]
-    set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"} \
-        "meas tran dq trig v([string tolower $pin]) val=$level_in td=[ps $from_time] $input_edge=1 targ v($out) val=[threshold $context output_threshold_pct_$out_edge] td=[ps $from_time] $out_edge=1" \
-        {echo "gwres dq $&dq"} {*}[dict get $start measures]]
+    set lines [list "meas tran vend find v($out) at=[ps [expr {$end - 1.0}]]" {echo "gwres vend $&vend"}]
+    set names {vend}
+    set optional {}
+    if {$test eq "gate_close"} {
+        set window "from=[ps [expr {$second - $half}]] to=[ps $end]"
+        lappend lines "meas tran after_max max v($out) $window" "meas tran after_min min v($out) $window" \
+            {echo "gwres after_max $&after_max"} {echo "gwres after_min $&after_min"}
+        lappend names after_max after_min
+    } else {
+        lappend lines "meas tran dq trig v([string tolower $pin]) val=$level_in td=[ps $from_time] $input_edge=1 targ v($out) val=[threshold $context output_threshold_pct_$out_edge] td=[ps $from_time] $out_edge=1" \
+            {echo "gwres dq $&dq"}
+        lappend names dq
+        lappend optional dq
+    }
+    if {$test eq "gate_pulse"} {
+        set window "from=[ps [expr {$first - $half}]] to=[ps $end]"
+        lappend lines "meas tran gmax max v($out) $window" "meas tran gmin min v($out) $window" \
+            {echo "gwres gmax $&gmax"} {echo "gwres gmin $&gmin"}
+        lappend names gmax gmin
+    }
+    lappend lines {*}[dict get $start measures]
     set title "[dict get $context cell] min_pulse_width $edge when [dict get $spec when], $pin [format %g $slew] ps, width [format %.4f $width] ps"
     set deck [single_run $context $title $points $out $load $step $end $lines [dict get $start include]]
-    return [list $deck [list vend dq {*}[dict get $start names]] {dq} $start]
+    return [list $deck [list {*}$names {*}[dict get $start names]] $optional $start]
+}
+
+# A pulse case's pass test: write (the default) for a flop or latch, or one of
+# the clock-gate tests gate_pulse and gate_close.
+proc gw::char::pulse_test {case} {
+    set test [expr {[dict exists $case test] ? [dict get $case test] : "write"}]
+    if {$test ni {write gate_pulse gate_close}} { gw::fail CELL "unknown pulse pass test '$test'" }
+    return $test
+}
+
+# Verdict of one pulse run against the wide pulse's delay.
+proc gw::char::pulse_judge {context case values reference} {
+    set test [pulse_test $case]
+    if {$test eq "write"} { return [judge $context delay [dict get $case expect] $values $reference] }
+    return [gate_pulse_judge $context $test [dict get $case expect] $values $reference]
 }
 
 proc gw::char::pulse_reference {context spec edge slew step} {
     set width [wide_pulse $context $slew]
     set values [run_probe $context [pulse_deck $context $spec $edge $slew $width $step]]
     set vdd [dict get $context vdd]
-    set expect [dict get $spec $edge expect]
+    set case [dict get $spec $edge]
+    set expect [dict get $case expect]
+    set what "[dict get $context cell] min_pulse_width $edge when [dict get $spec when]"
+    if {[pulse_test $case] eq "gate_close"} {
+        if {[lindex [pulse_judge $context $case $values ""] 0] ne "pass"} {
+            gw::fail CHAR "$what: after a wide pulse GCLK does not stay at $expect"
+        }
+        return ""
+    }
     if {![dict exists $values dq] || [off_rail $context [dict get $values vend] [expr {$expect ? $vdd : 0.0}]]} {
-        gw::fail CHAR "[dict get $context cell] min_pulse_width $edge when [dict get $spec when]: a wide pulse does not write the cell"
+        gw::fail CHAR "$what: a wide pulse does not write the cell"
+    }
+    if {[lindex [pulse_judge $context $case $values [dict get $values dq]] 0] ne "pass"} {
+        gw::fail CHAR "$what: GCLK does not repeat a wide pulse"
     }
     return [dict get $values dq]
 }
@@ -60,7 +107,7 @@ proc gw::char::pulse_reference {context spec edge slew step} {
 proc gw::char::pulse_probe {context spec edge slew step reference width} {
     if {$width <= 0} { return {fail none} }
     set values [run_probe $context [pulse_deck $context $spec $edge $slew $width $step]]
-    return [judge $context delay [dict get $spec $edge expect] $values $reference]
+    return [pulse_judge $context [dict get $spec $edge] $values $reference]
 }
 
 proc gw::char::wide_pulse {context slew} {

@@ -117,9 +117,11 @@ proc gw::char::probe_start {context case output load step what} {
 }
 
 # One probe deck as {deck names optional start}, run, with its start checked.
+# A probe is the one kind of run the pool repeats at half the step when it
+# stops with "timestep too small", so it names its case for that.
 proc gw::char::run_probe {context built} {
     lassign $built deck names optional start
-    set values [gw::pool::simulate $deck $names $optional]
+    set values [gw::pool::simulate $deck $names $optional [dict get $start what]]
     check_start $context $start $values
     return $values
 }

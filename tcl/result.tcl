@@ -13,6 +13,46 @@ proc gw::char::result {key} {
     return $results($key)
 }
 
+# The unconditional constraint tables of pins whose constraints (timings) are taken
+# under side states only: at each entry the largest over the side states, so
+# the table holds in every state. An edge is written only where every side
+# state has it. Each such timing is marked derived.
+proc gw::char::unconditional {timings} {
+    set groups [dict create]
+    foreach timing $timings {
+        set key [list [dict get $timing pin] [dict get $timing related_pin] [dict get $timing timing_type]]
+        dict lappend groups $key $timing
+    }
+    set derived {}
+    dict for {key members} $groups {
+        if {"" in [lmap timing $members {dict get $timing when}]} continue
+        lassign $key pin related type
+        set tables [dict create]
+        foreach table {rise_constraint fall_constraint} {
+            set found {}
+            foreach timing $members {
+                if {[dict exists $timing tables $table]} { lappend found [dict get $timing tables $table] }
+            }
+            if {[llength $found] != [llength $members]} continue
+            set values [dict get [lindex $found 0] values]
+            foreach other [lrange $found 1 end] {
+                foreach axis {index_1 index_2} {
+                    if {[dict get $other $axis] ne [dict get [lindex $found 0] $axis]} {
+                        gw::fail CHAR "$pin $type $table: the side states lie on different grids"
+                    }
+                }
+                set values [larger $values [dict get $other values]]
+            }
+            dict set tables $table [dict replace [lindex $found 0] values $values]
+        }
+        if {[dict size $tables]} {
+            lappend derived [dict create pin $pin related_pin $related timing_type $type timing_sense "" \
+                when "" tables $tables derived 1]
+        }
+    }
+    return $derived
+}
+
 # Sums the run counts of the first row and of the later rows of one table.
 proc gw::char::row_counts {counts} {
     set first [lindex $counts 0]
@@ -41,13 +81,14 @@ proc gw::char::assemble {context} {
             [dict get $done points] [dict get $done added]]
     }
     set number -1
+    set constraints {}
     foreach spec [dict get $context spec constraints] {
         incr number
         set tables [dict create]
         foreach edge {rise fall} {
             if {![dict exists $spec $edge]} continue
             lassign [kit_index $context [dict get $spec pin] [dict get $spec related_pin] \
-                [dict get $spec type] ${edge}_constraint] data_slews clock_slews
+                [dict get $spec type] ${edge}_constraint [when_of $spec]] data_slews clock_slews
             set rows {}
             set sums {0 0 0 0}
             set references 0
@@ -55,19 +96,22 @@ proc gw::char::assemble {context} {
                 lassign [result $cell,constraint,$number,$edge,$index] case_rows case_counts
                 set rows [expr {$index == 0 ? $case_rows : [larger $rows $case_rows]}]
                 set sums [lmap total $sums count [row_counts $case_counts] { expr {$total + $count} }]
-                set kind [test_kind [dict get $case test]]
-                if {[dict get $kind judge] eq "delay"} {
+                set kind [test_kind [dict get $case test] [dict get $spec type]]
+                if {[dict get $kind judge] eq "gate_pass" || ([is_gate $kind] && [dict get $kind hold])} {
+                    incr references [expr {[llength $clock_slews] * [llength $data_slews]}]
+                } elseif {[dict get $kind judge] eq "delay"} {
                     incr references [llength [expr {[dict get $kind from] eq "clock" ? $clock_slews : $data_slews}]]
                 }
-                lappend cases [dict create timing_type [dict get $spec type] when "" edge $edge \
+                lappend cases [dict create timing_type [dict get $spec type] when [when_of $spec] edge $edge \
                     test [dict get $case test] index_1 $data_slews index_2 $clock_slews values $case_rows]
             }
             dict set tables ${edge}_constraint [dict create index_1 $data_slews index_2 $clock_slews values $rows]
-            dict lappend stats constraint [list "[dict get $spec type] $edge" {*}$sums $references]
+            dict lappend stats constraint [list [table_name constraint $spec $edge] {*}$sums $references]
         }
-        lappend timings [dict create pin [dict get $spec pin] related_pin [dict get $spec related_pin] \
-            timing_type [dict get $spec type] timing_sense "" when "" tables $tables]
+        lappend constraints [dict create pin [dict get $spec pin] related_pin [dict get $spec related_pin] \
+            timing_type [dict get $spec type] timing_sense "" when [when_of $spec] tables $tables]
     }
+    lappend timings {*}$constraints {*}[unconditional $constraints]
     set number -1
     foreach spec [dict get $context spec pulses] {
         incr number
@@ -97,7 +141,8 @@ proc gw::char::assemble {context} {
         dict set pins $pin $spec
     }
     return [dict create cell $cell corner [dict get $context corner] area [dict get $context area] \
-        pins $pins group [dict get $context spec group] timings $timings cases $cases stats $stats \
+        pins $pins group [dict get $context spec group] attributes [dict get $context spec attributes] \
+        timings $timings cases $cases stats $stats \
         part [dict get $context part]]
 }
 
@@ -190,8 +235,35 @@ proc gw::char::library_cells {folder} {
     lsort [lmap path [glob -nocomplain -directory $folder *.result] {file rootname [file tail $path]}]
 }
 
-# The corner's merged library from the cell libraries of the folder.
+# The corner's merged libraries from the cell libraries of the folder. A
+# clock gate goes into a library of its own, with the gates of the folder,
+# because signoff judges its holds in a configuration of its own.
 proc gw::char::merge {folder corner name cells} {
-    set paths [lmap cell $cells {file join $folder $cell.lib}]
-    gw::write_text [file join $folder gatewear_$corner.lib] [gw::liberty::merge $name $paths]
+    set main {}
+    set gated {}
+    set gates {}
+    foreach cell $cells {
+        set result [read_result [file join $folder $cell.result] $cell]
+        if {[is_clock_gate $result]} { lappend gated $cell } else { lappend main $cell }
+        if {[dict size [dict get $result group]] == 0} { lappend gates $cell }
+    }
+    if {[llength $main]} {
+        set paths [lmap cell $main {file join $folder $cell.lib}]
+        gw::write_text [file join $folder gatewear_$corner.lib] [gw::liberty::merge $name $paths]
+    }
+    if {[llength $gated]} {
+        set paths [lmap cell [concat $gated $gates] {file join $folder $cell.lib}]
+        gw::write_text [file join $folder gatewear_icg_$corner.lib] [gw::liberty::merge [icg_library $name] $paths]
+    }
+}
+
+# Name of the clock-gate library beside a merged one (gatewear_tt: gatewear_icg_tt).
+proc gw::char::icg_library {name} {
+    if {![regsub {_([a-z]+)$} $name {_icg_\1} result]} { set result ${name}_icg }
+    return $result
+}
+
+# A cell template or result of a clock gate
+proc gw::char::is_clock_gate {spec} {
+    dict exists $spec attributes clock_gating_integrated_cell
 }

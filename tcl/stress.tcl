@@ -64,12 +64,13 @@ proc gw::stress::states {context probabilities} {
             if {$probability > 0.0} { lappend result [dict create inputs $vector probability $probability] }
             continue
         }
+        # the stored value's next-state function, a pin or a condition over pins
         set source [dict get $spec probability]
         foreach q {0 1} {
             if {[transparent $spec $vector]} {
-                set pq [expr {$q == [dict get $vector $source] ? 1.0 : 0.0}]
+                set pq [expr {$q == [gw::cell::holds $source $vector] ? 1.0 : 0.0}]
             } else {
-                set p [dict get $probabilities $source]
+                set p [gw::cell::probability $source $probabilities]
                 set pq [expr {$q ? $p : 1.0 - $p}]
             }
             set total [expr {$probability * $pq}]

@@ -46,18 +46,26 @@ proc hand_altered {folder variants what} {
 }
 
 # Entry of one constraint table of a characterisation result at a point of
-# its grid. A missing result, table or point ends the script with a failure
-# line under prefix.
-proc hand_table_entry {prefix lib cell timing_type table data_slew clock_slew} {
+# its grid. The timing is picked by type, by pin where one is named, and by
+# its when, so that an empty when takes the unconditional table even where a
+# derived copy of a conditional one sits beside it. A missing result, table or
+# point, or two timings that fit, end the script with a failure line under
+# prefix.
+proc hand_table_entry {prefix lib cell timing_type table data_slew clock_slew {pin ""} {when ""}} {
     set path [file join $lib tt $cell.result]
     if {[catch {gw::char::read_result $path $cell} result]} { hand_stop $prefix $result }
-    set found ""
+    set what "$timing_type $table table[expr {$pin ne "" ? " of $pin" : ""}][expr {$when ne "" ? " when $when" : ""}]"
+    set found {}
     foreach timing [dict get $result timings] {
-        if {[dict get $timing timing_type] eq $timing_type && [dict exists $timing tables $table]} {
-            set found [dict get $timing tables $table]
-        }
+        if {[dict get $timing timing_type] ne $timing_type || ![dict exists $timing tables $table]} continue
+        if {$pin ne "" && [dict get $timing pin] ne $pin} continue
+        set condition [expr {[dict exists $timing when] ? [string trim [dict get $timing when]] : ""}]
+        if {$condition ne [string trim $when]} continue
+        lappend found [dict get $timing tables $table]
     }
-    if {$found eq ""} { hand_stop $prefix "$path has no $timing_type $table table" }
+    if {[llength $found] == 0} { hand_stop $prefix "$path has no $what" }
+    if {[llength $found] > 1} { hand_stop $prefix "$path has [llength $found] timings with a $what" }
+    set found [lindex $found 0]
     set row [lsearch -exact -real [dict get $found index_1] $data_slew]
     set column [lsearch -exact -real [dict get $found index_2] $clock_slew]
     if {$row < 0 || $column < 0} { hand_stop $prefix "the table has no point at $data_slew ps, $clock_slew ps" }

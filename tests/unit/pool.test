@@ -124,7 +124,83 @@ test pool-state-missing {a deck that saves no state fails when the state is aske
     list [catch {gw::pool::simulate $deck {vout state}} message] [string match "*measurement state failed*" $message]
 } -result {1 1}
 
+# A probe deck for the stub simulator, with its tran step
+proc probe_deck {title step {extra ""}} {
+    return "* $title
+$extra
+v1 in 0 1
+r1 in out 1k
+.control
+tran $step 100p
+.endc
+.end
+"
+}
+
+proc count_changes {before} {
+    set after [gw::pool::counts]
+    lmap key {done retried failed} { expr {[dict get $after $key] - [dict get $before $key]} }
+}
+
+test pool-probe-names-case {a probe passes the name of its case to the pool} -setup {
+    rename gw::pool::simulate ::saved_simulate
+    proc gw::pool::simulate {args} { set ::probe_arguments $args; dict create v0 0.0 }
+} -body {
+    set start [dict create rail "" what "setup case"]
+    gw::char::run_probe {} [list deck {dq} {} $start]
+    set ::probe_arguments
+} -cleanup {
+    rename gw::pool::simulate {}
+    rename ::saved_simulate gw::pool::simulate
+} -result {deck dq {} {setup case}}
+
+# The rest runs the pool on a stub in place of ngspice.
 gw::pool::stop
+set gw::pool::program [list sh [file join $root tests cases pool ngspice_stub.sh]]
+gw::pool::start $build 2
+
+test pool-retry-half-step {a probe that stops with timestep too small passes at half the step} -body {
+    set deck [probe_deck "stalls once" 2p]
+    set half [string map {"tran 2p" "tran 1p"} $deck]
+    set before [gw::pool::counts]
+    set values [gw::pool::simulate $deck {step vout} {} "stalling case"]
+    list $values [count_changes $before] [file exists [cache_file $half]] [file exists [cache_file $deck]] \
+        [failed_files $deck]
+} -result {{step 1 vout 0.5} {1 1 0} 1 0 {1 1}}
+
+test pool-retry-fails-again {a probe that stops at half the step too raises an error naming its case} -body {
+    set deck [probe_deck "stalls twice" 4p]
+    set before [gw::pool::counts]
+    set code [catch {gw::pool::simulate $deck {step vout} {} "stalling case"} message options]
+    list $code [dict get $options -errorcode] [count_changes $before] \
+        [string match "stalling case: timestep too small at a 4p step, and the run at 2p failed*" $message] \
+        [failed_files [string map {"tran 4p" "tran 2p"} $deck]]
+} -result {1 {GATEWEAR SIM} {0 1 1} 1 {1 1}}
+
+test pool-retry-other-error {a probe that fails for another reason is not run again} -body {
+    set deck [probe_deck "other error" 2p "* stub error: singular matrix"]
+    set before [gw::pool::counts]
+    set code [catch {gw::pool::simulate $deck {step vout} {} "failing case"} message]
+    list $code [count_changes $before] [string match "ngspice run failed (Error: singular matrix)*" $message]
+} -result {1 {0 0 1} 1}
+
+test pool-retry-no-tran {a probe with no tran line to halve fails} -body {
+    set deck [divider "no tran line" ""]
+    set before [gw::pool::counts]
+    set code [catch {gw::pool::simulate $deck {vout} {} "no tran case"} message options]
+    list $code [dict get $options -errorcode] [count_changes $before] \
+        [string match "*no single tran step to halve*" $message]
+} -result {1 {GATEWEAR SIM} {0 0 1} 1}
+
+test pool-retry-not-probe {a deck run without a case is not run again} -body {
+    set deck [probe_deck "not a probe" 2p]
+    set before [gw::pool::counts]
+    list [catch {gw::pool::simulate $deck {step vout}} message] [count_changes $before] \
+        [file exists [cache_file [string map {"tran 2p" "tran 1p"} $deck]]]
+} -result {1 {0 0 1} 0}
+
+gw::pool::stop
+set gw::pool::program ngspice
 set gw::verbose $verbose
 file delete -force $build
 catch {file delete [file dirname $build]}

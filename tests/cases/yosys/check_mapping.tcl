@@ -3,8 +3,10 @@
 # (dfflibmap, then abc), and checks the result: no error or warning, no Yosys
 # cell left, every flop a DFFHQNx1, and the same outputs as the RTL in an
 # Icarus simulation with cell models that Yosys reads from the same Liberty.
+# A clock-gate library is checked with gated.v instead, its enable flops gated
+# by clockgate onto its ICG, the flops taken from the library that follows it.
 #
-# tclsh check_mapping.tcl LIBERTY ...
+# tclsh check_mapping.tcl [LIBERTY | -icg ICG_LIBERTY LIBERTY] ...
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
@@ -13,6 +15,17 @@ package require gatewear
 
 set needed {DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R}
 set flops 4
+
+# clock-gate design
+set flop DFFHQNx1_ASAP7_75t_R
+set clock_gate ICGx2_ASAP7_75t_R
+set clock_gate_needed [list $clock_gate INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R]
+set gated_flops 4
+set free_flops 1
+
+# The statetable and GCLK function that ICGx2_ASAP7_75t_R.v models
+set clock_gate_statetable {{CLK ENA SE} IQ {{H - - : - : N} {L H H : - : H} {L H L : - : H} {L L H : - : H} {L L L : - : L}}}
+set clock_gate_function {CLK & IQ}
 
 # The flops are mapped before abc, so abc sees only logic, and the sequential
 # steps of its default script (scorr, dretime) would only warn about that.
@@ -31,32 +44,91 @@ proc run {library folder command} {
     return $output
 }
 
-if {[llength $argv] == 0} { puts "usage: check_mapping.tcl LIBERTY ..."; exit 2 }
-foreach tool {yosys iverilog vvp} {
-    if {[auto_execok $tool] eq ""} { puts "mapping check: $tool is not on PATH"; exit 1 }
+proc usage {} {
+    puts {usage: check_mapping.tcl [LIBERTY | -icg ICG_LIBERTY LIBERTY] ...}
+    exit 2
 }
 
-foreach library $argv {
-    if {![file readable $library]} { fail $library "cannot read it" }
-    set library [file normalize $library]
-    set cells [regexp -all -inline -line {^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)} [gw::read_text $library]]
-    set cells [lmap {match name} $cells {set name}]
+proc cell_names {text} {
+    set cells [regexp -all -inline -line {^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)} $text]
+    return [lmap {match name} $cells {set name}]
+}
+
+proc require_cells {library cells needed} {
     foreach cell $needed {
         if {$cell ni $cells} { fail $library "the library has no $cell, which the mapping needs" }
     }
+}
 
-    set folder [file join $root build yosys [string map {/ _} [file tail [file dirname [file dirname $library]]]]]
+# Temporary files go to a folder of this run, and abc reads the Liberty file
+# without its SCL cache. By default abc's work folders and that cache sit under
+# TMPDIR, shared by every Yosys run on the machine, and a failed rename into the
+# cache is a warning. The folder stays under /tmp, because abc hangs with a
+# TMPDIR of 45 characters or more when TERM is unset.
+proc map {label folder commands} {
     file delete -force $folder
     file mkdir $folder
-
-    # Temporary files go to a folder of this run, and abc reads the Liberty
-    # file without its SCL cache. By default abc's work folders and that cache
-    # sit under TMPDIR, shared by every Yosys run on the machine, and a failed
-    # rename into the cache is a warning. The folder stays under /tmp, because
-    # abc hangs with a TMPDIR of 45 characters or more when TERM is unset.
     set ::env(TMPDIR) [exec mktemp -d /tmp/gwmap.XXXXXX]
-    gw::write_text [file join $folder map.ys] [join [list \
-        "libcache -scl -disable" \
+    gw::write_text [file join $folder map.ys] [join [list "libcache -scl -disable" {*}$commands] \n]\n
+    run $label $folder [list yosys -q -l map.log map.ys]
+    set log [gw::read_text [file join $folder map.log]]
+    set noise [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}]
+    if {[llength $noise]} { fail $label "Yosys printed:\n[join $noise \n]" }
+}
+
+# Instances of a netlist from write_verilog, as type and pin-to-net dictionary
+proc instances {netlist} {
+    set result {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^\s+(\S+)\s+\S+\s+\($} $line -> type]} {
+            set pins [dict create]
+        } elseif {[regexp {^\s+\.(\w+)\((.*)\),?$} $line -> pin net]} {
+            dict set pins $pin $net
+        } elseif {[regexp {^\s+\);$} $line]} {
+            lappend result $type $pins
+        }
+    }
+    return $result
+}
+
+proc cell_counts {instances cells label} {
+    set used [dict create]
+    foreach {type pins} $instances {
+        dict incr used $type
+    }
+    dict for {type count} $used {
+        if {$type ni $cells} { fail $label "the mapped netlist holds $count cells of type $type, which the library does not have" }
+    }
+    return $used
+}
+
+proc count {used type} {
+    expr {[dict exists $used $type] ? [dict get $used $type] : 0}
+}
+
+proc simulate {label folder design sources} {
+    run $label $folder [list iverilog -o $design.vvp {*}$sources]
+    set simulation [run $label $folder [list vvp -n $design.vvp]]
+    if {![regexp {simulated (\d+) cycles, (\d+) mismatches} $simulation -> cycles mismatches]} {
+        fail $label "the simulation printed no tally:\n$simulation"
+    }
+    if {$mismatches} { fail $label "the mapped netlist differs from the RTL in $mismatches of $cycles cycles" }
+    return $simulation
+}
+
+proc describe {used} {
+    join [lmap {type count} $used {string cat "$count $type"}] {, }
+}
+
+proc check_library {library} {
+    global here root needed flops abc_script
+    if {![file readable $library]} { fail $library "cannot read it" }
+    set library [file normalize $library]
+    set cells [cell_names [gw::read_text $library]]
+    require_cells $library $cells $needed
+
+    set folder [file join $root build yosys [file tail [file dirname [file dirname $library]]]]
+    map $library $folder [list \
         "read_verilog [file join $here pipe.v]" \
         "synth -top pipe -flatten -noabc" \
         "dfflibmap -liberty $library" \
@@ -67,33 +139,139 @@ foreach library $argv {
         "write_verilog -noattr mapped.v" \
         "design -reset" \
         "read_liberty $library" \
-        "write_verilog -noattr cells.v"] \n]\n
-    run $library $folder [list yosys -q -l map.log map.ys]
-    set log [gw::read_text [file join $folder map.log]]
-    set noise [lsearch -all -inline -regexp [split $log \n] {(?i)warning|error}]
-    if {[llength $noise]} { fail $library "Yosys printed:\n[join $noise \n]" }
+        "write_verilog -noattr cells.v"]
 
-    # cells of the mapped netlist
-    set netlist [gw::read_text [file join $folder mapped.v]]
-    set used [dict create]
-    foreach {match type} [regexp -all -inline -line {^\s+(\S+)\s+\S+\s+\($} $netlist] {
-        dict incr used $type
-    }
-    dict for {type count} $used {
-        if {$type ni $cells} { fail $library "the mapped netlist holds $count cells of type $type, which the library does not have" }
-    }
-    set mapped_flops [expr {[dict exists $used DFFHQNx1_ASAP7_75t_R] ? [dict get $used DFFHQNx1_ASAP7_75t_R] : 0}]
+    set used [cell_counts [instances [gw::read_text [file join $folder mapped.v]]] $cells $library]
+    set mapped_flops [count $used DFFHQNx1_ASAP7_75t_R]
     if {$mapped_flops != $flops} { fail $library "$mapped_flops DFFHQNx1 in the mapped netlist, the design has $flops flops" }
 
-    # the mapped netlist against the RTL
-    run $library $folder [list iverilog -o pipe.vvp [file join $here pipe_tb.v] [file join $here pipe.v] mapped.v cells.v]
-    set simulation [run $library $folder [list vvp -n pipe.vvp]]
-    if {![regexp {simulated (\d+) cycles, (\d+) mismatches} $simulation -> cycles mismatches]} {
-        fail $library "the simulation printed no tally:\n$simulation"
-    }
-    if {$mismatches} { fail $library "the mapped netlist differs from the RTL in $mismatches of $cycles cycles" }
-    puts [format "mapping check: %s: %s, %d cycles equal to the RTL" $library \
-        [join [lmap {type count} $used {string cat "$count $type"}] {, }] $cycles]
+    set simulation [simulate $library $folder pipe [list [file join $here pipe_tb.v] [file join $here pipe.v] mapped.v cells.v]]
+    regexp {simulated (\d+) cycles} $simulation -> cycles
+    puts [format "mapping check: %s: %s, %d cycles equal to the RTL" $library [describe $used] $cycles]
     file delete -force $::env(TMPDIR)
+}
+
+# A cell's text, from its cell line to the next cell or the end
+proc cell_text {text cell} {
+    if {![regexp -indices -line "^\\s*cell\\s*\\(\\s*\"?$cell\"?\\s*\\)" $text where]} { return "" }
+    set body [string range $text [lindex $where 1]+1 end]
+    if {[regexp -indices -line {^\s*cell\s*\(} $body next]} {
+        set body [string range $body 0 [lindex $next 0]-1]
+    }
+    return $body
+}
+
+proc words {text} {
+    string trim [regsub -all {\s+} [string map [list \\\n " "] $text] " "]
+}
+
+proc check_clock_gate_model {label text} {
+    global clock_gate clock_gate_statetable clock_gate_function
+    set body [cell_text $text $clock_gate]
+    if {![regexp {statetable\s*\(\s*"([^"]*)"\s*,\s*"([^"]*)"\s*\)\s*\{\s*table\s*:\s*"([^"]*)"} $body -> inputs states table]} {
+        fail $label "$clock_gate has no statetable, which ICGx2_ASAP7_75t_R.v models"
+    }
+    set rows [lsort [lmap row [split $table ,] {words $row}]]
+    set statetable [list [words $inputs] [words $states] $rows]
+    if {$statetable ne $clock_gate_statetable} {
+        fail $label "the statetable of $clock_gate is not the one ICGx2_ASAP7_75t_R.v models:\n$statetable\nagainst\n$clock_gate_statetable"
+    }
+    set functions [lmap {match function} [regexp -all -inline {state_function\s*:\s*"([^"]*)"} $body] {words $function}]
+    if {$functions ne [list $clock_gate_function]} {
+        fail $label "the state function of $clock_gate is \"[join $functions {", "}]\", ICGx2_ASAP7_75t_R.v models \"$clock_gate_function\""
+    }
+}
+
+proc check_clock_gate {icg_library library} {
+    global here root flop clock_gate clock_gate_needed gated_flops free_flops abc_script
+    foreach path [list $icg_library $library] {
+        if {![file readable $path]} { fail $path "cannot read it" }
+    }
+    set icg_library [file normalize $icg_library]
+    set library [file normalize $library]
+    set label $icg_library
+    set icg_text [gw::read_text $icg_library]
+    set icg_cells [cell_names $icg_text]
+    set cells [cell_names [gw::read_text $library]]
+    require_cells $icg_library $icg_cells $clock_gate_needed
+    require_cells $library $cells [list $flop]
+    check_clock_gate_model $label $icg_text
+
+    # Gates come from the clock-gate library and flops from the other. Yosys
+    # cannot model the statetable, so read_liberty skips the ICG cell and
+    # ICGx2_ASAP7_75t_R.v stands in for it in the simulation.
+    set folder [file join $root build yosys [file tail [file dirname [file dirname $icg_library]]]_icg]
+    map $label $folder [list \
+        "read_verilog [file join $here gated.v]" \
+        "synth -top gated -flatten -noabc" \
+        "clockgate -liberty $icg_library" \
+        "dfflibmap -liberty $library" \
+        "abc -liberty $icg_library -script \"$abc_script\"" \
+        "opt_clean" \
+        "stat -liberty $icg_library -liberty $library" \
+        "rename gated gated_mapped" \
+        "write_verilog -noattr mapped.v" \
+        "design -reset" \
+        "read_liberty -ignore_miss_func $icg_library" \
+        "read_liberty -nooverwrite $library" \
+        "write_verilog -noattr cells.v"]
+
+    # clock gate and flops of the mapped netlist
+    set instances [instances [gw::read_text [file join $folder mapped.v]]]
+    set used [cell_counts $instances [lsort -unique [concat $icg_cells $flop]] $label]
+    set gates {}
+    foreach {type pins} $instances {
+        if {$type eq $clock_gate} { lappend gates $pins }
+    }
+    if {[llength $gates] != 1} {
+        fail $label "[llength $gates] $clock_gate in the mapped netlist, the design has $gated_flops flops on one clock enable"
+    }
+    set gate [lindex $gates 0]
+    if {![dict exists $gate CLK] || ![dict exists $gate GCLK]} {
+        fail $label "$clock_gate in the mapped netlist has pins [dict keys $gate], not CLK and GCLK"
+    }
+    set gated_clock [dict get $gate GCLK]
+    set clock [dict get $gate CLK]
+    set on_gated 0
+    set on_clock 0
+    foreach {type pins} $instances {
+        if {$type ne $flop} continue
+        if {[dict get $pins CLK] eq $gated_clock} { incr on_gated }
+        if {[dict get $pins CLK] eq $clock} { incr on_clock }
+    }
+    if {$on_gated != $gated_flops || $on_clock != $free_flops || [count $used $flop] != $gated_flops + $free_flops} {
+        fail $label "[count $used $flop] $flop in the mapped netlist, $on_gated on the gated clock and $on_clock on $clock; the design has $gated_flops flops on the clock enable and $free_flops without"
+    }
+
+    set simulation [simulate $label $folder gated [list [file join $here gated_tb.v] [file join $here gated.v] \
+        [file join $here $clock_gate.v] mapped.v cells.v]]
+    regexp {simulated (\d+) cycles, \d+ mismatches, enable low in (\d+)} $simulation -> cycles held
+    if {$held == 0} { fail $label "the enable never went low in the simulation" }
+    puts [format "mapping check: %s with %s: %s, the clock gate clocking %d of %d flops, %d cycles (%d with the enable low) equal to the RTL" \
+        $icg_library $library [describe $used] $on_gated [count $used $flop] $cycles $held]
+    file delete -force $::env(TMPDIR)
+}
+
+set checks {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    if {[lindex $argv $index] eq "-icg"} {
+        if {$index + 2 >= [llength $argv]} usage
+        lappend checks [lrange $argv $index+1 $index+2]
+        incr index 2
+    } else {
+        lappend checks [list [lindex $argv $index]]
+    }
+}
+if {[llength $checks] == 0} usage
+foreach tool {yosys iverilog vvp} {
+    if {[auto_execok $tool] eq ""} { puts "mapping check: $tool is not on PATH"; exit 1 }
+}
+
+foreach check $checks {
+    if {[llength $check] == 1} {
+        check_library [lindex $check 0]
+    } else {
+        check_clock_gate {*}$check
+    }
 }
 puts "mapping check: pass"

@@ -22,15 +22,16 @@ The second installs the same packages and passes the tests:
 TT characterisation of the cells in cells/ci.txt (the five sample cells whole
 and a fixed part of every other cell), `gatewear stats` with its budget of 4.5
 runs a search, `gatewear check`, hand-written decks for one DHLx2 and one
-DFFLQx4 setup point, `gatewear stress`
+DFFLQx4 setup point and for one ICGx2 setup and one ICGx2 hold point, `gatewear stress`
 with its hand-written check, `gatewear age` with the same stats and check on
 the aged library, its gate-level fit and the fit's check on unseen points,
 hand-written decks for one aged arc, one fitted pair and one NOR2xp33 arc,
 the fit histograms (gnuplot), the Yosys mapping of a small design onto the
-fresh and aged libraries (checked in Icarus Verilog), `gatewear derate` with
+fresh and aged libraries and of a design with enable flops onto the clock-gate
+library (checked in Icarus Verilog), `gatewear derate` with
 the flop-to-flop path checks against OpenSTA and ngspice, and signoff on
-signoff/ci.toml and signoff/ci_aged.toml. It prints the minutes of each step
-and ends with a line `N passed, N failed`.
+signoff/ci.toml, signoff/ci_icg.toml and signoff/ci_aged.toml. It prints the
+minutes of each step and ends with a line `N passed, N failed`.
 
 The machine also needs ngspice, sta (OpenSTA), yosys, iverilog and signoff on PATH, and
 $PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
@@ -39,6 +40,10 @@ A cell list names one cell a line. A name followed by braced table names
 (`DFFLQx4_ASAP7_75t_R {CLK to Q} {setup_falling rise}`) asks for that part of
 the cell only, which is how CI keeps the cells beyond the sample within its
 time. `char` writes lib/fresh/tt/CELL.lib and the merged lib/fresh/tt/gatewear_tt.lib.
+The clock gate ICGx2 goes into a merged library of its own,
+lib/fresh/tt/gatewear_icg_tt.lib, with the gates INVx1, NOR2xp33 and BUFx2,
+because signoff judges its holds in configurations of their own
+(signoff/ci_icg.toml, fresh_icg.toml and aged_icg.toml).
 Beside them, CELL.result holds the tables and run counts, and CELL.cases the
 table of every constraint case on its own (a DFFHQNx1 hold point has two
 cases), from which `check` and the aged search start. Build files go to build/.
@@ -67,7 +72,8 @@ The late derates for OpenSTA, one `set_timing_derate` line per cell:
 
 Without `-cells`, `age` and `derate` take every cell of the fresh library.
 The whole library (cells/library.txt) is built fresh and aged at TT, checked
-and signed off with signoff/fresh.toml and signoff/aged.toml by
+and signed off with signoff/fresh.toml and signoff/aged.toml, and the clock
+gate with signoff/fresh_icg.toml and signoff/aged_icg.toml, by
 
     make library
 
