@@ -423,15 +423,16 @@ the smaller of the delay and width margins (ps), and that of ``gate_block``
 is 10 % of VDD less GCLK's peak (V).
 
 GCLK alone cannot judge a hold. While CLK is high the NAND hides a latch that
-has been pushed most of the way over and has recovered: at 20 ps by 20 ps
-GCLK stays below 3 mV with ENA rising 35 ps before CLK, where the latch node
-has already reached 0.41 V. A hold run therefore also watches the latch node
+has been pushed most of the way over and has recovered. In scratch runs of the
+ENA hold probe at commit 8ec01b4, at 20 ps by 20 ps, GCLK stayed below 3 mV
+with ENA rising 35 ps before CLK, where the latch node had already reached
+0.41 V. A hold run therefore also watches the latch node
 (``N_M11_g`` in the R netlist, named by ``latch_node`` in the template, and
 ``char`` stops when the prepared netlist has no such node), from CLK's rising
 50 % point to the start of its falling ramp. The rising CLK edge couples into
-that node by itself, 83 mV toward VDD at a 5 ps clock slew with IQ low and
-31 mV at 20 ps, which is more than 10 % of VDD at the fastest slew even with
-ample margin. So the node may move at most 10 % of VDD further from its rail
+that node by itself, in the same scratch runs 83 mV toward VDD at a 5 ps clock
+slew with IQ low and 31 mV at 20 ps, which is more than 10 % of VDD at the
+fastest slew even with ample margin. So the node may move at most 10 % of VDD further from its rail
 than it does in the run with ample margin at the same point. Each hold point
 has that reference run, and a hold's margin is the node's (V). The window
 ends where CLK's falling ramp starts, because at slow clock slews the latch

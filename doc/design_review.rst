@@ -489,10 +489,10 @@ built yet name the issue that brings it.
        ``differs = {hold = ...}`` and the measured reason. Every other cell
        keeps the full check.
      - ``signoff/ci_icg.toml`` in CI, ``signoff/fresh_icg.toml`` and
-       ``signoff/aged_icg.toml`` in ``make library``. Without ``differs``,
-       signoff failed the ENA rise holds at two points ("the cell works at
-       -23.72 ps with no glitch"). Our own 2 ps check and the hold hand deck
-       stand in.
+       ``signoff/aged_icg.toml`` in ``make library``. A scratch run of
+       signoff on the CI part without ``differs`` failed the ENA rise holds
+       at two points ("the cell works at -23.72 ps with no glitch"). Our own
+       2 ps check and the hold hand deck stand in.
    * - V2
      - The latch-node window could end after the latch opens: at a 320 ps
        clock slew the latch input conducts about 50 ps before CLK's falling

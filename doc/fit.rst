@@ -145,8 +145,16 @@ point). The other 96 points of each edge, at loads up to 35 fF, pass. Both edges
 Q are therefore left out of the fit table and stand on ``signoff/pending``
 with these errors.
 
+The clock gate was fitted in ``make library`` at commit 8ec01b4, on the same
+unseen grid and shift sets, and the paper's form misses on all three of its
+arcs and edges: CLK to GCLK rise at 1 of 96 points (+5.38 %), CLK to GCLK
+fall at 36 (-12.45 %) and the fall under !ENA & !SE at 34 (-13.49 %). The
+slew term holds on the first two and misses the third at one point
+(-5.04 %). All three are left out of the fit table and stand on
+``signoff/pending`` (the report "ICGx2 at TT").
+
 At D 0.9 the shifts of DHLx2 and DFFHQNx1 range only from 27.2 to 29.2 mV,
-because the duty-cycle factor is flat (``doc/stress.rst``), and the path
+because the duty-cycle factor is flat (the note "NBTI stress"), and the path
 cells do not see D. The traditional estimate there overestimates the
 increase by a median of 1.1 % to 4.9 % per arc against the form (6.2 % at
 most). With the random sets, where shifts range from 0 to twice the ten-year
@@ -163,7 +171,7 @@ with parasitics at 7 nm, with the error taken at 16 unseen points an edge for
 each of six shift sets. The model errors are of the same order where the form
 holds (within 3.9 %). On our NOR2xp33 the overestimate with the random sets
 brackets the paper's NOR2 figure, but our own stress model gives both PMOS of
-the stack the same shift at equal input probabilities (``doc/path_cells.rst``),
+the stack the same shift at equal input probabilities (the note "Path cells and mapping"),
 so there the traditional estimate overestimates nothing.
 
 With the fit, ``age`` ran 2305 runs and took 11.9 minutes of the 27.6-minute

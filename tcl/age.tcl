@@ -1,7 +1,7 @@
 # ageing: every arc of the fresh library again, on netlists with a gate source per PMOS
 namespace eval gw::age {}
 
-# The fresh timing of a template arc, found by pins, type and condition.
+# fresh timing of one arc
 proc gw::age::fresh_timing {result pin related type when} {
     foreach timing [dict get $result timings] {
         if {[dict get $timing pin] eq $pin && [dict get $timing related_pin] eq $related
@@ -12,8 +12,7 @@ proc gw::age::fresh_timing {result pin related type when} {
     gw::fail AGE "[dict get $result cell]: the fresh library has no $type arc from $related to $pin[expr {$when ne "" ? " when $when" : ""}]"
 }
 
-# One case table of the fresh case file, which must lie on the grid the aged
-# search runs on.
+# fresh case table on the kit grid
 proc gw::age::fresh_case {cell cases timing_type when edge test index_1 {index_2 ""}} {
     if {[catch {gw::char::find_case $cases $timing_type $when $edge $test} case]} {
         gw::fail AGE "$cell: $case in the fresh case file"
@@ -34,8 +33,8 @@ proc gw::age::same_index {first second} {
     return 1
 }
 
-# Delay arc on the fresh grid of each table. No points are added, so the
-# aged tables have exactly the fresh indexes.
+# Runs every table on its fresh grid and adds no points, so the aged tables
+# keep exactly the fresh indexes.
 proc gw::age::delay_arc {context arc fresh_tables} {
     set grid [dict create]
     set tables [dict create]
@@ -51,11 +50,10 @@ proc gw::age::delay_arc {context arc fresh_tables} {
     return [dict create arc $arc tables $tables added {} points [dict size $grid]]
 }
 
-# Guess for an aged point: the fresh value of the same case and point, moved
-# by the shift that ageing gave the points before it. Inside the table the
-# shift is taken from the plane through the left, upper and upper-left
-# neighbours, along the first row from the left one and down the first
-# column from the one above.
+# Guess for an aged point: its fresh value moved by the shift ageing gave the
+# points before it. Inside the table the shift comes from the plane through
+# the left, upper and upper-left neighbours; on the first row it is the left
+# one's, on the first column the one above.
 proc gw::age::seeded {fresh aged row column} {
     set start [lindex $fresh $row $column]
     set shift [list apply {{fresh aged row column} {
@@ -70,8 +68,7 @@ proc gw::age::seeded {fresh aged row column} {
     return $start
 }
 
-# One constraint table of one case, every search seeded from the fresh case.
-# Returns the rows of results and the rows of run counts, as char does.
+# Returns {rows counts} as char does, each search seeded from the fresh case.
 proc gw::age::constraint_table {context spec edge case data_slews clock_slews fresh} {
     set rows {}
     set counts {}
@@ -103,14 +100,14 @@ proc gw::age::pulse_table {context spec edge slews fresh} {
     return [list $ys $counts]
 }
 
-# Every chain of runs of one aged cell as {label key script}, with each fresh
-# table it starts from looked up first, so that a missing one stops the
-# command before any run. Results go where char puts its own, so
-# gw::char::assemble collects them.
+# Returns {label key script} per chain of runs. Look up every fresh table
+# here, so that a missing one stops the command before any run. Results land
+# where char keeps its own, for gw::char::assemble to collect.
 proc gw::age::jobs {context fresh cases} {
     set cell [dict get $context cell]
     set jobs {}
     foreach part [gw::char::parts $context] {
+        # run script per part kind
         dict with part {
             switch -- $kind {
                 delay {
@@ -144,13 +141,13 @@ proc gw::age::spawn {jobs} {
     }
 }
 
-# Comment line of the aged Liberty header.
+# aged Liberty header comment
 proc gw::age::origin {shift_file} {
     return "gatewear age from ngspice runs of the kit netlist with an NBTI gate source on every PMOS ([file tail $shift_file])"
 }
 
-# Shifts of one cell, from the whole shift file. The netlist writer checks
-# that they name every PMOS and nothing else.
+# Only presence is checked here: the netlist writer checks that the shifts
+# name every PMOS and nothing else.
 proc gw::age::cell_shifts {shifts cell path} {
     if {![dict exists $shifts $cell]} {
         gw::fail AGE "$cell: the shift file $path holds no shift for any of its PMOS"
@@ -158,7 +155,7 @@ proc gw::age::cell_shifts {shifts cell path} {
     return [dict get $shifts $cell]
 }
 
-# Increase from fresh to aged of every entry of two tables on one grid, in ps.
+# aged less fresh per entry, in ps
 proc gw::age::increases {fresh aged} {
     set values {}
     foreach first [concat {*}[dict get $fresh values]] second [concat {*}[dict get $aged values]] {
@@ -177,9 +174,9 @@ proc gw::age::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Rows of the ageing report, one per table: {cell arc table median least greatest relative}.
-# relative is the greatest increase over the fresh value in percent, for delay
-# and slew tables, and empty for constraints, whose values may be near zero.
+# One row per table: {cell arc table median least greatest relative}.
+# relative is the greatest increase in percent of the fresh value. Leave it
+# empty for constraints, whose values may be near zero.
 proc gw::age::summary {fresh aged} {
     set rows {}
     foreach timing [dict get $fresh timings] {
@@ -187,6 +184,8 @@ proc gw::age::summary {fresh aged} {
             [dict get $timing timing_type] [dict get $timing when]]
         set arc "[dict get $timing related_pin] to [dict get $timing pin] [dict get $timing timing_type]"
         if {[dict get $timing when] ne ""} { append arc " when [dict get $timing when]" }
+
+        # increases of each table
         foreach name {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint} {
             if {![dict exists $timing tables $name]} continue
             if {![dict exists $other tables $name]} { gw::fail AGE "[dict get $fresh cell] $arc: the aged library has no $name" }
@@ -216,7 +215,7 @@ proc gw::age::report {rows command commit} {
     foreach row $rows {
         lassign $row cell arc name middle least greatest relative
         append text [format "| %s | %s | %s | %.2f | %.2f | %.2f | %s |\n" \
-            [string map {_ASAP7_75t_R ""} $cell] $arc $name $middle $least $greatest \
+            [string map {_ASAP7_75t_R ""} $cell] [string map {| \\|} $arc] $name $middle $least $greatest \
             [expr {$relative eq "" ? "" : [format %.2f $relative]}]]
     }
     return $text

@@ -5,8 +5,8 @@ namespace eval gw::check {
     variable steps {1.0 0.5 0.25 0.125}
 }
 
-# Runs a search at shrinking time steps until two results in a row agree to
-# within settle_ps. Returns {value step} or fails when it never settles.
+# Shrinks the time step until two results in a row agree within settle_ps.
+# Returns {value step}.
 proc gw::check::converge {search} {
     variable steps
     variable settle_ps
@@ -28,7 +28,7 @@ proc gw::check::verdict {table_value direct} {
     return [expr {abs($table_value - $direct) <= $limit_ps ? "ok" : "miss"}]
 }
 
-# The fixed points of each table: one on the grid and one between grid points.
+# one point on the grid, one between
 proc gw::check::points {table} {
     set first [dict get $table index_1]
     set grid_1 [lindex $first 1]
@@ -57,7 +57,7 @@ proc gw::check::find_spec {context timing} {
     gw::fail CHECK "[dict get $context cell]: no template entry for [dict get $timing timing_type]"
 }
 
-# Guesses of one point, one a case, from the case tables that char wrote.
+# one guess per case, from char's case tables
 proc gw::check::guesses {cases spec timing edge x y} {
     if {$y eq ""} {
         return [list [gw::char::case_value $cases min_pulse_width [dict get $timing when] $edge pulse $x]]
@@ -74,11 +74,13 @@ proc gw::check::search_point {context spec edge first second guesses step} {
     return [lindex [gw::char::constraint_point $context $spec $edge $first $second $guesses $step] 0]
 }
 
-# One coroutine per point. Each row is {status cell table where x y table direct step}.
-# work holds a context, its characterisation result and its case tables for each cell.
+# Each row is {status cell table where x y table direct step}. work holds
+# {context result cases} per cell.
 proc gw::check::constraints {work} {
     variable rows
     set rows {}
+
+    # one coroutine per point
     foreach {context result cases} $work {
         foreach timing [dict get $result timings] {
             foreach edge {rise fall} {
@@ -100,6 +102,8 @@ proc gw::check::constraints {work} {
             }
         }
     }
+
+    # failed chains as misses
     set errors [gw::pool::drain]
     foreach error $errors {
         lappend rows [list miss [lindex $error 0] "" error "" "" "" "" [lindex $error 1]]
@@ -107,8 +111,8 @@ proc gw::check::constraints {work} {
     return [lsort -index 1 $rows]
 }
 
-# An unconditional table taken as the largest over its side states is not
-# searched again: it must equal that largest, entry for entry.
+# A derived unconditional table is not searched again. It must equal the
+# largest over its side states, entry for entry.
 proc gw::check::derived_row {result timing edge name} {
     set searched {}
     foreach item [dict get $result timings] {

@@ -17,7 +17,7 @@ namespace eval gw::fit {
     variable overestimate_limits {-50 -25 -10 0 10 25 50 100 200}
 }
 
-# Least squares of rows (one list of regressors each) against values.
+# rows hold one list of regressors per value
 proc gw::fit::least_squares {rows values} {
     if {[llength $rows] != [llength $values]} {
         gw::fail FIT "[llength $rows] rows of regressors for [llength $values] values"
@@ -33,9 +33,8 @@ proc gw::fit::least_squares {rows values} {
     return [math::linearalgebra::leastSquaresSVD $rows $values]
 }
 
-# Points of one PMOS and one edge: {t0 slew slope}, the slope being the delay
-# change per volt of shift (ps/V). fresh and perturbed map "slew,load" to
-# delays in ps; a point missing from either stops the fit.
+# Returns {t0 slew slope} per point of one PMOS and edge, the slope in ps per
+# volt of shift. fresh and perturbed map "slew,load" to delays in ps.
 proc gw::fit::slopes {fresh perturbed perturbation slews loads what} {
     if {![gw::is_number $perturbation] || $perturbation <= 0} {
         gw::fail FIT "$what: the perturbation '$perturbation' V is not above zero"
@@ -56,8 +55,7 @@ proc gw::fit::slopes {fresh perturbed perturbation slews loads what} {
     return $points
 }
 
-# The paper's pair {g h} and the form with a slew term {g h k}, from the
-# points of one PMOS.
+# Returns the paper's pair {g h} and the form with a slew term {g h k}.
 proc gw::fit::pairs {points} {
     set plain {}
     set extended {}
@@ -71,8 +69,8 @@ proc gw::fit::pairs {points} {
     return [list [least_squares $plain $slopes] [least_squares $extended $slopes]]
 }
 
-# Aged delay of one edge: t0 plus, over the PMOS, (g t0 + h + k s) times the
-# shift. coefficients maps PMOS to {g h} or {g h k}; shifts maps PMOS to volts.
+# t0 plus, over the PMOS, (g t0 + h + k s) times the shift. coefficients maps
+# PMOS to {g h} or {g h k}; shifts maps PMOS to volts.
 proc gw::fit::predict {t0 slew coefficients shifts} {
     set delay $t0
     dict for {device coefficient} $coefficients {
@@ -84,10 +82,9 @@ proc gw::fit::predict {t0 slew coefficients shifts} {
     return $delay
 }
 
-# Unseen loads of a cell, inside its own load index: one below the smallest
-# load of the index is taken at low_load, and one above the largest at
-# high_fraction of the largest (20.7 fF for the 23.04 fF of INVx1 and
-# NOR2xp33), which lies off the fit loads.
+# Keep the unseen loads inside the cell's load index. One below the smallest
+# moves to low_load, one above the largest to high_fraction of it (20.7 fF
+# for the 23.04 fF of INVx1 and NOR2xp33), which lies off the fit loads.
 proc gw::fit::unseen_loads {index} {
     variable unseen_loads
     variable low_load
@@ -99,9 +96,8 @@ proc gw::fit::unseen_loads {index} {
     }
 }
 
-# A shift set drawn with a fixed seed from a whole shift file ({cell {device
-# volts}}): each PMOS uniform from 0 to twice its shift. Each cell draws from
-# the seed afresh, in the order of its device names, so its set does not
+# Draws each PMOS uniform from 0 to twice its shift ({cell {device volts}}).
+# Every cell reseeds and draws in device name order, so its set does not
 # depend on the other cells of the file.
 proc gw::fit::random_set {shifts seed} {
     set drawn [dict create]
@@ -114,7 +110,7 @@ proc gw::fit::random_set {shifts seed} {
     return $drawn
 }
 
-# Delays of one arc on a grid: {cell_rise {slew,load ps ...} cell_fall {...}}.
+# Returns {cell_rise {slew,load ps ...} cell_fall {...}}.
 proc gw::fit::delays {context arc slews loads} {
     set grid [dict create]
     gw::char::run_delay_points $context $arc grid $slews $loads
@@ -127,7 +123,7 @@ proc gw::fit::delays {context arc slews loads} {
     return $result
 }
 
-# Delays of one arc at a list of {slew load} points, one deck a slew.
+# one deck per slew of the points
 proc gw::fit::point_delays {context arc points} {
     set loads [dict create]
     foreach point $points {
@@ -150,9 +146,9 @@ proc gw::fit::arc_label {arc} {
     return $label
 }
 
-# The points that a shift set names for one arc, as {slew load} pairs, from
-# the set_points of a context ({set {{related pin slew load} ...}}). A set
-# with no points of its own returns nothing and runs on the unseen grid.
+# Returns {slew load} pairs. set_points of the context is {set {{related pin
+# slew load} ...}}; a set with no points of its own gets nothing back and
+# runs on the unseen grid.
 proc gw::fit::set_points {context name arc} {
     if {![dict exists $context set_points $name]} { return {} }
     set found {}
@@ -165,7 +161,7 @@ proc gw::fit::set_points {context name arc} {
     return $found
 }
 
-# Every point a shift set names must lie on an arc of the cell's delays.
+# set points on delay arcs only
 proc gw::fit::check_set_points {context} {
     if {![dict exists $context set_points]} return
     set labels [lmap arc [dict get $context spec delays] {arc_label $arc}]
@@ -179,10 +175,9 @@ proc gw::fit::check_set_points {context} {
     }
 }
 
-# Every chain of runs of the fit and of its check on unseen points for one
-# cell, as {label key script}. sets holds {name shifts} pairs with the cell's
-# own shifts of each shift set of the check. A set that the context's
-# set_points names runs at its own points, and only on the arcs they name.
+# Returns {label key script} per chain of runs of the fit and its check.
+# sets holds {name shifts} with the cell's own shifts of each check set. A set
+# named in set_points runs at its own points, and only on their arcs.
 proc gw::fit::jobs {context sets} {
     variable perturbation
     variable fit_slews
@@ -190,6 +185,8 @@ proc gw::fit::jobs {context sets} {
     variable unseen_slews
     set cell [dict get $context cell]
     check_set_points $context
+
+    # one netlist per perturbed PMOS
     set devices [gw::netlist::pmos [dict get $context prepared]]
     set zero [dict create]
     foreach device $devices { dict set zero $device 0.0 }
@@ -197,27 +194,36 @@ proc gw::fit::jobs {context sets} {
     foreach device $devices {
         dict set perturbed $device [gw::char::aged_context $context [dict replace $zero $device $perturbation]]
     }
+
+    # one netlist per shift set
     set aged [dict create]
     foreach {name shifts} $sets {
         if {[catch {gw::char::aged_context $context $shifts} found]} { gw::fail FIT "shift set $name: $found" }
         dict set aged $name $found
     }
+
     set jobs {}
     foreach arc [dict get $context spec delays] number [lsearch -all [dict get $context spec delays] *] {
+        # unseen loads of the arc
         set label "$cell [arc_label $arc]"
         set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
         lassign [gw::char::kit_index $context [dict get $arc pin] [dict get $arc related_pin] \
             [dict get $arc type] [lindex [gw::char::arc_quantities $arc] 0] $when] slews loads
         set unseen [unseen_loads $loads]
+
+        # fit runs
         lappend jobs [list "$label fit, fresh" fit,$cell,$number,fresh \
             [list gw::fit::delays $context $arc $fit_slews $fit_loads]]
         foreach device $devices {
             lappend jobs [list "$label fit, $device" fit,$cell,$number,pmos,$device \
                 [list gw::fit::delays [dict get $perturbed $device] $arc $fit_slews $fit_loads]]
         }
+
+        # unseen runs
         lappend jobs [list "$label unseen, fresh" unseen,$cell,$number,fresh \
             [list gw::fit::delays $context $arc $unseen_slews $unseen]]
         dict for {name set_context} $aged {
+            # sets with points of their own
             if {[dict exists $context set_points $name]} {
                 set points [set_points $context $name $arc]
                 if {[llength $points] == 0} continue
@@ -234,8 +240,8 @@ proc gw::fit::jobs {context sets} {
     return $jobs
 }
 
-# Fit of every arc and edge of one cell from the finished runs:
-# {arc {cell_rise {paper {device {g h}} extended {device {g h k}}} cell_fall ...}}.
+# Returns {arc {cell_rise {paper {device {g h}} extended {device {g h k}}}
+# cell_fall ...}}.
 proc gw::fit::coefficients {context} {
     variable perturbation
     variable fit_slews
@@ -258,11 +264,10 @@ proc gw::fit::coefficients {context} {
     return $result
 }
 
-# One row per unseen point, shift set and edge:
-# {arc edge set slew load t0 fresh direct paper extended traditional}, where
-# t0 is read from the fresh table, fresh and direct are runs without and with
-# the set's shifts, and traditional is the paper's form with the worst shift
-# of the set on every PMOS. Arcs and edges the fit does not hold are skipped.
+# One row per unseen point, shift set and edge: {arc edge set slew load t0
+# fresh direct paper extended traditional}. t0 is read from the fresh table;
+# fresh and direct are runs without and with the set's shifts; traditional
+# is the paper's form with the set's worst shift on every PMOS.
 proc gw::fit::points {context fresh_result fit sets} {
     set cell [dict get $context cell]
     set rows {}
@@ -273,6 +278,7 @@ proc gw::fit::points {context fresh_result fit sets} {
         set timing [gw::age::fresh_timing $fresh_result [dict get $arc pin] [dict get $arc related_pin] \
             [dict get $arc type] $when]
         foreach {name shifts} $sets {
+            # runs without and with the shifts
             if {[dict exists $context set_points $name]} {
                 if {[llength [set_points $context $name $arc]] == 0} continue
                 set fresh [gw::char::result unseen,$cell,$number,fresh,$name]
@@ -280,9 +286,13 @@ proc gw::fit::points {context fresh_result fit sets} {
                 set fresh [gw::char::result unseen,$cell,$number,fresh]
             }
             set direct [gw::char::result unseen,$cell,$number,set,$name]
+
+            # worst shift on every PMOS
             set worst [tcl::mathfunc::max {*}[dict values $shifts]]
             set traditional [dict create]
             foreach device [dict keys $shifts] { dict set traditional $device $worst }
+
+            # one row per point
             foreach edge {cell_rise cell_fall} {
                 if {![dict exists $fit $label $edge]} continue
                 set table [dict get $timing tables $edge]
@@ -301,10 +311,9 @@ proc gw::fit::points {context fresh_result fit sets} {
     return $rows
 }
 
-# The fit and its check for every cell after the runs: returns {fits rows
-# summaries misses}. fits holds the arcs and edges that pass on every unseen
-# point in both forms; misses names the others with their worst error.
-# work holds {context fresh_result sets} per cell.
+# Returns {fits rows summaries misses}. fits keeps the arcs and edges that
+# pass on every unseen point in both forms; misses names the others with
+# their worst error. work holds {context fresh_result sets} per cell.
 proc gw::fit::analyse {work} {
     set fits [dict create]
     set rows {}
@@ -314,6 +323,8 @@ proc gw::fit::analyse {work} {
         set cell [dict get $context cell]
         set fit [coefficients $context]
         set cell_rows [points $context $fresh $fit $sets]
+
+        # keep what passes in both forms
         set kept [dict create]
         foreach summary [summary $cell $cell_rows] {
             lassign $summary cell arc edge misses_paper misses_extended error_paper error_extended
@@ -331,9 +342,8 @@ proc gw::fit::analyse {work} {
     return [list $fits $rows $summaries $misses]
 }
 
-# Checks a written fit table on the runs of the check: every point of every
-# arc and edge it holds must lie within the bound, in both forms. Returns the
-# lines of the points that do not.
+# Returns a line for every point of the check where a written fit table
+# lies beyond the bound in either form.
 proc gw::fit::recheck {table work} {
     variable bound_pct
     variable bound_ps

@@ -1,13 +1,12 @@
 # clock-gate pass tests: one whole CLK pulse a run, GCLK read over the whole window
 namespace eval gw::char {}
 
-# Times of one clock-gate setup or hold run, in ps, from the CLK rising 50 %
-# point and the data 50 % point. CLK stays high from its rising 50 % point to
-# the start of its falling ramp for the ample offset, the data ramp's tail and
-# GCLK's settle time, so a hold data edge at the ample offset has ended before
-# CLK starts to fall. The latch node is watched from the rising 50 % point to
-# the start of the falling ramp, because the latch input conducts well before
-# the falling 50 % point at slow clock slews.
+# Times of one clock-gate setup or hold run in ps, from the 50 % points of CLK
+# and of the data. CLK stays high for the ample offset, the data ramp's tail
+# and GCLK's settle time, so a hold data edge at the ample offset ends before
+# CLK starts to fall. The latch node is watched until CLK's falling ramp
+# starts, because at slow clock slews the latch input conducts well before the
+# falling 50 % point.
 proc gw::char::gate_times {context data_slew clock_slew clock_time data_time load} {
     lassign [ramp_parts $context $data_slew] data_half data_tail
     lassign [ramp_parts $context $clock_slew] clock_half clock_tail
@@ -27,9 +26,7 @@ proc gw::char::inner_node {node} {
     return xdut.[string tolower $node]
 }
 
-# meas lines of a clock-gate run: GCLK at the end and its peak over the whole
-# window; for gate_pass the CLK-to-GCLK delay and GCLK's high time; for a
-# hold the latch node's extremes over its window. Returns {lines names optional}.
+# meas lines of a clock-gate run, as {lines names optional}
 proc gw::char::gate_measures {context kind clock_pin output times} {
     set out [string tolower $output]
     set clk [string tolower $clock_pin]
@@ -65,16 +62,11 @@ proc gw::char::node_excursion {context expect values} {
     expr {$expect ? [dict get $context vdd] - [dict get $values nmin] : [dict get $values nmax]}
 }
 
-# Pass test of one clock-gate run, as {pass MARGIN} or {fail MARGIN}, against
-# the run with ample margin (reference: delay and width of GCLK for gate_pass,
-# node for a hold). gate_block wants GCLK below 10 % of VDD over the whole
-# window (margin in V). gate_pass wants GCLK to reach 90 % of VDD and end low,
-# with a delay at most 1.1 times and a high time at least 0.9 times those of
-# the reference; its margin is the smaller of the two, in ps. A hold also
-# wants the latch node to move no more than 10 % of VDD further from its rail
-# than it does with ample margin, and since the node decides first there, a
-# hold's margin is the node's, in V, and a gate_pass hold that fails on GCLK
-# alone has none.
+# Verdict of one clock-gate run as {pass MARGIN} or {fail MARGIN}, against
+# the run with ample margin (reference). The margin of gate_block is in V, and
+# that of gate_pass is the smaller of the delay and width margins, in ps. A
+# hold's margin is the latch node's, in V, because the node decides first
+# there, so a gate_pass hold that fails on GCLK alone has none.
 proc gw::char::gate_judge {context kind expect values reference} {
     variable ratio_limit
     variable width_limit
@@ -89,7 +81,7 @@ proc gw::char::gate_judge {context kind expect values reference} {
     }
     set gmax [dict get $values gmax]
 
-    # disabled: GCLK stays low
+    # closed gate
     if {[dict get $kind judge] eq "gate_block"} {
         set margin [expr {$rail_fraction * $vdd - $gmax}]
         set pass [expr {$gmax <= $band}]
@@ -101,7 +93,7 @@ proc gw::char::gate_judge {context kind expect values reference} {
         return [list fail $margin]
     }
 
-    # enabled: one whole GCLK pulse
+    # open gate
     if {$hold && !$node_pass} { return [list fail $node_margin] }
     if {$gmax < $vdd - $band || [off_rail $context [dict get $values vend] 0.0]} { return {fail none} }
     if {![dict exists $values dq] || ![dict exists $values width]} { return {fail none} }

@@ -8,7 +8,7 @@ namespace eval gw::kit {
     variable tables {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint}
 }
 
-# Path of the RVT Liberty file of a family (SEQ, INVBUF, SIMPLE) at corner TT, SS or FF.
+# RVT Liberty file of SEQ, INVBUF or SIMPLE at TT, SS or FF
 proc gw::kit::library_file {corner {family SEQ}} {
     variable dates
     set c [string toupper [gw::corner_name $corner]]
@@ -23,13 +23,16 @@ proc gw::kit::library_file {corner {family SEQ}} {
     Fail FILE "no $f library for corner $corner: $base(.gz) does not exist"
 }
 
-# Header of a Liberty file: everything before the first cell group, as a dict.
+# everything before the first cell group, as a dict
 proc gw::kit::read_header {path} {
+    # library group
     set groups [Tree [Scan $path [split [Read $path] \n] 1 header]]
     lassign [lindex $groups 0] kind name largs body
     if {$kind ne "group" || $name ne "library"} {
         Fail SYNTAX "$path: no library group at the top of the file"
     }
+
+    # header items
     set h [dict create library [Bare [lindex $largs 0]] voltage_map {} templates {} driver_waveforms {}]
     foreach item $body {
         lassign $item kind name value body
@@ -40,6 +43,7 @@ proc gw::kit::read_header {path} {
                 dict set h templates [Bare [lindex $value 0]] [dict merge $t [Attrs $body]]
             }
             group/normalized_driver_waveform {
+                # indexes from its template, then its own
                 set template [Bare [lindex $value 0]]
                 set w [dict create name "" template $template index_1 {} index_2 {} values {}]
                 if {[dict exists $h templates $template]} {
@@ -68,8 +72,8 @@ proc gw::kit::read_header {path} {
     return $h
 }
 
-# Normalized driver waveform for a 10-90 slew in ps, as {time_ps fraction} pairs.
-# The row of the largest index_1 <= slew (else the first row) is scaled to the slew.
+# Normalized driver waveform for a 10-90 slew in ps, as {time_ps fraction}
+# pairs: the row of the largest index_1 <= slew (else the first) scaled to it.
 proc gw::kit::driver_ramp {header slew {edge ""}} {
     if {![gw::is_number $slew] || $slew <= 0} {
         Fail SLEW "driver ramp slew \"$slew\" is not a positive number of ps"
@@ -77,6 +81,8 @@ proc gw::kit::driver_ramp {header slew {edge ""}} {
     if {$edge ni {"" rise fall}} {
         Fail EDGE "driver ramp edge \"$edge\": expected rise or fall"
     }
+
+    # waveform of the edge
     set found {}
     foreach w [dict get $header driver_waveforms] {
         set name [dict get $w name]
@@ -86,6 +92,8 @@ proc gw::kit::driver_ramp {header slew {edge ""}} {
     if {$found eq ""} {
         Fail WAVEFORM "library [dict get $header library] has no driver waveform for edge \"$edge\""
     }
+
+    # row scaled to the slew
     set index [dict get $found index_1]
     set row 0
     for {set i 1} {$i < [llength $index]} {incr i} {
@@ -123,7 +131,7 @@ proc gw::kit::lef_area {lefpath cell} {
     expr {$w * $h}
 }
 
-# Whole text of a file, read through zcat when it ends in .gz.
+# .gz files through zcat
 proc gw::kit::Read {path} {
     if {![file readable $path]} {
         Fail FILE "cannot read kit file $path"
@@ -133,10 +141,12 @@ proc gw::kit::Read {path} {
     try { read $f } finally { close $f }
 }
 
-# Tables and pins of one cell, scanned from its cell group with power groups,
-# statetables and values skipped.
+# Returns {tables pins} of one cell. Power groups, statetables and values are
+# skipped unread.
 proc gw::kit::Cell {path cell} {
     variable tables
+
+    # cell group and its first line
     set text [Read $path]
     set re [format {(?n)^[ \t]*cell\s*\(\s*"?%s"?\s*\)\s*\{} [Quote $cell]]
     if {![regexp -indices $re $text at]} {
@@ -145,6 +155,8 @@ proc gw::kit::Cell {path cell} {
     set before [string range $text 0 [lindex $at 0]-1]
     set first [expr {[string length $before] - [string length [string map {\n ""} $before]] + 1}]
     set lines [split [string range $text [lindex $at 0] end] \n]
+
+    # pins and timing groups
     set out {}
     set pins {}
     set groups {}
@@ -174,6 +186,8 @@ proc gw::kit::Cell {path cell} {
                 foreach t $found { lappend out [dict merge [list pin $pin] $timing $t] }
             }
         }
+
+        # tables of a timing group
         if {[string match pin/timing/* $where] && [lindex $groups end] in $tables} {
             switch -- $kind {
                 open { set table [dict create table $name template [Bare [lindex $value 0]] index_1 {} index_2 {}] }
@@ -186,12 +200,12 @@ proc gw::kit::Cell {path cell} {
     list $out $pins
 }
 
-# Liberty lines (numbered from first) as statements {line kind name value}, kind being
-# attr (value as written), complex (list of arguments), open (arguments) or close.
-# One statement a line, joined over trailing backslashes; the semicolon after a
-# simple attribute is optional, as in OpenSTA (the kit omits it in places).
-# Mode header stops before the first cell group; mode group stops when the first
-# group closes. Groups and complex attributes named in skip are passed over unread.
+# Returns statements {line kind name value}, lines numbered from first. kind is
+# attr (value as written), complex (argument list), open (arguments) or close.
+# A statement is one line, joined over trailing backslashes. The semicolon
+# after a simple attribute is optional, as in OpenSTA, since the kit leaves
+# it out in places. Mode header stops before the first cell group, mode group
+# when the first group closes. Names in skip are passed over unread.
 proc gw::kit::Scan {path lines first mode {skip {}}} {
     set out {}
     set stack {}
@@ -202,6 +216,8 @@ proc gw::kit::Scan {path lines first mode {skip {}}} {
     foreach raw $lines {
         incr n
         set line [Uncomment $raw comment]
+
+        # skipped groups and attributes
         if {$passing ne ""} {
             set passing [Pass $passing $line depth]
             continue
@@ -214,6 +230,8 @@ proc gw::kit::Scan {path lines first mode {skip {}}} {
                 continue
             }
         }
+
+        # continuation lines
         if {[regexp {^(.*)\\\s*$} $line -> head]} {
             append buf $head " "
             continue
@@ -221,6 +239,8 @@ proc gw::kit::Scan {path lines first mode {skip {}}} {
         set text [string trim $buf$line]
         set buf ""
         if {$text eq ""} continue
+
+        # close, attribute, complex or open
         if {$text eq "\}"} {
             if {![llength $stack]} { Syntax $path $at "\} closes no group" }
             set stack [lrange $stack 0 end-1]
@@ -244,13 +264,15 @@ proc gw::kit::Scan {path lines first mode {skip {}}} {
             Syntax $path $at "cannot parse line: [string range $text 0 79]"
         }
     }
+
+    # unfinished at end of file
     if {$comment} { Syntax $path $n "comment not closed at end of file" }
     if {$buf ne ""} { Syntax $path $at "line continuation runs past end of file" }
     if {[llength $stack]} { Unterminated $path [lindex $stack end] }
     return $out
 }
 
-# What is still being passed over after one more line of a skipped group or complex attribute.
+# Returns what is still being skipped after this line: group, complex or "".
 proc gw::kit::Pass {kind line var} {
     upvar 1 $var depth
     if {$kind eq "group"} {
@@ -282,7 +304,7 @@ proc gw::kit::Uncomment {line var} {
     return $out
 }
 
-# Arguments of a complex attribute or group, each quoted string or bare word kept as written.
+# quoted strings and bare words kept as written
 proc gw::kit::Args {path line text} {
     set out {}
     set rest [string trim $text]
@@ -295,8 +317,9 @@ proc gw::kit::Args {path line text} {
     return $out
 }
 
-# Statements folded into the item tree {attr name value} / {complex name args} / {group name args body}.
-# Groups still open at the end (the library, when the scan stopped at a cell) are closed.
+# Folds statements into items {attr name value}, {complex name args} or
+# {group name args body}. Groups still open at the end are closed, such as
+# the library when the scan stopped at a cell.
 proc gw::kit::Tree {statements} {
     set items [list {}]
     set open {}
@@ -311,6 +334,7 @@ proc gw::kit::Tree {statements} {
             }
             attr - complex { set item [list $kind $name $value] }
             close - end {
+                # one group, or every open one at the end
                 set count [expr {$kind eq "end" ? [llength $open] : 1}]
                 for {set i 0} {$i < $count} {incr i} {
                     lassign [lindex $open end] gname gargs
@@ -327,7 +351,7 @@ proc gw::kit::Tree {statements} {
     lindex $items 0
 }
 
-# Simple attributes (unquoted) and complex attributes (index_* as number lists) of a group body.
+# simple attributes unquoted, index_* as numbers
 proc gw::kit::Attrs {body} {
     set out {}
     foreach item $body {
@@ -346,7 +370,7 @@ proc gw::kit::Bare {value} {
     return $value
 }
 
-# Comma-separated numbers of a list of (possibly quoted) arguments.
+# comma-separated numbers, possibly quoted
 proc gw::kit::Numbers {arguments} {
     set out {}
     foreach a $arguments {

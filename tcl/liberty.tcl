@@ -39,7 +39,7 @@ proc gw::liberty::emit_item {item indent} {
     gw::fail LIBERTY "cannot write header item '$kind'"
 }
 
-# Library header re-emitted from the kit's parsed header groups.
+# kit header groups written again
 proc gw::liberty::header {header name origin} {
     set library [lindex [dict get $header groups] 0]
     if {[lindex $library 0] ne "group" || [lindex $library 1] ne "library"} {
@@ -108,16 +108,21 @@ proc gw::liberty::waveform_names {header} {
 }
 
 proc gw::liberty::cell_group {context result} {
+    # area and supply pins
     set cell [dict get $result cell]
     set text "  cell ($cell) \{\n"
     append text "    area : [number [dict get $result area]];\n"
     append text "    pg_pin (VDD) \{\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    \}\n"
     append text "    pg_pin (VSS) \{\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    \}\n"
+
+    # cell attributes
     set waveforms [waveform_names [dict get $context header]]
     set attributes [expr {[dict exists $result attributes] ? [dict get $result attributes] : {}}]
     dict for {name value} $attributes {
         append text "    $name : $value;\n"
     }
+
+    # pins
     dict for {pin spec} [dict get $result pins] {
         append text "    pin ($pin) \{\n"
         append text "      direction : [dict get $spec direction];\n"
@@ -137,6 +142,8 @@ proc gw::liberty::cell_group {context result} {
         append text "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
         set timings [lsearch -all -inline -index 1 -exact \
             [lmap timing [dict get $result timings] {list $timing [dict get $timing pin]}] $pin]
+
+        # pin attributes by direction
         if {[dict get $spec direction] eq "input"} {
             foreach name {capacitance rise_capacitance fall_capacitance} {
                 append text "      $name : [number [dict get $spec $name]];\n"
@@ -145,6 +152,7 @@ proc gw::liberty::cell_group {context result} {
                 append text "      driver_waveform_$edge : \"$waveform\";\n"
             }
         } else {
+            # largest load of the pin's tables
             set largest 0
             foreach pair $timings {
                 dict for {name table} [dict get [lindex $pair 0] tables] {
@@ -158,6 +166,8 @@ proc gw::liberty::cell_group {context result} {
         foreach pair $timings { append text [timing_group $context [lindex $pair 0]] }
         append text "    \}\n"
     }
+
+    # statetable, ff or latch group
     set group [dict get $result group]
     if {[dict size $group]} {
         if {[dict get $group kind] eq "statetable"} {
@@ -175,12 +185,12 @@ proc gw::liberty::cell_group {context result} {
     return $text
 }
 
-# One complete library for one cell, readable on its own.
+# library of one cell, readable on its own
 proc gw::liberty::cell_library {context result name {origin "gatewear char from ngspice runs of the kit netlist"}} {
     return "[header [dict get $context header] $name $origin][cell_group $context $result]\}\n"
 }
 
-# Table templates of a header, as {name text}. The kit names its delay
+# Returns {name text} per table template of a header. The kit names its delay
 # template per family (delay_template_7x7 in SEQ, delay_template_7x7_x1 in
 # INVBUF and SIMPLE), so a merged library needs the templates of every header.
 proc gw::liberty::templates {header} {
@@ -197,8 +207,8 @@ proc gw::liberty::templates {header} {
     return $result
 }
 
-# Joins per-cell libraries into one: the first header with the templates of
-# every other header added, then every cell group.
+# The first header, plus the templates only the other headers hold, then
+# every cell group.
 proc gw::liberty::merge {name paths} {
     set header ""
     set cells ""
@@ -208,12 +218,16 @@ proc gw::liberty::merge {name paths} {
         set start [string first "\n  cell (" $text]
         set stop [string last "\n\}" $text]
         if {$start < 0 || $stop < $start} { gw::fail LIBERTY "$path holds no cell group" }
+
+        # header of the first library
         set own [string range $text 0 $start]
         if {$header eq ""} {
             set header $own
             regsub {^library \([^)]*\)} $header "library ($name)" header
             set known [templates $header]
         }
+
+        # templates it lacks
         dict for {template body} [templates $own] {
             if {![dict exists $known $template]} {
                 dict set known $template $body
@@ -222,6 +236,7 @@ proc gw::liberty::merge {name paths} {
                 gw::fail LIBERTY "$path defines the template $template differently from the libraries before it"
             }
         }
+
         append cells [string range $text $start+1 $stop]
     }
     if {$header eq ""} { gw::fail LIBERTY "nothing to merge" }

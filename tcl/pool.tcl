@@ -14,13 +14,14 @@ namespace eval gw::pool {
     variable report_every 25
 }
 
-# Body of every worker thread. Each worker owns one run folder, because ngspice
-# reads .spiceinit from its working folder and Tcl threads share one cwd. The
-# process id keeps two commands on one build folder apart. The program is a
-# command prefix, so the tests can run a shell script in place of ngspice.
+# Give each worker thread a run folder of its own: ngspice reads .spiceinit
+# from its working folder, and Tcl threads share one cwd. The process id in
+# the folder name keeps two commands on one build folder apart. The program
+# is a command prefix, so the tests can run a shell script in place of ngspice.
 proc gw::pool::worker_script {build osdi program} {
     return [string map [list @BUILD@ [list $build] @OSDI@ [list $osdi] @PID@ [pid] \
             @PROGRAM@ [list $program]] {
+        # run folder and .spiceinit
         set index [tsv::incr gatewear workers]
         set folder [file join @BUILD@ run w$index.@PID@]
         file delete -force $folder
@@ -32,6 +33,8 @@ proc gw::pool::worker_script {build osdi program} {
 
         proc run_deck {deck names optional} {
             global folder
+
+            # write and run the deck
             set path [file join $folder deck.sp]
             set channel [open $path w]
             puts -nonewline $channel $deck
@@ -40,6 +43,8 @@ proc gw::pool::worker_script {build osdi program} {
                 exec sh -c {cd "$1" && shift && exec "$@" -b deck.sp} sh $folder {*}@PROGRAM@ \
                     >& [file join $folder deck.log]
             } message]
+
+            # measures, saved state and errors from the log
             set channel [open [file join $folder deck.log] r]
             set log [read $channel]
             close $channel
@@ -70,6 +75,8 @@ proc gw::pool::worker_script {build osdi program} {
                     if {!$allowed} { lappend problems [string trim $line] }
                 }
             }
+
+            # other run failures
             if {$saving} { lappend problems "the saved state has no end line" }
             if {$status} { lappend problems "ngspice exited with an error: [string trim $message]" }
             foreach name $names {
@@ -114,12 +121,12 @@ proc gw::pool::cache_path {key} {
     return [file join $build cache [string range $key 0 1] $key]
 }
 
-# Runs one deck and returns its measurements as a dict. Inside a coroutine the
+# Returns the measurements of one deck as a dict. Inside a coroutine the
 # caller yields while the job runs; outside it waits. A failed run raises an
-# error, keeps its deck and log, and is never cached. Given the case it
-# belongs to, a probe that stops with "timestep too small" runs once more at
-# half the step: a probe close to its threshold stopped at a 0.5 ps step and
-# converged at 0.25 ps.
+# error, keeps its deck and log, and is never cached. Given its case (what),
+# a probe that stops with "timestep too small" runs once more at half the
+# step: a probe close to its threshold stalled at a 0.5 ps step and converged
+# at 0.25 ps.
 proc gw::pool::simulate {deck names {optional {}} {what ""}} {
     variable counts
     lassign [attempt $deck $names $optional] status values keep
@@ -130,6 +137,7 @@ proc gw::pool::simulate {deck names {optional {}} {what ""}} {
         give_up $keep $values "ngspice run failed ($first); deck and log kept as $keep.sp and .log"
     }
 
+    # one retry at half the step
     set half [halve_step $deck]
     if {$half eq ""} {
         give_up $keep $values "ngspice run failed ($first) and the deck has no single tran step\
@@ -159,6 +167,8 @@ proc gw::pool::attempt {deck names optional} {
     variable waiting
     variable counts
     variable build
+
+    # cached result
     set key [gw::deck::sha256 $deck]
     set path [cache_path $key]
     if {[file exists $path]} {
@@ -172,6 +182,7 @@ proc gw::pool::attempt {deck names optional} {
         return [list ok $values ""]
     }
 
+    # run, yielding inside a coroutine
     set job [tpool::post $pool [list run_deck $deck $names $optional]]
     set me [info coroutine]
     if {$me ne ""} {
@@ -185,6 +196,7 @@ proc gw::pool::attempt {deck names optional} {
         set result [tpool::get $pool $job]
     }
 
+    # keep a failure, cache a success
     lassign $result status values log
     if {$status ne "ok"} {
         set keep [file join $build failed $key]
@@ -198,9 +210,10 @@ proc gw::pool::attempt {deck names optional} {
     return [list ok $values ""]
 }
 
-# The deck with the step of its one tran line in the .control block halved,
-# as {step half deck}, or "" when there is no such line with a step in ps.
+# Returns {step half deck} with the step of the one tran line of the .control
+# block halved, or "" when there is no such line with a step in ps.
 proc gw::pool::halve_step {deck} {
+    # the one tran line of .control
     set lines [split $deck \n]
     set control 0
     set found {}
@@ -217,6 +230,7 @@ proc gw::pool::halve_step {deck} {
     }
     if {[llength $found] != 1} { return "" }
 
+    # halve its step
     set index [lindex $found 0]
     set pattern {^(\s*tran\s+)([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)p(\s.*)$}
     if {![regexp -nocase $pattern [lindex $lines $index] -> head number tail]} { return "" }
@@ -237,7 +251,7 @@ proc gw::pool::progress {{final 0}} {
     }
 }
 
-# Starts a coroutine for one independent chain of runs (a table row, a deck).
+# one coroutine per chain of runs
 proc gw::pool::spawn {label script} {
     variable coroutines
     variable serial
@@ -255,8 +269,8 @@ proc gw::pool::body {name script} {
     dict unset coroutines $name
 }
 
-# Resumes waiting coroutines as their jobs finish, until none is left. Returns
-# the errors of chains that failed, as {label message errorcode} triples.
+# Resumes waiting coroutines as their jobs finish, until none is left.
+# Returns the failed chains as {label message errorcode} triples.
 proc gw::pool::drain {} {
     variable pool
     variable waiting

@@ -5,8 +5,7 @@ namespace eval gw::char {
     array set states {}
 }
 
-# The prefix alone, up to the time the probe's own edges may start, keeping
-# the node voltages of its last time point.
+# prefix alone, saving its last time point
 proc gw::char::prefix_deck {context case output load step} {
     lassign [prefix $context $case $load] events available
     set points [sources $context [dict get $case init] $events]
@@ -18,8 +17,8 @@ proc gw::char::prefix_deck {context case output load step} {
     return $deck
 }
 
-# Node voltages of a saved state less the ones a source drives: the inputs,
-# the supplies, branch currents and the nodes inside a device model.
+# Drops what a source drives (inputs, supplies) and names holding # (branch
+# currents, nodes inside a device model).
 proc gw::char::state_nodes {context state} {
     set driven {vdd vss time}
     dict for {pin spec} [dict get $context spec pins] {
@@ -36,12 +35,11 @@ proc gw::char::state_nodes {context state} {
     return $nodes
 }
 
-# The .ic lines of a state, stored under their own hash. Without uic the
-# operating point is still solved, with every saved node held at its voltage,
-# so the nodes inside the device models start consistent with them. With
-# .nodeset instead, the operating point moved net 13 of DFFHQNx1 (M16 and
+# Hold the saved nodes with .ic and no uic, so the operating point is still
+# solved and the nodes inside the device models start consistent with them.
+# With .nodeset instead, the operating point moved net 13 of DFFHQNx1 (M16 and
 # M17), which no input drives, from 0.15 V to 0.67 V, and the setup_rising
-# fall entry at 40 ps by 1.75 ps.
+# fall entry at 40 ps by 1.75 ps. The file is stored under its own hash.
 proc gw::char::state_file {nodes} {
     set lines [lmap name [lsort [dict keys $nodes]] {
         format ".ic v(%s)=%.6g" $name [dict get $nodes $name]
@@ -49,7 +47,7 @@ proc gw::char::state_file {nodes} {
     return [gw::deck::store states "[join $lines \n]\n"]
 }
 
-# A state file must be there and still hold the text its name was made from.
+# state file still matching its hash
 proc gw::char::verify_state_file {path what} {
     if {![file exists $path]} { gw::fail STATE "$what: the state file $path is missing" }
     set text [gw::read_text $path]
@@ -63,11 +61,13 @@ proc gw::char::verify_state_file {path what} {
     }
 }
 
-# State written by the prefix of one case: the input levels it leaves, the
-# stored rail of the output, and the file of .ic lines. The prefix is the
-# same for every point of a case, so it runs once a case and netlist.
+# Returns a dict of init, rail and file: the input levels the prefix leaves,
+# the output's stored rail and the file of .ic lines. The prefix is the same
+# for every point of a case, so it runs once per case and netlist.
 proc gw::char::written_state {context case output load step what} {
     variable states
+
+    # run the prefix once
     set deck [prefix_deck $context $case $output $load $step]
     set key [gw::deck::sha256 $deck]
     if {[info exists states($key)]} { return $states($key) }
@@ -76,6 +76,8 @@ proc gw::char::written_state {context case output load step what} {
     if {[catch {dict size [dict get $values state]}]} {
         gw::fail STATE "$what: the saved state of the prefix is not a list of nodes and voltages"
     }
+
+    # output on a rail
     set nodes [state_nodes $context [dict get $values state]]
     set output [string tolower $output]
     if {![dict exists $nodes $output]} { gw::fail STATE "$what: the saved state has no output node $output" }
@@ -85,6 +87,8 @@ proc gw::char::written_state {context case output load step what} {
     if {[off_rail $context $level [expr {$rail * $vdd}]]} {
         gw::fail STATE "$what: the prefix leaves $output at [format %.4f $level] V, not at a rail"
     }
+
+    # input levels after the prefix
     set init [dict create]
     dict for {pin value} [dict get $case init] {
         dict set init $pin [level_after [dict get $case init] [dict get $case prefix] $pin]
@@ -93,11 +97,11 @@ proc gw::char::written_state {context case output load step what} {
     return $states($key)
 }
 
-# How a probe of one case begins: from time zero with the full prefix, or,
-# where the case has a prefix and the context allows it, from the saved state
-# with its sources at the levels the prefix left. Returns the initial levels,
-# the prefix events, the time the probe's edges may start, the extra deck
-# line, and the measurement that checks the start.
+# A probe starts at time zero with the full prefix or, where the case has a
+# prefix and restart is on, from the saved state with its sources at the
+# levels the prefix left. Returns the initial levels, the prefix events, the
+# time the probe's edges may start, the extra deck line and the measurement
+# that checks the start.
 proc gw::char::probe_start {context case output load step what} {
     variable restart_lead
     if {![dict get $context restart] || [llength [dict get $case prefix]] == 0} {
@@ -116,9 +120,8 @@ proc gw::char::probe_start {context case output load step what} {
         rail [dict get $state rail] what $what]
 }
 
-# One probe deck as {deck names optional start}, run, with its start checked.
-# A probe is the one kind of run the pool repeats at half the step when it
-# stops with "timestep too small", so it names its case for that.
+# built is {deck names optional start}. A probe is the one run the pool
+# repeats at half the step after "timestep too small", so it names its case.
 proc gw::char::run_probe {context built} {
     lassign $built deck names optional start
     set values [gw::pool::simulate $deck $names $optional [dict get $start what]]
@@ -126,7 +129,7 @@ proc gw::char::run_probe {context built} {
     return $values
 }
 
-# A probe that starts from a saved state must find its output on the stored rail.
+# output on the stored rail
 proc gw::char::check_start {context start values} {
     if {[dict get $start rail] eq ""} return
     set vdd [dict get $context vdd]

@@ -1,25 +1,28 @@
 # NBTI stress states, operating points and per-PMOS threshold shifts
 namespace eval gw::stress {
-    # Floating stack nodes take several microseconds to leak to their DC
-    # level after the last edge (DHLx2's M13 drain took about 10 us), so each
-    # state is held for 20 us before it is read.
+    # Hold each state for 20 us before reading it. Floating stack nodes take
+    # microseconds to leak to their DC level after the last edge; DHLx2's M13
+    # drain took about 10 us.
     variable hold_ps 2e7
     variable max_step_ps 10000.0
     variable vth_vds 0.05
 }
 
-# Signal probabilities as given on the command line: {PIN P ...}. Every input
-# pin of the cell must have exactly one value between 0 and 1. A pin of one
-# of the other cells of the same command (others) is passed over.
+# text is the -sp value as typed, {PIN P ...}. Pins of the other cells of the
+# same command (others) are passed over.
 proc gw::stress::parse_probabilities {context text {others {}}} {
     set cell [dict get $context cell]
     if {[catch {llength $text} count] || $count % 2} {
         gw::fail USAGE "-sp must be pin and probability pairs, got '$text'"
     }
+
+    # input pins
     set inputs {}
     dict for {pin spec} [dict get $context spec pins] {
         if {[dict get $spec direction] eq "input"} { lappend inputs $pin }
     }
+
+    # one value from 0 to 1 per input
     set result [dict create]
     foreach {pin value} $text {
         if {$pin ni $inputs && $pin in $others} continue
@@ -36,12 +39,13 @@ proc gw::stress::parse_probabilities {context text {others {}}} {
     return $result
 }
 
-# Every input vector with every stored value it can hold, each with its
-# probability. States of zero probability are dropped here, before any stress
-# condition is formed.
+# Every input vector with each stored value it can hold, and its probability.
+# Drop states of zero probability here, before any stress condition is formed.
 proc gw::stress::states {context probabilities} {
     set spec [dict get $context spec state]
     if {[dict size $spec] == 0} { gw::fail CELL "[dict get $context cell] has no stress state in its template" }
+
+    # every input vector
     set inputs [dict get $spec order]
     set vectors [list [dict create]]
     foreach pin $inputs {
@@ -51,6 +55,8 @@ proc gw::stress::states {context probabilities} {
         }
         set vectors $next
     }
+
+    # probability of each state
     set stored [dict get $spec stored]
     set result {}
     foreach vector $vectors {
@@ -89,8 +95,7 @@ proc gw::stress::transparent {spec vector} {
     return 1
 }
 
-# ngspice name of a device terminal node: ports are top-level nets, the rest
-# sit inside the cell instance.
+# ngspice name of a terminal node
 proc gw::stress::node_name {context node} {
     set ports [dict get $context prepared ports]
     if {$node in $ports} { return [string tolower $node] }
@@ -108,10 +113,11 @@ proc gw::stress::pmos_nodes {context} {
     return $nodes
 }
 
-# One deck per state: write the stored value, set the inputs, hold them, and
-# read every PMOS terminal node at the end.
+# Returns {deck names map}, map taking each measure name to its node.
 proc gw::stress::state_deck {context state} {
     variable hold_ps
+
+    # write the stored value
     set spec [dict get $context spec state]
     set stored [dict get $spec stored]
     set output [dict get $spec output]
@@ -120,6 +126,8 @@ proc gw::stress::state_deck {context state} {
     } else {
         set write [dict get $spec write [dict get $state $stored]]
     }
+
+    # then set the inputs and hold
     set steps [dict get $write steps]
     if {$stored ne ""} {
         foreach pin [dict get $spec order] {
@@ -130,6 +138,8 @@ proc gw::stress::state_deck {context state} {
     lassign [gw::char::schedule $context $steps 0 $load] events end
     set end [expr {$end + $hold_ps}]
     set points [gw::char::sources $context [dict get $write init] $events]
+
+    # read every PMOS node at the end
     set lines {}
     set names {}
     set index 0
@@ -141,6 +151,7 @@ proc gw::stress::state_deck {context state} {
             "echo \"gwres $name \$&$name\""
         lappend names $name
     }
+
     set title "[dict get $context cell] stress state [state_label $state $stored]"
     set deck [gw::deck::fill [gw::deck::template state] [dict create \
         head [gw::deck::head $title $context] sources [gw::char::source_lines $points] \
@@ -157,7 +168,7 @@ proc gw::stress::state_label {state stored} {
     return $label
 }
 
-# Operating point of one state: node -> volts.
+# operating point, node -> volts
 proc gw::stress::operating_point {context state} {
     lassign [state_deck $context $state] deck names map
     set values [gw::pool::simulate $deck $names]
@@ -166,7 +177,7 @@ proc gw::stress::operating_point {context state} {
     return $voltages
 }
 
-# Times in plain seconds, because ngspice misreads a scale suffix after an
+# Write times in plain seconds: ngspice misreads a scale suffix after an
 # exponent (2e+07p).
 proc gw::stress::seconds {ps} {
     return [format %.9g [expr {$ps * 1e-12}]]
@@ -179,7 +190,7 @@ proc gw::stress::vsg {device voltages} {
     return [expr {$high - [dict get $voltages [dict get $nodes g]]}]
 }
 
-# Fin geometry of pmos_rvt from the corner's model card.
+# W_eff of one pmos_rvt fin
 proc gw::stress::fin_width {corner} {
     set text [gw::read_text [gw::deck::model_file $corner]]
     set start [string first ".model pmos_rvt " $text]
@@ -196,8 +207,8 @@ proc gw::stress::fin_width {corner} {
     return [expr {2.0 * $hfin + $tfin}]
 }
 
-# |V_th| of pmos_rvt at the corner from our own DC sweep of one fin: the |V_gs|
-# at which |I_d| reaches 100 nA times W_eff / L at a |V_ds| of 50 mV, with
+# |V_th| of pmos_rvt from our own DC sweep of one fin: the |V_gs| at which
+# |I_d| reaches 100 nA times W_eff / L at a |V_ds| of 50 mV, with
 # W_eff = 2 hfin + tfin of the model card.
 proc gw::stress::threshold {context} {
     variable vth_vds
@@ -216,13 +227,14 @@ proc gw::stress::threshold {context} {
     return [expr {abs([dict get $values vth])}]
 }
 
-# Stress of one cell: per state, per PMOS V_sg and condition; per PMOS its shift.
 proc gw::stress::cell {context probabilities years constants vth} {
     set prepared [dict get $context prepared]
     set vdd [dict get $context vdd]
     set temperature [gw::nbti::temperature [dict get $context corner] $constants]
     set rows {}
     set conditions [dict create]
+
+    # V_sg and condition per state
     foreach state [states $context $probabilities] {
         set voltages [operating_point $context $state]
         set devices {}
@@ -237,6 +249,8 @@ proc gw::stress::cell {context probabilities years constants vth} {
         }
         lappend rows [dict merge $state [dict create devices $devices]]
     }
+
+    # shift per PMOS
     set shifts [dict create]
     foreach name [gw::netlist::pmos $prepared] {
         set mine [expr {[dict exists $conditions $name] ? [dict get $conditions $name] : {}}]
@@ -260,11 +274,11 @@ proc gw::stress::write_shifts {path results command corner} {
     gw::write_text $path $text
 }
 
-# Returns {cell {device volts ...} ...}. The corner line, when the file has
-# one, goes to cornerVar (empty otherwise). A shift set of the fit's check may
-# also name its own unseen points, as lines `point CELL RELATED PIN SLEW LOAD`
-# (ps and fF); they go to pointsVar as {cell {{related pin slew load} ...}},
-# and a file that has them but no pointsVar stops.
+# Returns {cell {device volts ...} ...}. The corner line goes to cornerVar,
+# empty when there is none. A shift set of the fit's check may name its own
+# unseen points as `point CELL RELATED PIN SLEW LOAD` (ps and fF); they go to
+# pointsVar as {cell {{related pin slew load} ...}}, and without pointsVar
+# they stop the read.
 proc gw::stress::read_shifts {path {cornerVar ""} {pointsVar ""}} {
     if {$cornerVar ne ""} { upvar 1 $cornerVar corner }
     if {$pointsVar ne ""} { upvar 1 $pointsVar points }
@@ -277,11 +291,15 @@ proc gw::stress::read_shifts {path {cornerVar ""} {pointsVar ""}} {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
+
+        # corner line
         if {[regexp {^corner\s+(tt|ss|ff)$} $line -> name]} {
             if {$corner ne ""} { gw::fail FILE "$path line $number gives a second corner" }
             set corner $name
             continue
         }
+
+        # point line of a check set
         if {[regexp {^point\s+([A-Za-z0-9_]+)\s+([A-Za-z0-9_]+)\s+([A-Za-z0-9_]+)\s+(\S+)\s+(\S+)$} $line \
                 -> cell related pin slew load]} {
             if {$pointsVar eq ""} { gw::fail FILE "$path line $number: a point line belongs in a shift set of the fit's check" }
@@ -291,6 +309,8 @@ proc gw::stress::read_shifts {path {cornerVar ""} {pointsVar ""}} {
             dict lappend points $cell [list $related $pin $slew $load]
             continue
         }
+
+        # shift line
         if {![regexp {^shift\s+([A-Za-z0-9_]+)/([A-Za-z0-9_]+)\s+(\S+)$} $line -> cell device value]
             || ![gw::is_number $value]} {
             gw::fail FILE "$path line $number cannot be read: '$line'"
@@ -298,6 +318,7 @@ proc gw::stress::read_shifts {path {cornerVar ""} {pointsVar ""}} {
         if {[dict exists $shifts $cell $device]} { gw::fail FILE "$path line $number repeats $cell/$device" }
         dict set shifts $cell $device $value
     }
+
     if {[dict size $shifts] == 0} { gw::fail FILE "shift file $path holds no shift" }
     foreach cell [dict keys $points] {
         if {![dict exists $shifts $cell]} { gw::fail FILE "$path names points of $cell but gives it no shift" }
@@ -309,11 +330,13 @@ proc gw::stress::letter {condition} {
     return [dict get {full F partial P relaxed R} $condition]
 }
 
-# Markdown report of one stress command.
+# Markdown report of one stress command
 proc gw::stress::report {results constants vth vth_tt corner command commit} {
     set text "# NBTI stress at [string toupper $corner]\n\n"
     append text "Made by `$command` at commit $commit. "
     append text "Each state was simulated once in ngspice and every PMOS terminal read at the end of the hold.\n\n"
+
+    # assumptions
     append text "## Assumptions\n\n"
     append text "The constants of the predictive term are the project's assumptions, not measured values.\n\n"
     append text "| name | value | unit | note |\n|---|---|---|---|\n"
@@ -322,13 +345,17 @@ proc gw::stress::report {results constants vth vth_tt corner command commit} {
         append text "| $name | [join $cells { | }] |\n"
     }
     append text [format "| V_th (pmos_rvt) | %.4f | V | our own DC sweep of one fin at a drain-source voltage of 50 mV: the gate-source voltage at which the drain current reaches 100 nA x W_eff / L |\n\n" $vth]
+
+    # shift at the calibration point
     set vsg [dict get $constants calibration_vsg value]
     set years [dict get $constants calibration_years value]
     set temperature [dict get $constants T_TT value]
     set full [gw::nbti::shift [list [list $vsg 1.0]] $years $temperature $vth_tt $constants]
     append text [format "With A solved at TT (|V_th| %.4f V), a PMOS under full DC stress at %g V and %g K shifts by %.3f mV after %g years.\n\n" \
         $vth_tt $vsg $temperature [expr {1000.0 * $full}] $years]
+
     foreach result $results {
+        # state table
         set cell [dict get $result cell]
         set stacked [dict get $result stacked]
         set devices [dict keys [dict get $result shifts]]
@@ -351,6 +378,8 @@ proc gw::stress::report {results constants vth vth_tt corner command commit} {
             }
             append text "$line\n"
         }
+
+        # duty cycle and shift per PMOS
         append text "\n| PMOS | stacked | duty cycle p_s | shift (mV) |\n|---|---|---|---|\n"
         foreach device $devices {
             set duty 0.0

@@ -330,4 +330,11 @@ test age-cli-failed-runs-keep-out {runs that fail leave the out folder as it was
 } tt 1}
 
 file delete -force $scratch
+test age-report-pipe {an arc whose condition holds a | keeps the table's columns} -body {
+    set text [gw::age::report [list {ICGx2_ASAP7_75t_R {CLK to CLK min_pulse_width when ENA | SE} fall_constraint 2.75 -3 6 ""}] \
+        "gatewear age" abc1234]
+    set row [lindex [lsearch -all -inline [split $text \n] {| ICGx2 *}] 0]
+    llength [regexp -all -inline {(?:^|[^\\])\|} $row]
+} -result 8
+
 cleanupTests

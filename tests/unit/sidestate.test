@@ -120,6 +120,17 @@ test sidestate-slowest {the slowest state sets each point and edge, with its own
     rename ::saved_delay_deck ::gw::char::delay_deck
 } -result {{11.0 7.0 20.0 6.0} {11.0 7.0 20.0 6.0}}
 
+test sidestate-delay-both {a delay arc with -states and -init as well stops} -body {
+    set ::gw::cell::current [dict create delays {}]
+    gw::cell::dsl::delay Y A -type combinational -init {A 0} -steps {{A 1 Y fall}} -states {{init {A 0} steps {}}}
+} -returnCodes error -match glob -result {*give -init and -steps, or -states*}
+
+test sidestate-delay-one-state {a delay arc with -init and -steps has one state} -body {
+    set ::gw::cell::current [dict create delays {}]
+    gw::cell::dsl::delay Y A -type combinational -init {A 0} -steps {{A 1 Y fall}}
+    dict get [lindex [dict get $::gw::cell::current delays] 0] states
+} -result {{init {A 0} steps {{A 1 Y fall}}}}
+
 # kit and Liberty
 test sidestate-kit-default-type {a kit arc without timing_type is combinational} -body {
     set found {}
