@@ -400,7 +400,7 @@ that largest entry by entry instead of searching it again.
 
 CLK to GCLK is run from each of the three enabling states (ENA, SE or both
 high). At every point and edge the slowest state is written, with the
-transition of that state. The states agree to well under 0.1 ps. The kit's
+transition of that state. The kit's
 ``combinational_fall`` arc under ``when : "!ENA & !SE"`` is run with IQ
 written high and both inputs dropped while CLK is high, so that GCLK falls
 with CLK.
@@ -432,8 +432,9 @@ with ENA rising 35 ps before CLK, where the latch node had already reached
 50 % point to the start of its falling ramp. The rising CLK edge couples into
 that node by itself, in the same scratch runs 83 mV toward VDD at a 5 ps clock
 slew with IQ low and 31 mV at 20 ps, which is more than 10 % of VDD at the
-fastest slew even with ample margin. So the node may move at most 10 % of VDD further from its rail
-than it does in the run with ample margin at the same point. Each hold point
+fastest slew even with ample margin. So the node may move at most 10 % of VDD
+further from its rail than it does in the run with ample margin at the same
+point. Each hold point
 has that reference run, and a hold's margin is the node's (V). The window
 ends where CLK's falling ramp starts, because at slow clock slews the latch
 input starts to conduct well before the falling 50 % point.
@@ -449,7 +450,10 @@ through GCLK to 90 % of VDD and back (``gate_pulse``), and a low pulse must
 let the open latch raise IQ from a closed low state, so that GCLK rises with
 CLK in time (the flops' ``write`` test). Disabled, a low pulse must let the
 latch drop IQ, so that GCLK stays below 10 % of VDD after CLK rises again
-(``gate_close``).
+(``gate_close``). A first version of the enabled low pulse only asked GCLK to
+follow CLK down and up with IQ already high. It gave 14.25 ps at a 5 ps
+slew, where a scratch signoff run found the latch still failing to raise IQ
+at 16.25 ps, and the kit gives 28.6 ps. The test that writes IQ gives 29.0 ps.
 
 CI runs ``gatewear check`` on the cells of ``cells/ci.txt`` at TT: the five
 sample cells whole, the CI part of DFFLQx4 (CLK to Q, setup and hold of a

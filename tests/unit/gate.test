@@ -106,6 +106,18 @@ test gate-hold-worst-of-both {a hold of a closed gate takes the smaller of the G
          {*}[gw::char::gate_judge $context $hold_block 0 {vend 0.0 gmax 0.01 nmax 0.05 nmin 0.0} {node 0.0}]
 } -match verdict -result {pass 0.02 pass 0.02}
 
+test gate-missing-peak {a run without GCLK's peak cannot be judged} -body {
+    gw::char::gate_judge $context $setup_block 0 {vend 0.0} ""
+} -returnCodes error -match glob -result {*gmax*}
+
+test gate-garbled-peak {a peak that is not a number cannot be judged} -body {
+    gw::char::gate_judge $context $setup_block 0 {vend 0.0 gmax abc} ""
+} -returnCodes error -match glob -result {*}
+
+test gate-missing-reference {a hold without the node of its ample run cannot be judged} -body {
+    gw::char::gate_judge $context $hold_block 0 {vend 0.0 gmax 0.0 nmax 0.01 nmin 0.0} {}
+} -returnCodes error -match glob -result {*node*}
+
 # times of a hold run at the ample offset, 320 ps on both pins
 proc hold_times {data_slew clock_slew} {
     set offset [gw::char::ample $::context $data_slew $clock_slew]

@@ -89,6 +89,18 @@ test sidestate-grids {side states on different grids stop} -body {
     gw::char::unconditional [list [timing D "SE" {{1 2} {3 4}}] $other]
 } -returnCodes error -match glob -result {*side states lie on different grids*}
 
+test sidestate-check-derived {our check passes a derived table equal to the largest side state and fails one that is not} -body {
+    set first [timing D "SE" {{1 5} {3 2}}]
+    set second [timing D "!SE" {{2 4} {3 7}}]
+    set derived [lindex [gw::char::unconditional [list $first $second]] 0]
+    set result [dict create cell nokit_cell timings [list $first $second $derived]]
+    set wrong $derived
+    dict set wrong tables rise_constraint values {{2 5} {3 6}}
+    set broken [dict create cell nokit_cell timings [list $first $second $wrong]]
+    list [lindex [gw::check::derived_row $result $derived rise "D setup_rising rise"] 0] \
+         [lindex [gw::check::derived_row $broken $wrong rise "D setup_rising rise"] 0]
+} -result {ok miss}
+
 # slowest state of a delay arc
 test sidestate-arc-edges {a combinational_fall arc has the fall tables only} -body {
     list [gw::char::arc_quantities {type combinational_fall}] [gw::char::arc_edges {type combinational_fall}] \
