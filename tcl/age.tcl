@@ -111,7 +111,7 @@ proc gw::age::jobs {context fresh cases} {
         dict with part {
             switch -- $kind {
                 delay {
-                    set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
+                    set when [gw::char::when_of $arc]
                     set timing [fresh_timing $fresh [dict get $arc pin] [dict get $arc related_pin] \
                         [dict get $arc type] $when]
                     set script [list gw::age::delay_arc $context $arc [dict get $timing tables]]

@@ -167,17 +167,24 @@ proc gw::cell::condition_pins {text} {
     lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]
 }
 
+# Every assignment of 0 and 1 to the pins, as dicts.
+proc gw::cell::assignments {pins} {
+    set result [list [dict create]]
+    foreach pin $pins {
+        set result [concat {*}[lmap values $result {
+            list [dict replace $values $pin 0] [dict replace $values $pin 1]
+        }]]
+    }
+    return $result
+}
+
 # Two conditions are the same when they agree on every assignment of their
 # pins, so "(!ENA * !SE)" as the kit writes it matches "!ENA & !SE".
 proc gw::cell::same_condition {first second} {
     if {[string trim $first] eq "" || [string trim $second] eq ""} {
         return [expr {[string trim $first] eq [string trim $second]}]
     }
-    set pins [lsort -unique [concat [condition_pins $first] [condition_pins $second]]]
-    set count [llength $pins]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values [dict create]
-        foreach pin $pins bit [lsearch -all $pins *] { dict set values $pin [expr {($code >> $bit) & 1}] }
+    foreach values [assignments [lsort -unique [concat [condition_pins $first] [condition_pins $second]]]] {
         if {[holds $first $values] != [holds $second $values]} { return 0 }
     }
     return 1
@@ -186,15 +193,10 @@ proc gw::cell::same_condition {first second} {
 # Probability that a condition holds when each pin is 1 with its own
 # independent probability (probabilities maps pin to P).
 proc gw::cell::probability {text probabilities} {
-    set pins [condition_pins $text]
-    set count [llength $pins]
     set total 0.0
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values [dict create]
+    foreach values [assignments [condition_pins $text]] {
         set p 1.0
-        foreach pin $pins bit [lsearch -all $pins *] {
-            set value [expr {($code >> $bit) & 1}]
-            dict set values $pin $value
+        dict for {pin value} $values {
             if {![dict exists $probabilities $pin]} { gw::fail CELL "no probability for $pin of '$text'" }
             set pin_p [dict get $probabilities $pin]
             set p [expr {$p * ($value ? $pin_p : 1.0 - $pin_p)}]

@@ -42,7 +42,7 @@ proc gw::char::table_name {kind spec {edge ""}} {
     switch -- $kind {
         delay {
             set name "[dict get $spec related_pin] to [dict get $spec pin]"
-            if {[dict exists $spec when] && [dict get $spec when] ne ""} { append name " when [dict get $spec when]" }
+            if {[when_of $spec] ne ""} { append name " when [when_of $spec]" }
             return $name
         }
         constraint {

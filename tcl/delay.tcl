@@ -161,7 +161,7 @@ proc gw::char::delay_arc {context arc} {
     set pin [dict get $arc pin]
     set related [dict get $arc related_pin]
     set type [dict get $arc type]
-    set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
+    set when [when_of $arc]
     set quantities [arc_quantities $arc]
     set indexes [dict create]
     foreach quantity $quantities {

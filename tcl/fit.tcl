@@ -141,9 +141,7 @@ proc gw::fit::point_delays {context arc points} {
 }
 
 proc gw::fit::arc_label {arc} {
-    set label "[dict get $arc related_pin] to [dict get $arc pin]"
-    if {[dict exists $arc when] && [dict get $arc when] ne ""} { append label " when [dict get $arc when]" }
-    return $label
+    return [gw::char::table_name delay $arc]
 }
 
 # Returns {slew load} pairs. set_points of the context is {set {{related pin
@@ -206,7 +204,7 @@ proc gw::fit::jobs {context sets} {
     foreach arc [dict get $context spec delays] number [lsearch -all [dict get $context spec delays] *] {
         # unseen loads of the arc
         set label "$cell [arc_label $arc]"
-        set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
+        set when [gw::char::when_of $arc]
         lassign [gw::char::kit_index $context [dict get $arc pin] [dict get $arc related_pin] \
             [dict get $arc type] [lindex [gw::char::arc_quantities $arc] 0] $when] slews loads
         set unseen [unseen_loads $loads]
@@ -274,7 +272,7 @@ proc gw::fit::points {context fresh_result fit sets} {
     foreach arc [dict get $context spec delays] number [lsearch -all [dict get $context spec delays] *] {
         set label [arc_label $arc]
         if {![dict exists $fit $label]} continue
-        set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
+        set when [gw::char::when_of $arc]
         set timing [gw::age::fresh_timing $fresh_result [dict get $arc pin] [dict get $arc related_pin] \
             [dict get $arc type] $when]
         foreach {name shifts} $sets {

@@ -21,11 +21,6 @@ proc gw::char::gate_times {context data_slew clock_slew clock_time data_time loa
         node_from $clock_time node_to $fall_start]
 }
 
-# ngspice name of a node inside the cell
-proc gw::char::inner_node {node} {
-    return xdut.[string tolower $node]
-}
-
 # meas lines of a clock-gate run, as {lines names optional}
 proc gw::char::gate_measures {context kind clock_pin output times} {
     set out [string tolower $output]
@@ -47,7 +42,7 @@ proc gw::char::gate_measures {context kind clock_pin output times} {
         lappend optional dq width
     }
     if {[dict get $kind hold]} {
-        set node [inner_node [dict get $context spec latch_node]]
+        set node [gw::stress::node_name $context [dict get $context spec latch_node]]
         set window "from=[ps [dict get $times node_from]] to=[ps [dict get $times node_to]]"
         lappend lines "meas tran nmax max v($node) $window" "meas tran nmin min v($node) $window"
         lappend names nmax nmin

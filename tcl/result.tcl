@@ -80,7 +80,7 @@ proc gw::char::assemble {context} {
         set done [result $cell,delay,$number]
         lappend timings [dict create pin [dict get $arc pin] related_pin [dict get $arc related_pin] \
             timing_type [dict get $arc type] timing_sense [dict get $arc sense] \
-            when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}] \
+            when [when_of $arc] \
             tables [dict get $done tables]]
         dict lappend stats delay [list "[dict get $arc related_pin] to [dict get $arc pin]" \
             [dict get $done points] [dict get $done added]]
