@@ -6,10 +6,9 @@ GATEWEAR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))bin/gatewear
 NAME ?= gatewear_$(CORNER)
 
 # make merge OUT=lib/fresh/tt CORNER=tt CELLS="DHLx2_ASAP7_75t_R ..." ?NAME=gatewear_tt?
-# The merged file is always remade, so a cell left out of this run drops out.
+# The merged files are always remade, so a cell left out of this run drops out.
 merge:
-	$(GATEWEAR) merge -name $(NAME) -out $(OUT)/gatewear_$(CORNER).lib \
-		$(foreach cell,$(CELLS),$(OUT)/$(cell).lib)
+	$(GATEWEAR) merge -name $(NAME) -folder $(OUT) -corner $(CORNER) $(CELLS)
 
 # make library: every cell of cells/library.txt, fresh and aged, with our own
 # checks and signoff on the whole-library configurations. TT only so far.

@@ -63,10 +63,13 @@ the 490 constraint points of the sample cells, against 213 when the fresh
 value is taken as it is. That rule was chosen on these same tables.
 
 ``age`` writes ``CELL.lib``, ``CELL.result`` (with the shifts it used) and
-``CELL.cases`` per cell, the merged ``gatewear_tt.lib`` (library
-``gatewear_aged10y_tt``) and ``age_report.md``. ``gatewear check`` and
-``gatewear stats`` read the aged folder as they read the fresh one, and
-``check`` runs on the aged netlist because the result names its shifts.
+``CELL.cases`` per cell, the merged libraries as ``char`` does, and
+``age_report.md``. The library names hold the folder's name, so
+``gatewear_tt.lib`` holds the library ``gatewear_aged10y_tt`` and
+``gatewear_path_tt.lib`` the library ``gatewear_aged10y_path_tt``.
+``gatewear check`` and ``gatewear stats`` read the aged folder as they read
+the fresh one, and ``check`` runs on the aged netlist because the result names
+its shifts.
 
 Calibration of A
 ----------------

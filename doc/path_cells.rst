@@ -8,6 +8,12 @@ and ``abc`` needs combinational cells to map any logic onto. INVx1,
 NOR2xp33 and BUFx2 therefore join the CI sample, fresh and aged, with stress
 and the gate-level fit, and both libraries are mapped in CI.
 
+The gates keep the kit's cell names, so they sit in a merged library of their
+own, ``gatewear_path_tt.lib`` (library ``gatewear_path_tt``) beside the flops'
+``gatewear_tt.lib``. A user can then read our flops beside another library's
+gates without a cell name defined twice. The clock gate has a third merged
+library, ``gatewear_icg_tt.lib``, to itself.
+
 Cell templates
 --------------
 
@@ -91,25 +97,32 @@ Mapping check
 -------------
 
 ``tests/cases/yosys/check_mapping.tcl`` maps ``tests/cases/yosys/pipe.v``
-(four flops with logic between them) onto each merged library that CI
-writes, fresh and aged:
+(four flops with logic between them) onto a flop library and a gate library
+read together, the merged ``gatewear_tt.lib`` and ``gatewear_path_tt.lib``
+that CI writes, fresh and aged in turn:
 
-1. The library must hold DFFHQNx1, INVx1, NOR2xp33 and BUFx2, or the check
-   fails naming the missing cell.
-2. ``synth -flatten -noabc``, ``dfflibmap`` and ``abc -liberty``, with an abc
-   script that leaves out ``scorr`` and ``dretime``: the flops are mapped
-   first, so abc sees logic only, and those two steps only warn about that.
-   Yosys must print no error or warning.
-3. Every cell of the mapped netlist must be a cell of the library (so no
-   Yosys cell is left), and the four flops must be four DFFHQNx1.
+1. The flop library must hold DFFHQNx1 and the gate library INVx1, NOR2xp33
+   and BUFx2, or the check fails naming the missing cell.
+2. ``synth -flatten -noabc``, ``dfflibmap`` on the flop library and
+   ``abc -liberty`` on the gate library, with an abc script that leaves out
+   ``scorr`` and ``dretime``: the flops are mapped first, so abc sees logic
+   only, and those two steps only warn about that. Yosys must print no error
+   or warning.
+3. Every cell of the mapped netlist must be a cell of the two libraries (so
+   no Yosys cell is left), and the four flops must be four DFFHQNx1.
 4. Icarus Verilog runs the RTL and the mapped netlist side by side on 400
    cycles of random inputs with a fixed seed, with cell models that Yosys
-   reads from the same Liberty (``read_liberty``). Every flop of the design
-   is written from the inputs within four cycles, so the outputs must agree
-   from the fifth cycle on.
+   reads from the same two Liberty files (``read_liberty``). Every flop of
+   the design is written from the inputs within four cycles, so the outputs
+   must agree from the fifth cycle on.
 
-``tests/cases/yosys/discriminates.tcl`` merges the fresh cell libraries
-without NOR2xp33 and shows the check failing with a message naming it.
+With ``-icg`` and the clock-gate library before the two, the check maps
+``tests/cases/yosys/gated.v`` instead, its enable flops gated by
+``clockgate`` onto ICGx2.
+
+``tests/cases/yosys/discriminates.tcl`` merges the fresh gate libraries
+without NOR2xp33 into the gate library and shows the check failing with a
+message naming it.
 
 Results
 -------

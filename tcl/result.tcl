@@ -245,30 +245,39 @@ proc gw::char::library_cells {folder} {
     lsort [lmap path [glob -nocomplain -directory $folder *.result] {file rootname [file tail $path]}]
 }
 
-# Put a clock gate in a merged library of its own, with the gates of the
-# folder, because signoff judges its holds in a configuration of its own.
+# Clock gates go into a merged library of their own, because signoff judges
+# their holds in a configuration of its own. The gates keep the kit's cell
+# names and go into one of their own too, so that our flops can be read beside
+# another library's gates.
 proc gw::char::merge {folder corner name cells} {
-    set main {}
-    set gated {}
-    set gates {}
+    set files [dict create]
     foreach cell $cells {
         set result [read_result [file join $folder $cell.result] $cell]
-        if {[is_clock_gate $result]} { lappend gated $cell } else { lappend main $cell }
-        if {[dict size [dict get $result group]] == 0} { lappend gates $cell }
+        dict lappend files [merged_file $result $corner] [file join $folder $cell.lib]
     }
-    if {[llength $main]} {
-        set paths [lmap cell $main {file join $folder $cell.lib}]
-        gw::write_text [file join $folder gatewear_$corner.lib] [gw::liberty::merge $name $paths]
+    set names [dict create gatewear_$corner.lib $name gatewear_path_$corner.lib [path_library $name] \
+        gatewear_icg_$corner.lib [icg_library $name]]
+    dict for {file paths} $files {
+        gw::write_text [file join $folder $file] [gw::liberty::merge [dict get $names $file] $paths]
     }
-    if {[llength $gated]} {
-        set paths [lmap cell [concat $gated $gates] {file join $folder $cell.lib}]
-        gw::write_text [file join $folder gatewear_icg_$corner.lib] [gw::liberty::merge [icg_library $name] $paths]
-    }
+}
+
+# merged file that holds a cell
+proc gw::char::merged_file {result corner} {
+    if {[is_clock_gate $result]} { return gatewear_icg_$corner.lib }
+    if {[dict size [dict get $result group]] == 0} { return gatewear_path_$corner.lib }
+    return gatewear_$corner.lib
 }
 
 # Name of the clock-gate library beside a merged one (gatewear_tt: gatewear_icg_tt).
 proc gw::char::icg_library {name} {
     if {![regsub {_([a-z]+)$} $name {_icg_\1} result]} { set result ${name}_icg }
+    return $result
+}
+
+# Name of the gate library beside a merged one (gatewear_tt: gatewear_path_tt).
+proc gw::char::path_library {name} {
+    if {![regsub {_([a-z]+)$} $name {_path_\1} result]} { set result ${name}_path }
     return $result
 }
 

@@ -168,7 +168,7 @@ test cli-braced-one-word {a braced value passed as one word loses its braces} -b
 
 test cli-help {-help and --help after a command print its usage line} -body {
     list [run_typed help_long {gatewear stress --help}] [lindex [run_typed help_short {gatewear derate -help}] 1]
-} -result {{0 {gatewear stress -cell CELL|-cells FILE -sp {PIN P ...} -years Y ?-corner TT? ?-out FILE? ?-report FILE?} {}} {gatewear derate -fresh DIR -aged DIR -sdc FILE ?-cells FILE? ?-corner TT|SS|FF?}}
+} -result {{0 {gatewear stress -cell CELL|-cells FILE -sp {PIN P ...} -years Y ?-corner TT? ?-out FILE? ?-report FILE?} {}} {gatewear derate -fresh DIR -aged DIR -sdc FILE ?-cells FILE? ?-corner TT|SS|FF? ?-design REPORT?}}
 
 test cli-check-no-result {check without a characterisation result fails naming the file} -body {
     set folder [file join $::scratch check]

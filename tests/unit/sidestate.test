@@ -172,5 +172,47 @@ test sidestate-icg-library-name {the clock-gate library sits beside the merged o
     list [gw::char::icg_library gatewear_tt] [gw::char::icg_library gatewear_aged10y_tt]
 } -result {gatewear_icg_tt gatewear_aged10y_icg_tt}
 
+test sidestate-path-library-name {the gate library sits beside the merged one} -body {
+    list [gw::char::path_library gatewear_tt] [gw::char::path_library gatewear_aged10y_tt]
+} -result {gatewear_path_tt gatewear_aged10y_path_tt}
+
+# merged files of a folder
+proc fake_cell {folder cell group {attributes {}}} {
+    gw::write_text [file join $folder $cell.result] \
+        "[dict create cell $cell timings {} group $group attributes $attributes]\n"
+    gw::write_text [file join $folder $cell.lib] "library (gatewear_tt_$cell) {\n  delay_model : table_lookup;\n  cell ($cell) {\n    area : 0.1;\n  }\n}\n"
+}
+
+proc merged {folder} {
+    lmap path [lsort [glob -directory $folder gatewear_*.lib]] {
+        set text [gw::read_text $path]
+        regexp {^library \(([^)]*)\)} $text -> name
+        list [file tail $path] $name {*}[lmap {match cell} [regexp -all -inline {\n  cell \(([^)]*)\)} $text] {set cell}]
+    }
+}
+
+test sidestate-merge-files {flops, gates and clock gates go into three merged files} -body {
+    set folder [file join $scratch merge aged10y tt]
+    file mkdir $folder
+    fake_cell $folder latch_cell {kind latch variables {IQ IQN}}
+    fake_cell $folder gate_cell {}
+    fake_cell $folder clock_gate_cell {kind statetable variables {{CLK ENA} IQ}} \
+        {clock_gating_integrated_cell latch_posedge_precontrol}
+    fake_cell $folder flop_cell {kind ff variables {IQ IQN}}
+    fake_cell $folder other_gate_cell {}
+    gw::char::merge $folder tt gatewear_aged10y_tt [gw::char::library_cells $folder]
+    merged $folder
+} -result {{gatewear_icg_tt.lib gatewear_aged10y_icg_tt clock_gate_cell}\
+    {gatewear_path_tt.lib gatewear_aged10y_path_tt gate_cell other_gate_cell}\
+    {gatewear_tt.lib gatewear_aged10y_tt flop_cell latch_cell}}
+
+test sidestate-merge-flops-only {a folder without gates or clock gates gets the flop library alone} -body {
+    set folder [file join $scratch merge flops tt]
+    file mkdir $folder
+    fake_cell $folder flop_cell {kind ff variables {IQ IQN}}
+    gw::char::merge $folder tt gatewear_tt [gw::char::library_cells $folder]
+    merged $folder
+} -result {{gatewear_tt.lib gatewear_tt flop_cell}}
+
 file delete -force $scratch
 cleanupTests

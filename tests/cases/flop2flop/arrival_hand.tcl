@@ -11,7 +11,7 @@ source [file join $root tests cases hand_deck.tcl]
 source [file join $here liberty_tables.tcl]
 cd $root
 
-set options [hand_options "arrival hand check" [dict create -fresh lib/fresh -report build/flop2flop/fresh.log] $argv]
+set options [hand_options "arrival hand check" [dict create -fresh lib/fresh -report build/flop2flop/f2f/fresh.log] $argv]
 proc stop {message} { hand_stop "arrival hand check" $message }
 set library [file join [dict get $options -fresh] tt]
 set path [dict get $options -report]

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# Recomputes the derate line of INVx1 from the fresh and aged Liberty tables,
-# read and divided here, and compares it with the SDC that gatewear derate wrote.
+# Recomputes the derate lines of INVx1 and DFFHQNx1 from the fresh and aged
+# Liberty tables, read, interpolated and divided here, with INVx1 as the
+# receiver of the aged output slew, and compares them with the SDC files that
+# gatewear derate wrote.
 #
 # tclsh derate_hand.tcl ?-fresh DIR? ?-aged DIR? ?-sdc FILE?
 
@@ -10,36 +12,81 @@ source [file join $root tests cases hand_deck.tcl]
 source [file join $here liberty_tables.tcl]
 cd $root
 
-set cell INVx1_ASAP7_75t_R
 set options [hand_options "derate hand check" [dict create -fresh lib/fresh -aged lib/aged10y -sdc lib/age10y.sdc] $argv]
 proc stop {message} { hand_stop "derate hand check" $message }
 
-set best 0.0
-set where ""
-foreach table {cell_rise cell_fall} {
-    if {[catch {
-        set before [liberty_table [file join [dict get $options -fresh] tt $cell.lib] $cell Y A $table]
-        set after [liberty_table [file join [dict get $options -aged] tt $cell.lib] $cell Y A $table]
-    } message]} { stop $message }
-    foreach slew [lindex $before 0] row_before [lindex $before 2] row_after [lindex $after 2] {
-        foreach load [lindex $before 1] value_before $row_before value_after $row_after {
-            set ratio [expr {$value_after / $value_before}]
-            if {$ratio > $best} { set best $ratio; set where "$table at $slew ps and $load fF" }
-        }
+# Input edge of each table: the inverter's rising input gives its falling
+# output, and the flop's clock rises for both QN edges.
+set cells {
+    INVx1_ASAP7_75t_R {Y A _path {cell_rise fall cell_fall rise}}
+    DFFHQNx1_ASAP7_75t_R {QN CLK "" {cell_rise rise cell_fall rise}}
+}
+set receiver INVx1_ASAP7_75t_R
+set receiver_tables {rise cell_fall fall cell_rise}
+
+proc table {side cell pin related name} {
+    global options
+    if {[catch {liberty_table [file join [dict get $options $side] tt $cell.lib] $cell $pin $related $name} found]} {
+        stop $found
     }
+    return $found
 }
 
 set sdc [dict get $options -sdc]
-if {![file exists $sdc]} { stop "no SDC $sdc" }
-set text [read [set channel [open $sdc]]][close $channel]
-if {![regexp "set_timing_derate -late -cell_delay (\\S+) \\\[get_lib_cells \[A-Za-z0-9_\]+/$cell\\\]" $text -> written]} {
-    stop "$sdc has no derate line for $cell"
+set misses 0
+dict for {cell entry} $cells {
+    lassign $entry pin related part edges
+
+    # greatest ratio per input edge over the grid
+    set best [dict create rise 0.0 fall 0.0]
+    set where [dict create rise "" fall ""]
+    foreach {name edge} $edges {
+        set output [expr {$name eq "cell_rise" ? "rise" : "fall"}]
+        set before [table -fresh $cell $pin $related $name]
+        set after [table -aged $cell $pin $related $name]
+        set slew_before [table -fresh $cell $pin $related ${output}_transition]
+        set slew_after [table -aged $cell $pin $related ${output}_transition]
+        set next [table -fresh $receiver Y A [dict get $receiver_tables $output]]
+        foreach slew [lindex $before 0] row_before [lindex $before 2] row_after [lindex $after 2] \
+                slews_before [lindex $slew_before 2] slews_after [lindex $slew_after 2] {
+            foreach load [lindex $before 1] fresh $row_before aged $row_after \
+                    out_before $slews_before out_after $slews_after {
+                set term [expr {[liberty_lookup $next $out_after $load] - [liberty_lookup $next $out_before $load]}]
+                if {$term < 0} { set term 0.0 }
+                set ratio [expr {($aged + $term) / $fresh}]
+                if {$ratio > [dict get $best $edge]} {
+                    dict set best $edge $ratio
+                    dict set where $edge "$name at $slew ps and $load fF"
+                }
+            }
+        }
+    }
+
+    # the SDC's lines
+    set path [file rootname $sdc]$part[file extension $sdc]
+    if {![file exists $path]} { stop "no SDC $path" }
+    set text [read [set channel [open $path]]][close $channel]
+    foreach edge {rise fall} {
+        if {[dict get $where $edge] eq ""} {
+            if {[regexp "set_timing_derate -late -cell_delay -$edge \\S+ \\\[get_lib_cells \\S+/$cell\\\]" $text]} {
+                puts "derate hand check: $path has a $edge line for $cell, which has no arc from a $edge"
+                incr misses
+            }
+            continue
+        }
+        if {![regexp "set_timing_derate -late -cell_delay -$edge (\\S+) \\\[get_lib_cells \[A-Za-z0-9_\]+/$cell\\\]" $text -> written]} {
+            stop "$path has no $edge derate line for $cell"
+        }
+        if {![regexp "# $cell $edge: $related to $pin (\\S+) at (\\S+) ps and (\\S+) fF" $text -> name slew load]} {
+            stop "$path names no $edge point for $cell"
+        }
+        set expected [expr {max([dict get $best $edge], 1.0)}]
+        puts [format "derate hand check: %s %s: by hand %.6f (%s), SDC %s (%s at %s ps and %s fF)" \
+            $cell $edge $expected [dict get $where $edge] $written $name $slew $load]
+        if {abs($written - $expected) > 1e-5 * $expected || "$name at $slew ps and $load fF" ne [dict get $where $edge]} {
+            incr misses
+        }
+    }
 }
-if {![regexp "# $cell: A to Y (\\S+) at (\\S+) ps and (\\S+) fF" $text -> table slew load]} {
-    stop "$sdc names no point for $cell"
-}
-set expected [expr {max($best, 1.0)}]
-puts [format "derate hand check: %s: by hand %.6f (%s), SDC %s (%s at %s ps and %s fF)" \
-    $cell $expected $where $written $table $slew $load]
-if {abs($written - $expected) > 1e-4 * $expected || "$table at $slew ps and $load fF" ne $where} { stop "differs" }
+if {$misses} { stop "differs ($misses lines)" }
 puts "derate hand check: pass"

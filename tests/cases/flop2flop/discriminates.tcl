@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
-# The hand checks of the INVx1 derate line and of the OpenSTA arrivals must
-# fail on altered inputs: the SDC's INVx1 ratio doubled, the aged INVx1
-# cell_rise and cell_fall tables swapped, the SDC naming the other edge's
-# point; the report's arrivals doubled, its stage edges swapped, and its rise
-# and fall arrivals exchanged. The altered copies are written to
-# build/flop2flop/discrimination.
+# The hand checks of the derate lines and of the OpenSTA arrivals must fail on
+# altered inputs: the INVx1 fall ratio doubled, the INVx1 rise and fall lines
+# exchanged, the INVx1 fall ratio written without its slew term, the aged
+# INVx1 cell_rise and cell_fall tables swapped; the report's arrivals doubled,
+# its stage edges swapped, and its rise and fall arrivals exchanged. The
+# altered copies are written to build/flop2flop/discrimination.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
@@ -12,8 +12,9 @@ source [file join [file dirname $here] hand_deck.tcl]
 
 set cell INVx1_ASAP7_75t_R
 set sdc [file join $root lib age10y.sdc]
+set path_sdc [file join $root lib age10y_path.sdc]
 set aged [file join $root lib aged10y tt $cell.lib]
-set report [file join $root build flop2flop fresh.log]
+set report [file join $root build flop2flop f2f fresh.log]
 set folder [file join $root build flop2flop discrimination]
 
 proc stop {message} {
@@ -40,18 +41,31 @@ proc write_altered {name text} {
 
 file delete -force $folder
 
-# SDC with the INVx1 ratio doubled
-set text [read_input $sdc]
-set pattern "(set_timing_derate -late -cell_delay )(\\S+)( \\\[get_lib_cells \[A-Za-z0-9_\]+/$cell\\\])"
-if {![regexp $pattern $text -> - ratio]} { stop "$sdc has no derate line for $cell" }
-set doubled_sdc [write_altered doubled.sdc \
-    [regsub $pattern $text "\\1[format %.6f [expr {2.0 * $ratio}]]\\3"]]
-
-# SDC naming the same point on the other edge
-set pattern "(# $cell: A to Y )(cell_rise|cell_fall)( at )"
-if {![regexp $pattern $text -> - table]} { stop "$sdc names no point for $cell" }
-set other [expr {$table eq "cell_rise" ? "cell_fall" : "cell_rise"}]
-set edge_sdc [write_altered edge.sdc [regsub $pattern $text "\\1$other\\3"]]
+# SDC pairs with the INVx1 lines altered; the flops' file is copied as it is
+set flops [read_input $sdc]
+set text [read_input $path_sdc]
+proc write_pair {name text} {
+    write_altered [file join $name age10y.sdc] $::flops
+    write_altered [file join $name age10y_path.sdc] $text
+    return [file join $::folder $name age10y.sdc]
+}
+set pattern "(set_timing_derate -late -cell_delay -fall )(\\S+)( \\\[get_lib_cells \\S+/$cell\\\])"
+if {![regexp $pattern $text -> - ratio]} { stop "$path_sdc has no fall derate line for $cell" }
+set doubled_sdc [write_pair doubled [regsub $pattern $text "\\1[format %.6f [expr {2.0 * $ratio}]]\\3"]]
+set exchanged 0
+set lines [lmap line [split $text \n] {
+    if {[string match "set_timing_derate *]" $line] && [string match "*/$cell\]" $line]} {
+        incr exchanged
+        string map {"-cell_delay -rise" "-cell_delay -fall" "-cell_delay -fall" "-cell_delay -rise"} $line
+    } else { set line }
+}]
+if {$exchanged != 2} { stop "$path_sdc holds $exchanged derate lines for $cell, not a rise and a fall line" }
+set edge_sdc [write_pair edge [join $lines \n]]
+if {![regexp "# $cell fall: \[^\n\]* delay ratio (\\S+), slew term (\\S+) ps" $text -> own term]} {
+    stop "$path_sdc names no slew term for $cell"
+}
+if {$term <= 0} { stop "the slew term of $cell is $term ps, so leaving it out alters nothing" }
+set unslewed_sdc [write_pair unslewed [regsub $pattern $text "\\1$own\\3"]]
 
 # aged Liberty with the INVx1 rise and fall delay tables swapped
 set text [read_input $aged]
@@ -61,6 +75,8 @@ foreach table {cell_rise cell_fall} {
 }
 write_altered [file join swapped tt $cell.lib] \
     [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $text]
+set flop DFFHQNx1_ASAP7_75t_R
+write_altered [file join swapped tt $flop.lib] [read_input [file join $root lib aged10y tt $flop.lib]]
 set swapped_aged [file join $folder swapped]
 
 # OpenSTA report altered line by line: arrivals doubled, stage edges swapped,
@@ -105,7 +121,8 @@ set exchanged_report [write_altered exchanged.log [join $exchanged \n]]
 
 hand_altered $here [list \
     "derate ratio doubled"      derate_hand.tcl  [list -sdc $doubled_sdc] \
-    "derate edge named"         derate_hand.tcl  [list -sdc $edge_sdc] \
+    "derate edges exchanged"    derate_hand.tcl  [list -sdc $edge_sdc] \
+    "derate slew term left out" derate_hand.tcl  [list -sdc $unslewed_sdc] \
     "derate tables swapped"     derate_hand.tcl  [list -aged $swapped_aged] \
     "arrivals doubled"          arrival_hand.tcl [list -report $doubled_report] \
     "stage edges swapped"       arrival_hand.tcl [list -report $edges_report] \

@@ -1,25 +1,18 @@
 #!/usr/bin/env tclsh
-# Maps tests/cases/yosys/pipe.v onto each Liberty file given, with Yosys
-# (dfflibmap, then abc), and checks the result: no error or warning, no Yosys
-# cell left, every flop a DFFHQNx1, and the same outputs as the RTL in an
-# Icarus simulation with cell models that Yosys reads from the same Liberty.
-# A clock-gate library is checked with gated.v instead, its enable flops gated
-# by clockgate onto its ICG, the flops taken from the library that follows it.
-#
-# tclsh check_mapping.tcl [LIBERTY | -icg ICG_LIBERTY LIBERTY] ...
+# Yosys mapping check of one set of our merged libraries (see the note "Path
+# cells and mapping")
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 lappend auto_path [file join $root tcl]
 package require gatewear
 
-set needed {DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R}
+set flop DFFHQNx1_ASAP7_75t_R
+set gate_cells {INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R}
 set flops 4
 
 # clock-gate design
-set flop DFFHQNx1_ASAP7_75t_R
 set clock_gate ICGx2_ASAP7_75t_R
-set clock_gate_needed [list $clock_gate INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R]
 set gated_flops 4
 set free_flops 1
 
@@ -45,7 +38,7 @@ proc run {library folder command} {
 }
 
 proc usage {} {
-    puts {usage: check_mapping.tcl [LIBERTY | -icg ICG_LIBERTY LIBERTY] ...}
+    puts {usage: check_mapping.tcl ?-icg ICG_LIBERTY? FLOP_LIBERTY GATE_LIBERTY}
     exit 2
 }
 
@@ -54,10 +47,14 @@ proc cell_names {text} {
     return [lmap {match name} $cells {set name}]
 }
 
-proc require_cells {library cells needed} {
+# cells of a library, which must hold the needed ones
+proc library_cells {library needed} {
+    if {![file readable $library]} { fail $library "cannot read it" }
+    set cells [cell_names [gw::read_text $library]]
     foreach cell $needed {
         if {$cell ni $cells} { fail $library "the library has no $cell, which the mapping needs" }
     }
+    return $cells
 }
 
 # Temporary files go to a folder of this run, and abc reads the Liberty file
@@ -120,34 +117,35 @@ proc describe {used} {
     join [lmap {type count} $used {string cat "$count $type"}] {, }
 }
 
-proc check_library {library} {
-    global here root needed flops abc_script
-    if {![file readable $library]} { fail $library "cannot read it" }
-    set library [file normalize $library]
-    set cells [cell_names [gw::read_text $library]]
-    require_cells $library $cells $needed
+proc check_library {flop_library gate_library} {
+    global here root flop gate_cells flops abc_script
+    set flop_library [file normalize $flop_library]
+    set gate_library [file normalize $gate_library]
+    set label "$flop_library, $gate_library"
+    set cells [concat [library_cells $flop_library [list $flop]] [library_cells $gate_library $gate_cells]]
 
-    set folder [file join $root build yosys [file tail [file dirname [file dirname $library]]]]
-    map $library $folder [list \
+    set folder [file join $root build yosys [file tail [file dirname [file dirname $flop_library]]]]
+    map $label $folder [list \
         "read_verilog [file join $here pipe.v]" \
         "synth -top pipe -flatten -noabc" \
-        "dfflibmap -liberty $library" \
-        "abc -liberty $library -script \"$abc_script\"" \
+        "dfflibmap -liberty $flop_library" \
+        "abc -liberty $gate_library -script \"$abc_script\"" \
         "opt_clean" \
-        "stat -liberty $library" \
+        "stat -liberty $flop_library -liberty $gate_library" \
         "rename pipe pipe_mapped" \
         "write_verilog -noattr mapped.v" \
         "design -reset" \
-        "read_liberty $library" \
+        "read_liberty $flop_library" \
+        "read_liberty $gate_library" \
         "write_verilog -noattr cells.v"]
 
-    set used [cell_counts [instances [gw::read_text [file join $folder mapped.v]]] $cells $library]
-    set mapped_flops [count $used DFFHQNx1_ASAP7_75t_R]
-    if {$mapped_flops != $flops} { fail $library "$mapped_flops DFFHQNx1 in the mapped netlist, the design has $flops flops" }
+    set used [cell_counts [instances [gw::read_text [file join $folder mapped.v]]] $cells $label]
+    set mapped_flops [count $used $flop]
+    if {$mapped_flops != $flops} { fail $label "$mapped_flops DFFHQNx1 in the mapped netlist, the design has $flops flops" }
 
-    set simulation [simulate $library $folder pipe [list [file join $here pipe_tb.v] [file join $here pipe.v] mapped.v cells.v]]
+    set simulation [simulate $label $folder pipe [list [file join $here pipe_tb.v] [file join $here pipe.v] mapped.v cells.v]]
     regexp {simulated (\d+) cycles} $simulation -> cycles
-    puts [format "mapping check: %s: %s, %d cycles equal to the RTL" $library [describe $used] $cycles]
+    puts [format "mapping check: %s: %s, %d cycles equal to the RTL" $label [describe $used] $cycles]
     file delete -force $::env(TMPDIR)
 }
 
@@ -182,43 +180,38 @@ proc check_clock_gate_model {label text} {
     }
 }
 
-proc check_clock_gate {icg_library library} {
-    global here root flop clock_gate clock_gate_needed gated_flops free_flops abc_script
-    foreach path [list $icg_library $library] {
-        if {![file readable $path]} { fail $path "cannot read it" }
-    }
+proc check_clock_gate {icg_library flop_library gate_library} {
+    global here root flop gate_cells clock_gate gated_flops free_flops abc_script
     set icg_library [file normalize $icg_library]
-    set library [file normalize $library]
-    set label $icg_library
-    set icg_text [gw::read_text $icg_library]
-    set icg_cells [cell_names $icg_text]
-    set cells [cell_names [gw::read_text $library]]
-    require_cells $icg_library $icg_cells $clock_gate_needed
-    require_cells $library $cells [list $flop]
-    check_clock_gate_model $label $icg_text
+    set flop_library [file normalize $flop_library]
+    set gate_library [file normalize $gate_library]
+    set label "$icg_library, $flop_library, $gate_library"
+    set icg_cells [library_cells $icg_library [list $clock_gate]]
+    set cells [concat $icg_cells [library_cells $flop_library [list $flop]] [library_cells $gate_library $gate_cells]]
+    check_clock_gate_model $icg_library [gw::read_text $icg_library]
 
-    # Gates come from the clock-gate library and flops from the other. Yosys
-    # cannot model the statetable, so read_liberty skips the ICG cell and
+    # Yosys cannot model the statetable, so read_liberty skips the ICG cell and
     # ICGx2_ASAP7_75t_R.v stands in for it in the simulation.
     set folder [file join $root build yosys [file tail [file dirname [file dirname $icg_library]]]_icg]
     map $label $folder [list \
         "read_verilog [file join $here gated.v]" \
         "synth -top gated -flatten -noabc" \
         "clockgate -liberty $icg_library" \
-        "dfflibmap -liberty $library" \
-        "abc -liberty $icg_library -script \"$abc_script\"" \
+        "dfflibmap -liberty $flop_library" \
+        "abc -liberty $gate_library -script \"$abc_script\"" \
         "opt_clean" \
-        "stat -liberty $icg_library -liberty $library" \
+        "stat -liberty $icg_library -liberty $flop_library -liberty $gate_library" \
         "rename gated gated_mapped" \
         "write_verilog -noattr mapped.v" \
         "design -reset" \
         "read_liberty -ignore_miss_func $icg_library" \
-        "read_liberty -nooverwrite $library" \
+        "read_liberty $flop_library" \
+        "read_liberty $gate_library" \
         "write_verilog -noattr cells.v"]
 
     # clock gate and flops of the mapped netlist
     set instances [instances [gw::read_text [file join $folder mapped.v]]]
-    set used [cell_counts $instances [lsort -unique [concat $icg_cells $flop]] $label]
+    set used [cell_counts $instances $cells $label]
     set gates {}
     foreach {type pins} $instances {
         if {$type eq $clock_gate} { lappend gates $pins }
@@ -247,31 +240,21 @@ proc check_clock_gate {icg_library library} {
         [file join $here $clock_gate.v] mapped.v cells.v]]
     regexp {simulated (\d+) cycles, \d+ mismatches, enable low in (\d+)} $simulation -> cycles held
     if {$held == 0} { fail $label "the enable never went low in the simulation" }
-    puts [format "mapping check: %s with %s: %s, the clock gate clocking %d of %d flops, %d cycles (%d with the enable low) equal to the RTL" \
-        $icg_library $library [describe $used] $on_gated [count $used $flop] $cycles $held]
+    puts [format "mapping check: %s: %s, the clock gate clocking %d of %d flops, %d cycles (%d with the enable low) equal to the RTL" \
+        $label [describe $used] $on_gated [count $used $flop] $cycles $held]
     file delete -force $::env(TMPDIR)
 }
 
-set checks {}
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    if {[lindex $argv $index] eq "-icg"} {
-        if {$index + 2 >= [llength $argv]} usage
-        lappend checks [lrange $argv $index+1 $index+2]
-        incr index 2
-    } else {
-        lappend checks [list [lindex $argv $index]]
-    }
+if {[lindex $argv 0] eq "-icg"} {
+    if {[llength $argv] != 4} usage
+    set check [list check_clock_gate {*}[lrange $argv 1 end]]
+} else {
+    if {[llength $argv] != 2} usage
+    set check [list check_library {*}$argv]
 }
-if {[llength $checks] == 0} usage
 foreach tool {yosys iverilog vvp} {
     if {[auto_execok $tool] eq ""} { puts "mapping check: $tool is not on PATH"; exit 1 }
 }
 
-foreach check $checks {
-    if {[llength $check] == 1} {
-        check_library [lindex $check 0]
-    } else {
-        check_clock_gate {*}$check
-    }
-}
+{*}$check
 puts "mapping check: pass"

@@ -27,9 +27,10 @@ with its hand-written check, `gatewear age` with the same stats and check on
 the aged library, its gate-level fit and the fit's check on unseen points,
 hand-written decks for one aged arc, one fitted pair and one NOR2xp33 arc,
 the fit histograms (gnuplot), the Yosys mapping of a small design onto the
-fresh and aged libraries and of a design with enable flops onto the clock-gate
-library (checked in Icarus Verilog), `gatewear derate` with
-the flop-to-flop path checks against OpenSTA and ngspice, and signoff on
+fresh and aged flop and gate libraries and of a design with enable flops onto
+the clock-gate library beside them (checked in Icarus Verilog), `gatewear derate`
+with the path checks of the flop-to-flop and the mixed design against OpenSTA
+and ngspice, and signoff on
 signoff/ci.toml, signoff/ci_icg.toml and signoff/ci_aged.toml. It prints the
 minutes of each step and ends with a line `N passed, N failed`.
 
@@ -39,11 +40,15 @@ $PDK_ROOT (the ASAP7 kit) and $FLOW_HOME (the ASAP7 platform files) set.
 A cell list names one cell a line. A name followed by braced table names
 (`DFFLQx4_ASAP7_75t_R {CLK to Q} {setup_falling rise}`) asks for that part of
 the cell only, which is how CI keeps the cells beyond the sample within its
-time. `char` writes lib/fresh/tt/CELL.lib and the merged lib/fresh/tt/gatewear_tt.lib.
-The clock gate ICGx2 goes into a merged library of its own,
-lib/fresh/tt/gatewear_icg_tt.lib, with the gates INVx1, NOR2xp33 and BUFx2,
-because signoff judges its holds in configurations of their own
-(signoff/ci_icg.toml, fresh_icg.toml and aged_icg.toml).
+time. `char` writes lib/fresh/tt/CELL.lib and up to three merged libraries
+beside them, each only when it has cells. lib/fresh/tt/gatewear_tt.lib holds the
+flops and latches. The gates INVx1, NOR2xp33 and BUFx2 keep the kit's cell names,
+so they sit in a library of their own, lib/fresh/tt/gatewear_path_tt.lib, and a
+user can read our flops beside another library's gates without a cell name
+defined twice. The clock gate ICGx2 has lib/fresh/tt/gatewear_icg_tt.lib to
+itself, because signoff judges its holds in configurations of their own
+(signoff/ci_icg.toml, fresh_icg.toml and aged_icg.toml). `make merge` remakes
+the merged libraries of a folder from the cells it is given.
 Beside them, CELL.result holds the tables and run counts, and CELL.cases the
 table of every constraint case on its own (a DFFHQNx1 hold point has two
 cases), from which `check` and the aged search start. Build files go to build/.
@@ -66,9 +71,15 @@ which writes shifts.tcl and shifts_report.md in the current folder. An
 unclosed brace stops the command, naming the option, and `-help` or `--help`
 after a command prints its usage line.
 
-The late derates for OpenSTA, one `set_timing_derate` line per cell:
+The late derates for OpenSTA, a `set_timing_derate` line per cell and input edge,
+in one SDC file per merged library (lib/age10y.sdc for the flops and latches,
+lib/age10y_path.sdc for the gates, lib/age10y_icg.sdc for the clock gate):
 
     bin/gatewear derate -fresh lib/fresh -aged lib/aged10y -sdc lib/age10y.sdc -cells cells/sample.txt
+
+For a bound fitted to one design, run sta/report_arcs.tcl in OpenSTA on the
+design with the fresh libraries and give its report with `-design REPORT`
+(see the note "Derates and path checks").
 
 Without `-cells`, `age` and `derate` take every cell of the fresh library.
 The whole library (cells/library.txt) is built fresh and aged at TT, checked
@@ -92,10 +103,10 @@ uneven DFFLQx4 sets of tests/cases/fit this way.
 | `gatewear char` | characterises the cells at one corner and writes Liberty |
 | `gatewear check` | our own constraint check: direct bisections that run the full prefix, within 2 ps |
 | `gatewear stats` | runs a search per constraint and pulse table, from the results `char` wrote; `-max` fails above a budget |
-| `gatewear merge` | merges cell Liberty files into one library (`make merge`) |
+| `gatewear merge` | merges cell Liberty files into one library, or a folder's cells into its merged libraries (`make merge`) |
 | `gatewear stress` | per-PMOS NBTI threshold shifts from one operating point per input state |
 | `gatewear age` | the aged netlists, the aged library and the gate-level g/h fit from the fresh library and the shifts |
-| `gatewear derate` | per-cell OpenSTA late derates (SDC) from the fresh and aged libraries |
+| `gatewear derate` | OpenSTA late derates per cell and input edge (SDC) from the fresh and aged libraries, optionally at one design's points |
 
 ## Signoff
 
