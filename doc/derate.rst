@@ -120,10 +120,14 @@ term, and the mixed design's bound fails with the design's derates.
 Figures are recomputed by hand. ``derate_hand.tcl`` reads the INVx1 and
 DFFHQNx1 tables out of both Liberty files with its own parser, adds the slew
 term from its own interpolation in the INVx1 tables, and must find every line
-of both cells (ratio within 1e-5, and the same arc, table and point).
+of both cells (ratio within 1e-5, and the same arc, table and point). Given
+a design's report, it reads the lookups out of it with its own parser and
+checks the SDC restricted to that design in the same way, on both designs.
 ``discriminates.tcl`` shows it failing with a doubled ratio, with the INVx1
-rise and fall lines exchanged, with the slew term left out and with the aged
-INVx1 tables swapped. ``arrival_hand.tcl`` takes the slews and loads of
+rise and fall lines exchanged, with the slew term left out, with the aged
+INVx1 tables swapped, with the DFFHQNx1 ratio of the flop-to-flop design's
+own SDC doubled, and with the slew and load of that design's report
+exchanged. ``arrival_hand.tcl`` takes the slews and loads of
 OpenSTA's own report of ``f2f``, interpolates each stage delay with its own
 bilinear lookup, and must sum to OpenSTA's arrival within 0.01 ps. The design
 report's reader is tested on a report that OpenSTA wrote for ``f2f``

@@ -115,8 +115,10 @@ held-back checkers of the remaining cells and the review that followed them.
      - medium
      - Absolute arrivals against OpenSTA with the aged library, ratios against
        ngspice.
-     - ``tests/cases/flop2flop/check_paths.tcl`` in ``tests/run``, and the
-       ``least_ratio`` fault of ``signoff/ci_aged.toml`` (the note "Derates and path checks").
+     - ``tests/cases/flop2flop/check_paths.tcl`` on the flop-to-flop and the
+       mixed design in ``tests/run``, with the whole-table derates and with
+       those of each design, and the ``least_ratio`` and ``slew_term`` faults
+       of ``signoff/ci_aged.toml`` (the note "Derates and path checks").
    * - R12
      - "About 6 steps" a constraint point is the minimum, not the mean.
      - medium

@@ -156,6 +156,30 @@ proc gw::derate::unknown_arcs {fresh points} {
     }] {, }
 }
 
+# Lookups of our cells in a design report, as a dict cell -> points.
+# libraries maps each cell of the fresh folder to its merged library's name,
+# results to its result. Lookups of other libraries are counted and left out.
+proc gw::derate::design_points {report libraries results folder} {
+    set points [dict create]
+    set others 0
+    dict for {library found} [gw::dcalc::read $report] {
+        if {$library ni [dict values $libraries]} {
+            incr others [llength [concat {*}[dict values $found]]]
+            continue
+        }
+        dict for {cell list} $found {
+            if {![dict exists $libraries $cell] || [dict get $libraries $cell] ne $library} {
+                gw::fail DERATE "$report names $library/$cell, which $folder does not hold"
+            }
+            set missing [unknown_arcs [dict get $results $cell] $list]
+            if {$missing ne ""} { gw::fail DERATE "$report has arcs of $cell that its library lacks: $missing" }
+            dict lappend points $cell {*}$list
+        }
+    }
+    gw::say "derate: $report holds [llength [concat {*}[dict values $points]]] delay lookups of our cells and $others of other libraries"
+    return $points
+}
+
 # One set_timing_derate line per cell and input edge, a ratio below 1
 # written as 1. worst maps cell to what greatest returned, libraries maps
 # cell to the merged library holding it, and notes maps cell to a line on

@@ -129,6 +129,7 @@ if {[catch {exec tclsh [file join $root bin gatewear] derate -fresh [dict get $o
         -aged [dict get $options -aged] -cells [dict get $options -cells] -design $report -sdc $design_sdc 2>@1} output]} {
     stop "gatewear derate -design failed:\n$output"
 }
+foreach line [lsearch -all -inline [split $output \n] "derate: *"] { puts "path check: $top: $line" }
 set design_sdcs [list $design_sdc]
 if {[llength [dict get $design sdc]] > 1} { lappend design_sdcs [file rootname $design_sdc]_path.sdc }
 set restricted_sta [arrivals restricted [dict get $design fresh] $design_sdcs]

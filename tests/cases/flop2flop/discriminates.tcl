@@ -2,7 +2,9 @@
 # The hand checks of the derate lines and of the OpenSTA arrivals must fail on
 # altered inputs: the INVx1 fall ratio doubled, the INVx1 rise and fall lines
 # exchanged, the INVx1 fall ratio written without its slew term, the aged
-# INVx1 cell_rise and cell_fall tables swapped; the report's arrivals doubled,
+# INVx1 cell_rise and cell_fall tables swapped, the DFFHQNx1 ratio of the
+# flop-to-flop design's own SDC doubled, the slew and load of that design's
+# report exchanged; the timing report's arrivals doubled,
 # its stage edges swapped, and its rise and fall arrivals exchanged. The
 # altered copies are written to build/flop2flop/discrimination.
 
@@ -67,6 +69,28 @@ if {![regexp "# $cell fall: \[^\n\]* delay ratio (\\S+), slew term (\\S+) ps" $t
 if {$term <= 0} { stop "the slew term of $cell is $term ps, so leaving it out alters nothing" }
 set unslewed_sdc [write_pair unslewed [regsub $pattern $text "\\1$own\\3"]]
 
+# the flop-to-flop design's own SDC with the DFFHQNx1 ratio doubled, and its
+# report with the slew and load of every lookup exchanged
+set design [file join $root build flop2flop f2f]
+set flop_line "(set_timing_derate -late -cell_delay -rise )(\\S+)( \\\[get_lib_cells \\S+/DFFHQNx1_ASAP7_75t_R\\\])"
+set text [read_input [file join $design age10y.sdc]]
+if {![regexp $flop_line $text -> - ratio]} { stop "the design's SDC has no rise derate line for DFFHQNx1" }
+write_altered [file join design_doubled age10y_path.sdc] [read_input [file join $design age10y_path.sdc]]
+set design_doubled_sdc [write_altered [file join design_doubled age10y.sdc] \
+    [regsub $flop_line $text "\\1[format %.6f [expr {2.0 * $ratio}]]\\3"]]
+set lines {}
+set slew ""
+foreach line [split [read_input [file join $design arcs.txt]] \n] {
+    if {[regexp {^(-+ input_net_transition = )(\S+)$} $line -> head value]} { set slew $value; set slew_head $head; continue }
+    if {[regexp {^(\|\s+total_output_net_capacitance = )(\S+)$} $line -> head load]} {
+        lappend lines "$slew_head$load" "$head$slew"
+        continue
+    }
+    lappend lines $line
+}
+if {$slew eq ""} { stop "the design's report holds no lookup" }
+set exchanged_design [write_altered exchanged_arcs.txt [join $lines \n]]
+
 # aged Liberty with the INVx1 rise and fall delay tables swapped
 set text [read_input $aged]
 foreach table {cell_rise cell_fall} {
@@ -124,6 +148,8 @@ hand_altered $here [list \
     "derate edges exchanged"    derate_hand.tcl  [list -sdc $edge_sdc] \
     "derate slew term left out" derate_hand.tcl  [list -sdc $unslewed_sdc] \
     "derate tables swapped"     derate_hand.tcl  [list -aged $swapped_aged] \
+    "design derate doubled"     derate_hand.tcl  [list -sdc $design_doubled_sdc -design [file join $design arcs.txt]] \
+    "design slew and load exchanged" derate_hand.tcl [list -sdc [file join $design age10y.sdc] -design $exchanged_design] \
     "arrivals doubled"          arrival_hand.tcl [list -report $doubled_report] \
     "stage edges swapped"       arrival_hand.tcl [list -report $edges_report] \
     "arrivals exchanged"        arrival_hand.tcl [list -report $exchanged_report] \
