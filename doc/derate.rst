@@ -136,8 +136,9 @@ report's reader is tested on a report that OpenSTA wrote for ``f2f``
 Results
 -------
 
-The figures come from the CI run of commit COMMIT on a clean clone
-(``.ci/run``, empty HOME, all three configurations ``SIGNOFF PASS``).
+The figures come from the CI run of commit c367d2e on a clean clone
+(``.ci/run``, empty HOME, 36.8 minutes, all three configurations
+``SIGNOFF PASS``).
 
 ===================== ===== ====== ========================================== =========
 cell                  edge  derate set by                                     slew term
