@@ -12,7 +12,6 @@ proc gw::dcalc::read {path} {
     set library ""
     set cell ""
     set arc ""
-    set number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
     set edges {^ rise v fall}
     set count 0
     foreach line [split [gw::read_text $path] \n] {

@@ -1,6 +1,11 @@
 # late derates per cell and input edge from the fresh and aged libraries
 namespace eval gw::derate {}
 
+# edge of a delay table's output
+proc gw::derate::output_edge {table} {
+    expr {$table eq "cell_rise" ? "rise" : "fall"}
+}
+
 # Input edges that start a delay table. OpenSTA picks a cell-delay derate by
 # the arc's input transition, not its output, so a -rise line of an inverter
 # scales its cell_fall table.
@@ -9,7 +14,7 @@ proc gw::derate::input_edges {timing table} {
         rising_edge { return rise }
         falling_edge { return fall }
     }
-    set output [expr {$table eq "cell_rise" ? "rise" : "fall"}]
+    set output [output_edge $table]
     switch -- [dict get $timing timing_sense] {
         positive_unate { return $output }
         negative_unate { return [expr {$output eq "rise" ? "fall" : "rise"}] }
@@ -42,7 +47,7 @@ proc gw::derate::ratio_at {before after receiver table slew load} {
     }
 
     # receiver at the fresh and the aged output slew
-    set output [expr {$table eq "cell_rise" ? "rise" : "fall"}]
+    set output [output_edge $table]
     set transition ${output}_transition
     set fresh_slew [gw::table::lookup [dict get $before $transition] $slew $load]
     set aged_slew [gw::table::lookup [dict get $after $transition] $slew $load]
@@ -108,7 +113,7 @@ proc gw::derate::greatest {fresh aged receiver {points ""}} {
                     foreach load [dict get $grid index_2] { lappend where $slew $load }
                 }
             } else {
-                set output [expr {$table eq "cell_rise" ? "rise" : "fall"}]
+                set output [output_edge $table]
                 foreach point $points {
                     lassign $point from to from_edge to_edge slew load
                     if {$from eq [dict get $timing related_pin] && $to eq [dict get $timing pin] && $to_edge eq $output
@@ -140,7 +145,7 @@ proc gw::derate::unknown_arcs {fresh points} {
     foreach timing [dict get $fresh timings] {
         foreach table {cell_rise cell_fall} {
             if {![dict exists $timing tables $table]} continue
-            set output [expr {$table eq "cell_rise" ? "rise" : "fall"}]
+            set output [output_edge $table]
             foreach edge [input_edges $timing $table] {
                 lappend known [list [dict get $timing related_pin] [dict get $timing pin] $edge $output]
             }

@@ -248,8 +248,10 @@ proc gw::char::library_cells {folder} {
 # Clock gates go into a merged library of their own, because signoff judges
 # their holds in a configuration of its own. The gates keep the kit's cell
 # names and go into one of their own too, so that our flops can be read beside
-# another library's gates.
+# another library's gates. Every merged file is remade, so one whose cells
+# are all left out of this call is removed rather than left from an earlier run.
 proc gw::char::merge {folder corner name cells} {
+    foreach file {gatewear gatewear_path gatewear_icg} { file delete [file join $folder ${file}_$corner.lib] }
     set files [dict create]
     foreach cell $cells {
         set result [read_result [file join $folder $cell.result] $cell]

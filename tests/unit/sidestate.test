@@ -206,10 +206,12 @@ test sidestate-merge-files {flops, gates and clock gates go into three merged fi
     {gatewear_path_tt.lib gatewear_aged10y_path_tt gate_cell other_gate_cell}\
     {gatewear_tt.lib gatewear_aged10y_tt flop_cell latch_cell}}
 
-test sidestate-merge-flops-only {a folder without gates or clock gates gets the flop library alone} -body {
+test sidestate-merge-flops-only {a folder without gates or clock gates gets the flop library alone, and loses the others of an earlier run} -body {
     set folder [file join $scratch merge flops tt]
     file mkdir $folder
     fake_cell $folder flop_cell {kind ff variables {IQ IQN}}
+    gw::write_text [file join $folder gatewear_icg_tt.lib] "library (gatewear_icg_tt) {\n}\n"
+    gw::write_text [file join $folder gatewear_path_tt.lib] "library (gatewear_path_tt) {\n}\n"
     gw::char::merge $folder tt gatewear_tt [gw::char::library_cells $folder]
     merged $folder
 } -result {{gatewear_tt.lib gatewear_tt flop_cell}}
