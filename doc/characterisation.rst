@@ -422,6 +422,15 @@ disabling one, ``gate_block`` the other two. The margin of ``gate_pass`` is
 the smaller of the delay and width margins (ps), and that of ``gate_block``
 is 10 % of VDD less GCLK's peak (V).
 
+The high-time rule decides no table today. Only ``gate_pass`` reads it, so
+no pulse table and no ``gate_block`` table depends on it. We replayed the
+``gate_pass`` searches of the CI characterisation of commit 40b3cd2 (the
+``char`` step of ``tests/run``) from its result cache. The failing edge of every
+ENA setup entry (rise) had failed on the delay alone and that of every ENA
+hold entry (fall) on the latch node alone, and GCLK's high time there was
+never below 0.992 times that of the run with ample margin. The SE tables are
+not in the CI part and were not checked.
+
 GCLK alone cannot judge a hold. While CLK is high the NAND hides a latch that
 has been pushed most of the way over and has recovered. In scratch runs of the
 ENA hold probe at commit 8ec01b4, at 20 ps by 20 ps, GCLK stayed below 3 mV

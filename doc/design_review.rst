@@ -10,7 +10,8 @@ and the plan was changed where the case held. The last column names the test
 or run that covers the finding, or the step that will bring it. T1 to T5, from
 the review of the remaining cells, corners and library builds, stand in their
 own section below in the same form, and so do U1 to U6 and V1 to V5, from the
-held-back checkers of the remaining cells and the review that followed them.
+held-back checkers of the remaining cells and the review that followed them,
+and X1 to Y2, on the derate chain and the clock-gate rule as built.
 
 .. list-table::
    :header-rows: 1
@@ -524,3 +525,111 @@ built yet name the issue that brings it.
        the data ramp's tail plus GCLK's settle time.
      - ``gate-place-320`` and ``gate-place-fast-clock`` in
        ``tests/unit/gate.test``.
+
+Findings on the derate chain and the clock-gate rule as built
+-------------------------------------------------------------
+
+Held-back designs, a held-back check of the clock gate and a mutation draw on
+commit 40b3cd2 gave X1 to X3, and a review of the amended plan that worked
+cases by table arithmetic gave X5 to X7. The mutation draw also found two
+places that no test read (Y1 and Y2). X4, X8 and X9, on the cost of a run,
+come with the issue on cheaper runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - X1
+     - An absolute 10 % band on the clock gate's latch node has no passing
+       side at fast clocks. The rising CLK edge alone couples 83 mV into the
+       node at a 5 ps clock slew with IQ low, so the first CI search stopped
+       at its limit.
+     - high
+     - The node may move at most 10 % of VDD further from its rail than in
+       the run with ample margin at the same slews, and each hold point gets
+       that reference run.
+     - ``gate-hold-node-feedthrough`` and ``gate-hold-node-overshoot`` in
+       ``tests/unit/gate.test``. The ICGx2 hold hand deck with its companion.
+   * - X2
+     - The derate's slew term covered one stage. Our DFFHQNx1 driving three
+       of the kit's gates in a chain put the design's lines 0.045 ps below
+       OpenSTA's aged arrival, because the first receiver's aged output slew
+       slows the gate after it.
+     - high
+     - The fresh and aged transitions are carried down a chain of INVx1
+       until they differ by less than 0.01 ps or after eight stages, and
+       every stage's delay difference is added.
+     - ``derate-chain-two-stages``, ``derate-chain-settled``,
+       ``derate-chain-limit`` and ``derate-chain-faster`` in
+       ``tests/unit/derate.test``. The design ``chain`` in
+       ``tests/cases/flop2flop`` with ``check_paths.tcl``, and the fault
+       ``one_stage`` of ``signoff/ci_aged.toml``.
+   * - X3
+     - A design report cut at an arc boundary was read as whole, and a lookup
+       far past the index was taken at face value (a 100000 ps slew gave
+       DFFHQNx1 0.93, written as 1).
+     - high
+     - ``sta/report_arcs.tcl`` ends its report with the count of its arcs,
+       and the reader stops when the line is missing or its count differs. A
+       lookup more than one interval past an axis takes the larger of the
+       whole-table ratio, the end slope ratio and its own ratio.
+     - ``derate-report-cut``, ``derate-report-count``,
+       ``derate-report-after-count``, ``derate-past-axes``,
+       ``derate-past-slew``, ``derate-past-whole`` and
+       ``derate-past-load-low`` in ``tests/unit/derate.test``.
+   * - X5
+     - A non-positive slew or load would have stopped the reader on real
+       designs, whose SDC often sets no transition or load, so OpenSTA
+       reports 0 ps at an ideal clock and 0 fF at a pin driving only an
+       output port.
+     - medium
+     - Zero is an ordinary lookup. A negative or non-numeric value stops the
+       reader.
+     - ``derate-report-zero``, ``derate-report-negative``,
+       ``derate-past-zero`` and ``derate-report-bad-number`` in
+       ``tests/unit/derate.test``.
+   * - X6
+     - The whole-table ratio alone can sit below the extrapolated ratio: INVx1
+       A fall to Y rise at 0.72 fF and 520 ps gives 1.348 against a whole
+       table of 1.313.
+     - medium
+     - Past one interval the end slope ratio of the table counts as well.
+     - ``derate-past-inverter`` in ``tests/unit/derate.test`` (1.341 kept at
+       480 ps, more than 1.348 at 520 ps).
+   * - X7
+     - The later stages of the chain were placed where a transition carries
+       furthest. At DFFHQNx1 CLK to QN rise, 5 ps and 46.08 fF, that adds
+       14.20 ps where a chain held at 46.08 fF adds 14.71 ps.
+     - medium
+     - Each later stage takes the index load whose chain to the end adds the
+       most delay.
+     - ``derate-chain-carrying-load`` and ``derate-chain-large-load`` in
+       ``tests/unit/derate.test``.
+   * - Y1
+     - No test read the clock gate's measure lines. Measuring GCLK's high
+       time from its falling crossing made every width 0, the ample run's
+       included, and every table stayed the same, so the high-time rule could
+       no longer fail.
+     - medium
+     - No change to the measures. The lines are run in ngspice on stand-in
+       waveforms of known timing, and the judge is tested with a missing
+       figure and with ``gate_close`` at a high level.
+     - ``gate-measures-stand-in``, ``gate-measures-width-edges``,
+       ``gate-pass-half-measured`` and ``gate-pulse-close-high`` in
+       ``tests/unit/gate.test``. The characterisation note says which
+       tables the high-time rule decides today (none in the CI part).
+   * - Y2
+     - With ``||`` for ``&&`` in the point filter of ``derate -design``, a
+       lookup counted for every delay table with the same output edge, and
+       NOR2xp33's fall line moved from 1.122256 to 1.122939 with every CI step
+       passing.
+     - medium
+     - No change to the filter. A test with two inputs whose lookups differ
+       holds it.
+     - ``derate-design-two-inputs`` in ``tests/unit/derate.test``, in both
+       orders, and NOR2xp33 in ``derate_hand.tcl`` on the ``f2f`` design.

@@ -45,7 +45,12 @@ DC stress at 0.7 V and 25 C shifts by 30 mV after ten years, and ``stress``
 solves A from that assumption (the shift is linear in A) with the \|V_th\| of
 ``pmos_rvt`` that our own sweep gives at TT. The report states A, the \|V_th\|
 it was solved with, and the 30 mV that the model then gives. Stress at another
-corner still solves A at TT.
+corner will solve A at TT as well.
+
+For now ``stress`` stops at SS and FF before any run. The temperature term is
+still exp(-E_a/(k_B T)), not yet under the 1/4 power of the predictive model, and
+on its own it multiplies a shift by 46 from 25 C to 100 C and divides it by
+about 6 from 25 C to 0 C.
 
 Findings on the sample cells at TT
 ----------------------------------

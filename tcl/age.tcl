@@ -155,68 +155,161 @@ proc gw::age::cell_shifts {shifts cell path} {
     return [dict get $shifts $cell]
 }
 
-# aged less fresh per entry, in ps
-proc gw::age::increases {fresh aged} {
-    set values {}
-    foreach first [concat {*}[dict get $fresh values]] second [concat {*}[dict get $aged values]] {
-        if {$first eq "" || $second eq ""} { gw::fail AGE "fresh and aged tables differ in size" }
-        lappend values [expr {$second - $first}]
-    }
-    return $values
-}
+# gatewear age: every cell of a fresh library again on its aged netlist, and the fit's check
+proc gw::age::command {options command} {
+    set corner [gw::library_corner [dict get $options lib] [dict get $options corner]]
+    set fresh_folder [file join [dict get $options lib] $corner]
+    set shift_file [dict get $options shifts]
+    set shifts [gw::corner_shifts $shift_file $corner]
 
-proc gw::age::median {values} {
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    if {$count == 0} { gw::fail AGE "no values to take the median of" }
-    set middle [expr {$count / 2}]
-    if {$count % 2} { return [lindex $sorted $middle] }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
-# One row per table: {cell arc table median least greatest relative}.
-# relative is the greatest increase in percent of the fresh value. Leave it
-# empty for constraints, whose values may be near zero.
-proc gw::age::summary {fresh aged} {
-    set rows {}
-    foreach timing [dict get $fresh timings] {
-        set other [fresh_timing $aged [dict get $timing pin] [dict get $timing related_pin] \
-            [dict get $timing timing_type] [dict get $timing when]]
-        set arc "[dict get $timing related_pin] to [dict get $timing pin] [dict get $timing timing_type]"
-        if {[dict get $timing when] ne ""} { append arc " when [dict get $timing when]" }
-
-        # increases of each table
-        foreach name {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint} {
-            if {![dict exists $timing tables $name]} continue
-            if {![dict exists $other tables $name]} { gw::fail AGE "[dict get $fresh cell] $arc: the aged library has no $name" }
-            set before [dict get $timing tables $name]
-            set after [dict get $other tables $name]
-            set changes [increases $before $after]
-            set relative ""
-            if {![string match *constraint $name]} {
-                set relative [tcl::mathfunc::max {*}[lmap change $changes value [concat {*}[dict get $before values]] {
-                    expr {100.0 * $change / $value}
-                }]]
+    # shift sets of the fit's check: the library's own, the extra files, and two drawn with fixed seeds
+    set sets [list [file rootname [file tail $shift_file]] $shifts]
+    set sources [list [file rootname [file tail $shift_file]] "`$shift_file`, the shifts of this library"]
+    set set_points [dict create]
+    foreach path [dict get $options unseen] {
+        set name [file rootname [file tail $path]]
+        if {[dict exists $sets $name]} { gw::fail USAGE "two shift sets are named $name" }
+        lappend sets $name [gw::corner_shifts $path $corner points]
+        if {[dict size $points]} {
+            dict set set_points $name $points
+            set listed {}
+            dict for {cell cell_points} $points {
+                foreach point $cell_points {
+                    lassign $point related pin slew load
+                    lappend listed "[string map {_ASAP7_75t_R ""} $cell] $related to $pin at $slew ps and $load fF"
+                }
             }
-            lappend rows [list [dict get $fresh cell] $arc $name [median $changes] \
-                [tcl::mathfunc::min {*}$changes] [tcl::mathfunc::max {*}$changes] $relative]
+            lappend sources $name "`$path`, at its own points only: [join $listed {, }]"
+        } else {
+            lappend sources $name "`$path`"
         }
     }
-    return $rows
-}
-
-proc gw::age::report {rows command commit} {
-    set text "# Increase from fresh to aged\n\n"
-    append text "Made by `$command` at commit $commit. Each entry is the aged table less the fresh one at the same point, "
-    append text "over every point of the table, in ps. The last column is the greatest increase of a delay or slew "
-    append text "relative to its fresh value at the same point.\n\n"
-    append text "| cell | arc | table | median (ps) | least (ps) | greatest (ps) | greatest (%) |\n"
-    append text "|---|---|---|---|---|---|---|\n"
-    foreach row $rows {
-        lassign $row cell arc name middle least greatest relative
-        append text [format "| %s | %s | %s | %.2f | %.2f | %.2f | %s |\n" \
-            [string map {_ASAP7_75t_R ""} $cell] [string map {| \\|} $arc] $name $middle $least $greatest \
-            [expr {$relative eq "" ? "" : [format %.2f $relative]}]]
+    foreach seed $::gw::fit::seeds {
+        lappend sets random$seed [gw::fit::random_set $shifts $seed]
+        lappend sources random$seed "each PMOS uniform from 0 to twice its shift in `$shift_file`, seed $seed"
     }
-    return $text
+    set out [dict get $options out]
+    if {[file normalize $out] eq [file normalize [dict get $options lib]]} {
+        gw::fail USAGE "-out must not be the fresh library folder"
+    }
+    set build [dict get $options build]
+    gw::deck::init $build $corner
+
+    # every input is read and every cell checked against the shifts before the first run
+    set cells [gw::char::library_cells $fresh_folder]
+    if {[llength $cells] == 0} { gw::fail FILE "$fresh_folder holds no characterisation result" }
+    foreach path [glob -nocomplain -directory $fresh_folder *_ASAP7_75t_R.lib] {
+        set cell [file rootname [file tail $path]]
+        if {$cell ni $cells} { gw::fail FILE "$path has no characterisation result beside it" }
+    }
+    set cells [gw::listed_cells [dict get $options cells] $cells $fresh_folder]
+    dict for {name points} $set_points {
+        foreach cell [dict keys $points] {
+            if {$cell ni $cells} { gw::fail USAGE "the shift set $name names points of $cell, which this run does not age" }
+        }
+    }
+    set work {}
+    set jobs {}
+    set fit_work {}
+    foreach cell $cells {
+        set fresh [gw::char::read_result [file join $fresh_folder $cell.result] $cell]
+        set cases [gw::char::read_cases [file join $fresh_folder $cell.cases] \
+            [gw::char::has_cases [gw::cell::load $cell]]]
+        set fresh_context [gw::char::context $cell $corner {} [gw::char::result_part $fresh]]
+        set context [gw::char::aged_context $fresh_context [cell_shifts $shifts $cell $shift_file]]
+        lappend work $context $fresh $cases
+        lappend jobs {*}[jobs $context $fresh $cases]
+        # a set with points of its own is run on the cells it names, at those points only
+        set cell_sets {}
+        foreach {name set} $sets {
+            if {[dict exists $set_points $name]} {
+                if {![dict exists $set_points $name $cell]} continue
+                dict set fresh_context set_points $name [dict get $set_points $name $cell]
+            }
+            lappend cell_sets $name [cell_shifts $set $cell $name]
+        }
+        lappend fit_work $fresh_context $fresh $cell_sets
+        lappend jobs {*}[gw::fit::jobs $fresh_context $cell_sets]
+    }
+
+    # aged netlists
+    foreach {context fresh cases} $work {
+        set cell [dict get $context cell]
+        gw::write_text [file join $build aged $corner $cell.sp] \
+            "* Generated by `$command`\n[gw::read_text [dict get $context netlist_file]]"
+    }
+
+    # runs
+    gw::pool::start $build [gw::jobs_option [dict get $options jobs]]
+    set started [clock seconds]
+    spawn $jobs
+    set errors [gw::pool::drain]
+    gw::pool::progress 1
+    set counts [gw::pool::counts]
+    gw::pool::stop
+    if {[llength $errors]} {
+        foreach error $errors { gw::say "failed: [lindex $error 0]: [lindex $error 1]" }
+        gw::say "age $corner: nothing written to $out, because [llength $errors] chains of runs failed"
+        return 1
+    }
+
+    # Everything is written to a staging folder first and moved into place
+    # only when every cell is done, so a failed run leaves the old library.
+    set library gatewear_[regsub -all {[^A-Za-z0-9_]} [file tail [file normalize $out]] _]_$corner
+    set staging [file join $out .staging[pid] $corner]
+    file delete -force [file dirname $staging]
+    set staged 0
+    try {
+        set origin [origin $shift_file]
+        set rows {}
+        foreach {context fresh cases} $work {
+            set cell [dict get $context cell]
+            set result [gw::char::assemble $context]
+            dict set result shifts [dict get $context shifts]
+            gw::char::write_cell $staging $context $result ${library}_$cell $command $origin
+            lappend rows {*}[summary $fresh $result]
+        }
+        set written [lmap {context fresh cases} $work {dict get $context cell}]
+        gw::char::merge $staging $corner $library $written
+        if {[catch {exec git -C $::gw::root rev-parse --short HEAD} commit]} { set commit "(not a git checkout)" }
+        gw::write_text [file join $staging age_report.md] [report $rows $command $commit]
+
+        # the fit table holds the arcs that pass; what was written is checked once more
+        lassign [gw::fit::analyse $fit_work] fits points summaries misses
+        gw::fit::write_table [file join $staging fit_table.txt] $fits $command
+        set beyond [gw::fit::recheck [gw::fit::read_table [file join $staging fit_table.txt]] $fit_work]
+        if {[llength $beyond]} {
+            gw::fail FIT "the written fit table misses the bound at [llength $beyond] points, first [lindex $beyond 0]"
+        }
+        set uneven [dict create]
+        foreach {context fresh cell_sets} $fit_work {
+            foreach {name set} $cell_sets {
+                if {[gw::fit::uneven $set]} { dict set uneven [dict get $context cell] $name 1 }
+            }
+        }
+        lassign [gw::fit::report $summaries $points $sources $uneven [dict keys $set_points] $command $commit] \
+            text errors overestimates
+        gw::write_text [file join $staging fit_report.md] $text
+        gw::write_text [file join $staging fit_errors.dat] $errors
+        gw::write_text [file join $staging fit_overestimates.dat] $overestimates
+        foreach miss $misses { gw::say "fit left out: $miss" }
+        gw::say [format "fit: worst error on unseen points %+.2f %% (paper's form), %+.2f %% (slew term), %d arcs and edges left out" \
+            [gw::fit::largest [lmap summary $summaries {lindex $summary 5}]] \
+            [gw::fit::largest [lmap summary $summaries {lindex $summary 6}]] [llength $misses]]
+        set staged 1
+    } finally {
+        if {!$staged} { file delete -force [file dirname $staging] }
+    }
+
+    # staged files into place
+    set folder [file join $out $corner]
+    file mkdir $folder
+    foreach path [glob -directory $staging *] {
+        file rename -force $path [file join $folder [file tail $path]]
+    }
+    file delete -force [file dirname $staging]
+    gw::say [format "age %s: %d cells written to %s, %d runs done, %d cached, %d failed, %d s" \
+        $corner [llength $written] $folder [dict get $counts done] [dict get $counts cached] \
+        [dict get $counts failed] [expr {[clock seconds] - $started}]]
+    return 0
 }

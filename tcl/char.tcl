@@ -217,3 +217,49 @@ proc gw::char::store {arrayName key command} {
     set value [uplevel #0 $command]
     set ::gw::char::${arrayName}($key) $value
 }
+
+# gatewear char: every cell of the list at one corner into OUT/CORNER, one
+# Liberty file a cell and the merged libraries of the cells written
+proc gw::char::command {options command} {
+    set corner [gw::corner_name [dict get $options corner]]
+    set cells [gw::cell::read_parts [dict get $options cells]]
+    set folder [file join [dict get $options out] $corner]
+    gw::deck::init [dict get $options build] $corner
+
+    # every input is read before the first run
+    set contexts {}
+    dict for {cell part} $cells {
+        set context [context $cell $corner {} $part]
+        gw::say "$cell: kit header and table indexes from [dict get $context library]"
+        lappend contexts $context
+    }
+
+    # runs
+    gw::pool::start [dict get $options build] [gw::jobs_option [dict get $options jobs]]
+    set started [clock seconds]
+    foreach context $contexts { spawn_cell $context }
+    set errors [gw::pool::drain]
+    gw::pool::progress 1
+
+    # cell files and merged libraries
+    set written {}
+    set failed {}
+    foreach context $contexts {
+        set cell [dict get $context cell]
+        set mine [lsearch -all -inline -index 0 -glob $errors "$cell *"]
+        if {[llength $mine]} {
+            foreach error $mine { gw::say "failed: [lindex $error 0]: [lindex $error 1]" }
+            lappend failed $cell
+            continue
+        }
+        write_cell $folder $context [assemble $context] gatewear_${corner}_$cell $command
+        lappend written $cell
+    }
+    if {[llength $written]} { merge $folder $corner gatewear_$corner $written }
+    set counts [gw::pool::counts]
+    gw::pool::stop
+    gw::say [format "char %s: %d of %d cells written to %s, %d runs done, %d cached, %d failed, %d s" \
+        $corner [llength $written] [dict size $cells] $folder [dict get $counts done] \
+        [dict get $counts cached] [dict get $counts failed] [expr {[clock seconds] - $started}]]
+    return [expr {[llength $failed] ? 1 : 0}]
+}

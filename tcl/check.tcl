@@ -150,3 +150,39 @@ proc gw::check::report {rows} {
     }
     return $text
 }
+
+# gatewear check: every constraint table of a written library against direct bisections
+proc gw::check::command {options} {
+    set corner [gw::corner_name [dict get $options corner]]
+    set cells [gw::cell::read_parts [dict get $options cells]]
+    set folder [file join [dict get $options lib] $corner]
+    gw::deck::init [dict get $options build] $corner
+
+    # results, cases and contexts
+    set work {}
+    dict for {cell part} $cells {
+        set result [gw::char::read_result [file join $folder $cell.result] $cell]
+        if {[gw::char::result_part $result] ne $part} {
+            gw::fail FILE "$folder/$cell.result holds the part {[gw::char::result_part $result]}, the cell list names {$part}"
+        }
+        set cases [gw::char::read_cases [file join $folder $cell.cases] [gw::char::has_cases [gw::cell::load $cell]]]
+        # An aged result carries its shifts, so the check runs on the aged
+        # netlist. Every probe keeps its full prefix, so the tables of probes
+        # that start from a saved state are checked against runs that do not.
+        set shifts [expr {[dict exists $result shifts] ? [dict get $result shifts] : {}}]
+        set context [gw::char::context $cell $corner $shifts $part]
+        dict set context restart 0
+        lappend work $context $result $cases
+    }
+
+    # bisections and report
+    gw::pool::start [dict get $options build] [gw::jobs_option [dict get $options jobs]]
+    set rows [constraints $work]
+    gw::pool::stop
+    set report [report $rows]
+    gw::write_text [file join $folder constraint_check.txt] $report
+    puts -nonewline $report
+    set misses [llength [lsearch -all -index 0 $rows miss]]
+    gw::say "check $corner: [llength $rows] points, $misses beyond 2 ps"
+    return [expr {$misses > 0}]
+}

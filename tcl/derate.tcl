@@ -1,5 +1,9 @@
 # late derates per cell and input edge from the fresh and aged libraries
-namespace eval gw::derate {}
+namespace eval gw::derate {
+    # chain of reference receivers
+    variable chain_limit 8
+    variable chain_settled 0.01
+}
 
 # edge of a delay table's output
 proc gw::derate::output_edge {table} {
@@ -22,39 +26,166 @@ proc gw::derate::input_edges {timing table} {
     return {rise fall}
 }
 
-# The receiver's delay table for an input edge: INVx1 A to Y, whose rising
-# input gives its cell_fall.
-proc gw::derate::receiver_table {receiver edge} {
-    foreach timing [dict get $receiver timings] {
-        foreach table {cell_rise cell_fall} {
-            if {[dict exists $timing tables $table] && $edge in [input_edges $timing $table]} {
-                return [dict get $timing tables $table]
+# Stages of the reference receiver by input edge, as a dict edge ->
+# {delay transition output}: INVx1 A to Y, whose rising input gives its
+# cell_fall and fall_transition. Every table is checked here once, because
+# the chain reads them many times.
+proc gw::derate::receiver_stages {receiver} {
+    set cell [dict get $receiver cell]
+    set stages [dict create]
+    foreach edge {rise fall} {
+        foreach timing [dict get $receiver timings] {
+            foreach table {cell_rise cell_fall} {
+                if {[dict exists $stages $edge] || ![dict exists $timing tables $table]
+                        || $edge ni [input_edges $timing $table]} continue
+                set output [output_edge $table]
+                if {![dict exists $timing tables ${output}_transition]} {
+                    gw::fail DERATE "the receiver $cell has no ${output}_transition beside its $table"
+                }
+                set delay [dict get $timing tables $table]
+                set transition [dict get $timing tables ${output}_transition]
+                foreach {name grid} [list $table $delay ${output}_transition $transition] {
+                    if {[catch {gw::table::check $grid} message]} {
+                        gw::fail DERATE "the receiver $cell: $name: $message"
+                    }
+                }
+                dict set stages $edge [list $delay $transition $output]
             }
         }
+        if {![dict exists $stages $edge]} {
+            gw::fail DERATE "the receiver $cell has no delay table for a $edge input"
+        }
     }
-    gw::fail DERATE "the receiver [dict get $receiver cell] has no delay table for a $edge input"
+    return $stages
 }
 
-# Ratio of one delay table at one slew and load, as {ratio own term}. own is
-# aged over fresh delay. term is the increase in ps that the aged output slew
-# causes in the receiver at the same load, never below zero, because a faster
-# aged edge is not allowed to buy back delay in a late check.
-proc gw::derate::ratio_at {before after receiver table slew load} {
+# One receiver stage driven by the fresh and the aged edge, as {difference
+# fresh aged output}: its delay difference and its two output transitions.
+proc gw::derate::Stage {stages edge fresh aged load} {
+    lassign [dict get $stages $edge] delay transition output
+    list [expr {[gw::table::value $delay $aged $load] - [gw::table::value $delay $fresh $load]}] \
+        [gw::table::value $transition $fresh $load] [gw::table::value $transition $aged $load] $output
+}
+
+# Delay difference from stage done+1 to the end of the chain with every stage
+# at one load, as {term done}.
+proc gw::derate::Tail {stages edge fresh aged load done} {
+    variable chain_limit
+    variable chain_settled
+    set term 0.0
+    while 1 {
+        lassign [Stage $stages $edge $fresh $aged $load] difference fresh aged edge
+        set term [expr {$term + $difference}]
+        incr done
+        if {abs($aged - $fresh) < $chain_settled || $done >= $chain_limit} break
+    }
+    list $term $done
+}
+
+# Load of the next stage: the receiver's index load whose chain to the end
+# gives the most delay difference. Ties keep the smaller load.
+proc gw::derate::NextLoad {stages edge fresh aged done} {
+    set best ""
+    foreach load [dict get [lindex [dict get $stages $edge] 0] index_2] {
+        set term [lindex [Tail $stages $edge $fresh $aged $load $done] 0]
+        if {$best eq "" || $term > $most} {
+            set best $load
+            set most $term
+        }
+    }
+    return $best
+}
+
+# Delay that the aged output slew adds down a chain of reference receivers,
+# as {term stages loads}. The first stage sees the cell's own load, and the
+# chain stops once the two transitions differ by less than chain_settled ps
+# or after chain_limit stages. A faster aged edge adds nothing, because it
+# may not buy back delay in a late check.
+proc gw::derate::chain {stages edge fresh aged load} {
+    variable chain_limit
+    variable chain_settled
+    if {$aged <= $fresh} { return [list 0.0 0 {}] }
+    set term 0.0
+    set done 0
+    set loads {}
+    while 1 {
+        lappend loads $load
+        lassign [Stage $stages $edge $fresh $aged $load] difference fresh aged edge
+        set term [expr {$term + $difference}]
+        incr done
+        if {abs($aged - $fresh) < $chain_settled || $done >= $chain_limit} break
+        set load [NextLoad $stages $edge $fresh $aged $done]
+    }
+    list [expr {max(0.0, $term)}] $done $loads
+}
+
+# Ratio of one delay table at one slew and load, as a dict with ratio, own
+# (aged over fresh delay), term (the chain's delay in ps) and stages.
+proc gw::derate::ratio_at {before after stages table slew load} {
     set fresh [gw::table::lookup [dict get $before $table] $slew $load]
     set aged [gw::table::lookup [dict get $after $table] $slew $load]
     if {![gw::is_number $fresh] || ![gw::is_number $aged] || $fresh <= 0} {
         gw::fail DERATE "$table at $slew ps and $load fF is not a positive delay"
     }
 
-    # receiver at the fresh and the aged output slew
+    # aged output slew down the chain
     set output [output_edge $table]
     set transition ${output}_transition
     set fresh_slew [gw::table::lookup [dict get $before $transition] $slew $load]
     set aged_slew [gw::table::lookup [dict get $after $transition] $slew $load]
-    set next [receiver_table $receiver $output]
-    set term [expr {max(0.0, [gw::table::lookup $next $aged_slew $load] - [gw::table::lookup $next $fresh_slew $load])}]
+    lassign [chain $stages $output $fresh_slew $aged_slew $load] term count
 
-    list [expr {($aged + $term) / $fresh}] [expr {double($aged) / $fresh}] $term
+    dict create ratio [expr {($aged + $term) / $fresh}] own [expr {double($aged) / $fresh}] \
+        term $term stages $count
+}
+
+# Axes of a grid on which a point lies more than one interval past either
+# end, as a list of index_1 and index_2.
+proc gw::derate::past_axes {grid slew load} {
+    set axes {}
+    foreach axis {index_1 index_2} value [list $slew $load] {
+        set index [dict get $grid $axis]
+        set low [expr {2.0 * [lindex $index 0] - [lindex $index 1]}]
+        set high [expr {2.0 * [lindex $index end] - [lindex $index end-1]}]
+        if {$value < $low || $value > $high} { lappend axes $axis }
+    }
+    return $axes
+}
+
+# Ratio of the aged to the fresh slope of the end interval that a point lies
+# past, the greatest over the axes given. The other coordinate is held in its
+# own index when it lies past too. The ratio of two straight lines moves one
+# way from the end of the table to this value, so it bounds every point
+# beyond.
+proc gw::derate::slope_ratio {before after table axes slew load} {
+    set grid [dict get $before $table]
+    set point [dict create index_1 $slew index_2 $load]
+    set greatest 0.0
+    foreach axis $axes {
+        set index [dict get $grid $axis]
+        set value [dict get $point $axis]
+        set ends [expr {$value > [lindex $index end] ? [lrange $index end-1 end] : [lrange $index 0 1]}]
+        set other [expr {$axis eq "index_1" ? "index_2" : "index_1"}]
+        set held [dict get $point $other]
+        if {$other in $axes} {
+            set range [dict get $grid $other]
+            set held [expr {min(max($held, [lindex $range 0]), [lindex $range end])}]
+        }
+        set slopes {}
+        foreach side [list $before $after] {
+            set values [lmap end $ends {
+                gw::table::lookup [dict get $side $table] {*}[expr {$axis eq "index_1" ? [list $end $held] : [list $held $end]}]
+            }]
+            lappend slopes [expr {([lindex $values 1] - [lindex $values 0]) / ([lindex $ends 1] - [lindex $ends 0])}]
+        }
+        lassign $slopes fresh aged
+        if {$fresh <= 0} {
+            gw::fail DERATE [format "%s at %g ps and %g fF lies past the table, where its fresh delay does not grow along %s, so no ratio bounds it" \
+                $table $slew $load $axis]
+        }
+        set greatest [expr {max($greatest, $aged / $fresh)}]
+    }
+    return $greatest
 }
 
 # Fresh and aged tables of one timing, on one grid, with their transitions.
@@ -90,13 +221,19 @@ proc gw::derate::pair {fresh aged timing} {
     list $before $after
 }
 
-# Greatest ratio of a cell per input edge, as a dict edge -> {ratio own term
-# arc table slew load}. Without points every point of every delay table
-# counts. points is a list of {from to from_edge to_edge slew load}, as a
-# design uses them, and then only those count.
-proc gw::derate::greatest {fresh aged receiver {points ""}} {
+# Greatest ratio of a cell per input edge, as a dict edge -> a dict with
+# ratio, own, term, stages, arc, table, slew, load and past, and slope and
+# whole where past is 1. Without points
+# every point of every delay table counts. points is a list of {from to
+# from_edge to_edge slew load}, as a design uses them, and then only those
+# count. A point more than one interval past a table takes the larger of the
+# whole-table ratio of its edge, its own ratio and the slope ratio of the end
+# interval. Its own ratio counts because at the low end the fresh line can
+# near zero before the slope ratio is reached.
+proc gw::derate::greatest {fresh aged stages {points ""}} {
     set cell [dict get $fresh cell]
     set best [dict create]
+    set whole ""
     foreach timing [dict get $fresh timings] {
         if {![dict exists $timing tables cell_rise] && ![dict exists $timing tables cell_fall]} continue
         lassign [pair $fresh $aged $timing] before after
@@ -105,6 +242,7 @@ proc gw::derate::greatest {fresh aged receiver {points ""}} {
         foreach table {cell_rise cell_fall} {
             if {![dict exists $before $table]} continue
             set grid [dict get $before $table]
+            set edges [input_edges $timing $table]
 
             # grid points, or the design's points of this arc and edge
             set where {}
@@ -117,19 +255,41 @@ proc gw::derate::greatest {fresh aged receiver {points ""}} {
                 foreach point $points {
                     lassign $point from to from_edge to_edge slew load
                     if {$from eq [dict get $timing related_pin] && $to eq [dict get $timing pin] && $to_edge eq $output
-                            && $from_edge in [input_edges $timing $table]} {
+                            && $from_edge in $edges} {
                         lappend where $slew $load
                     }
                 }
             }
 
             foreach {slew load} $where {
-                if {[catch {ratio_at $before $after $receiver $table $slew $load} found]} {
+                if {[catch {ratio_at $before $after $stages $table $slew $load} found]} {
                     gw::fail DERATE "$cell: $arc $found"
                 }
-                foreach edge [input_edges $timing $table] {
-                    if {![dict exists $best $edge] || [lindex $found 0] > [lindex [dict get $best $edge] 0]} {
-                        dict set best $edge [concat $found [list $arc $table $slew $load]]
+                dict set found arc $arc
+                dict set found table $table
+                dict set found slew $slew
+                dict set found load $load
+                dict set found past 0
+
+                # far past the table
+                set axes [past_axes $grid $slew $load]
+                if {[llength $axes]} {
+                    if {$whole eq ""} { set whole [greatest $fresh $aged $stages] }
+                    if {[catch {slope_ratio $before $after $table $axes $slew $load} slope]} {
+                        gw::fail DERATE "$cell: $arc $slope"
+                    }
+                    dict set found past 1
+                    dict set found slope $slope
+                }
+
+                foreach edge $edges {
+                    set entry $found
+                    if {[dict get $found past]} {
+                        dict set entry whole [dict get $whole $edge ratio]
+                        dict set entry ratio [expr {max([dict get $found ratio], $slope, [dict get $entry whole])}]
+                    }
+                    if {![dict exists $best $edge] || [dict get $entry ratio] > [dict get $best $edge ratio]} {
+                        dict set best $edge $entry
                     }
                 }
             }
@@ -139,74 +299,21 @@ proc gw::derate::greatest {fresh aged receiver {points ""}} {
     return $best
 }
 
-# Arcs of a design's points that the cell lacks, as text, or "".
-proc gw::derate::unknown_arcs {fresh points} {
-    set known {}
-    foreach timing [dict get $fresh timings] {
-        foreach table {cell_rise cell_fall} {
-            if {![dict exists $timing tables $table]} continue
-            set output [output_edge $table]
-            foreach edge [input_edges $timing $table] {
-                lappend known [list [dict get $timing related_pin] [dict get $timing pin] $edge $output]
-            }
-        }
-    }
-    set missing {}
+# Points of a design that lie more than one interval past the delay table
+# they are looked up in.
+proc gw::derate::past_count {fresh points} {
+    set count 0
     foreach point $points {
-        if {[lrange $point 0 3] ni $known} { lappend missing [lrange $point 0 3] }
-    }
-    join [lmap arc [lsort -unique $missing] {
-        lassign $arc from to from_edge to_edge
-        string cat "$from $from_edge to $to $to_edge"
-    }] {, }
-}
-
-# Lookups of our cells in a design report, as a dict cell -> points.
-# libraries maps each cell of the fresh folder to its merged library's name,
-# results to its result. Lookups of other libraries are counted and left out.
-proc gw::derate::design_points {report libraries results folder} {
-    set points [dict create]
-    set others 0
-    dict for {library found} [gw::dcalc::read $report] {
-        if {$library ni [dict values $libraries]} {
-            incr others [llength [concat {*}[dict values $found]]]
-            continue
-        }
-        dict for {cell list} $found {
-            if {![dict exists $libraries $cell] || [dict get $libraries $cell] ne $library} {
-                gw::fail DERATE "$report names $library/$cell, which $folder does not hold"
+        lassign $point from to from_edge to_edge slew load
+        set table cell_$to_edge
+        foreach timing [dict get $fresh timings] {
+            if {[dict get $timing related_pin] ne $from || [dict get $timing pin] ne $to
+                    || ![dict exists $timing tables $table] || $from_edge ni [input_edges $timing $table]} continue
+            if {[llength [past_axes [dict get $timing tables $table] $slew $load]]} {
+                incr count
+                break
             }
-            set missing [unknown_arcs [dict get $results $cell] $list]
-            if {$missing ne ""} { gw::fail DERATE "$report has arcs of $cell that its library lacks: $missing" }
-            dict lappend points $cell {*}$list
         }
     }
-    gw::say "derate: $report holds [llength [concat {*}[dict values $points]]] delay lookups of our cells and $others of other libraries"
-    return $points
-}
-
-# One set_timing_derate line per cell and input edge, a ratio below 1
-# written as 1. worst maps cell to what greatest returned, libraries maps
-# cell to the merged library holding it, and notes maps cell to a line on
-# where its ratios were taken.
-proc gw::derate::sdc {libraries worst command {notes {}}} {
-    set lines [list "# Generated by `$command`" \
-        "# Late cell derate per cell and input edge: the greatest ratio of aged delay, plus the increase" \
-        "# that the aged output slew causes in an INVx1 at the same load, to fresh delay"]
-    foreach cell [lsort [dict keys $worst]] {
-        set library [dict get $libraries $cell]
-        if {[dict exists $notes $cell]} { lappend lines "# $cell: [dict get $notes $cell]" }
-        foreach edge {rise fall} {
-            if {![dict exists $worst $cell $edge]} {
-                lappend lines "# $cell $edge: no delay arc starts on a $edge of an input"
-                continue
-            }
-            lassign [dict get $worst $cell $edge] ratio own term arc table slew load
-            lappend lines [format "# %s %s: %s %s at %g ps and %g fF, delay ratio %.6f, slew term %.4f ps, ratio %.6f" \
-                    $cell $edge $arc $table $slew $load $own $term $ratio] \
-                [format "set_timing_derate -late -cell_delay -%s %.6f \[get_lib_cells %s/%s\]" \
-                    $edge [expr {max($ratio, 1.0)}] $library $cell]
-        }
-    }
-    return "[join $lines \n]\n"
+    return $count
 }

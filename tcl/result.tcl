@@ -264,6 +264,19 @@ proc gw::char::merge {folder corner name cells} {
     }
 }
 
+# gatewear merge: with a folder, the cells named go into its merged files as
+# char writes them; with -out, the Liberty files named go into one file.
+proc gw::char::merge_command {options words} {
+    if {[dict get $options folder] ne ""} {
+        set corner [gw::corner_name [dict get $options corner]]
+        merge [dict get $options folder] $corner [dict get $options name] $words
+        return 0
+    }
+    if {[dict get $options out] eq ""} { gw::fail USAGE "option -out or -folder is required" }
+    gw::write_text [dict get $options out] [gw::liberty::merge [dict get $options name] $words]
+    return 0
+}
+
 # merged file that holds a cell
 proc gw::char::merged_file {result corner} {
     if {[is_clock_gate $result]} { return gatewear_icg_$corner.lib }

@@ -1,7 +1,7 @@
 # NLDM tables as Liberty lays them out: {index_1 {...} index_2 {...} values {{row} ...}}
 
 namespace eval gw::table {
-    namespace export check lookup midpoints insert exceeds worst format_row
+    namespace export check lookup value midpoints insert exceeds worst format_row
 }
 
 # Raise a table error.
@@ -103,6 +103,12 @@ proc gw::table::Interval {axis v} {
 # linear for 1-D), extrapolating linearly outside the index range.
 proc gw::table::lookup {table x args} {
     check $table
+    value $table $x {*}$args
+}
+
+# Same as lookup for a table that check has already passed, for callers that
+# read one table many times.
+proc gw::table::value {table x args} {
     if {![IsNumber $x]} {
         Fail ARG "lookup x is not a number: \"$x\""
     }

@@ -57,3 +57,10 @@ proc gw::corner_name {corner} {
     }
     return [string tolower $upper]
 }
+
+proc gw::jobs_option {value} {
+    if {![string is integer -strict $value] || $value < 1 || $value > 2} {
+        gw::fail USAGE "-jobs takes 1 or 2, not '$value'"
+    }
+    return $value
+}

@@ -135,6 +135,19 @@ test cli-stress-no-years {stress without -years is a usage error naming it} -bod
     run_stress years -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5}
 } -result {2 {gatewear stress: option -years is required} 0}
 
+# Shifts at SS and FF stop before any run, so neither a shift file nor a build folder is made.
+set corner_refusal "because the temperature term of the NBTI model is not yet under the 1/4 power of the predictive model (stress runs at TT only)"
+
+test cli-stress-corner-ss {stress at SS stops before any run, saying its shifts would be far too large} -body {
+    set status [run_stress corner_ss -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5} -years 10 -corner SS]
+    lappend status [file exists [file join $scratch corner_ss build]]
+} -result [list 1 "gatewear stress: shifts at SS would be far too large, $corner_refusal" 0 0]
+
+test cli-stress-corner-ff {stress at FF stops before any run, saying its shifts would be far too small} -body {
+    set status [run_stress corner_ff -cell DHLx2_ASAP7_75t_R -sp {D 0.5 CLK 0.5} -years 10 -corner ff]
+    lappend status [file exists [file join $scratch corner_ff build]]
+} -result [list 1 "gatewear stress: shifts at FF would be far too small, $corner_refusal" 0 0]
+
 # Runs a command line through bash in its own folder, with bin/ on PATH, and
 # returns {exit_code stdout stderr}.
 proc run_typed {name line} {
@@ -169,6 +182,11 @@ test cli-braced-one-word {a braced value passed as one word loses its braces} -b
 test cli-help {-help and --help after a command print its usage line} -body {
     list [run_typed help_long {gatewear stress --help}] [lindex [run_typed help_short {gatewear derate -help}] 1]
 } -result {{0 {gatewear stress -cell CELL|-cells FILE -sp {PIN P ...} -years Y ?-corner TT? ?-out FILE? ?-report FILE?} {}} {gatewear derate -fresh DIR -aged DIR -sdc FILE ?-cells FILE? ?-corner TT|SS|FF? ?-design REPORT?}}
+
+test cli-help-merge {-help after merge prints both forms of the command} -body {
+    run_typed help_merge {gatewear merge -help}
+} -result {0 {gatewear merge -name LIBRARY -out FILE CELL.lib ...
+gatewear merge -name LIBRARY -folder DIR -corner TT|SS|FF CELL ...} {}}
 
 test cli-check-no-result {check without a characterisation result fails naming the file} -body {
     set folder [file join $::scratch check]

@@ -4,7 +4,9 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 lappend auto_path [file join $root tcl]
 package require gatewear
 
-# The kit's TT header gives the driver waveform; nothing here runs ngspice.
+# The kit's TT header gives the driver waveform. Only the meas-line test runs
+# ngspice, on stand-in sources without the kit's models, so without ngspice it
+# fails rather than skips.
 set header [gw::kit::read_header [gw::kit::library_file TT]]
 set context [dict create header $header vdd 0.7 spec [dict create settle 10 latch_node N_M11_g]]
 
@@ -56,6 +58,13 @@ test gate-pass-short {a pulse 0.01 ps under 0.9 times the reference high time fa
 test gate-pass-never {a GCLK that never rises fails with no margin} -body {
     gw::char::gate_judge $context $setup_pass 1 {vend 0.0 gmax 0.002} $reference
 } -match verdict -result {fail none}
+
+test gate-pass-half-measured {a run with a delay but no high time, or a high time but no delay, fails with no margin} -body {
+    list {*}[gw::char::gate_judge $context $setup_pass 1 [dict remove $clean width] $reference] \
+         {*}[gw::char::gate_judge $context $setup_pass 1 [dict remove $clean dq] $reference] \
+         {*}[gw::char::gate_judge $context $hold_pass 1 [dict merge [dict remove $clean width] {nmax 0.7 nmin 0.69}] $reference] \
+         {*}[gw::char::gate_judge $context $hold_pass 1 [dict merge [dict remove $clean dq] {nmax 0.7 nmin 0.69}] $reference]
+} -match verdict -result {fail none fail none fail none fail none}
 
 test gate-pass-runt {a GCLK that starts a pulse and drops before 90 % of VDD fails with no margin} -body {
     list {*}[gw::char::gate_judge $context $setup_pass 1 [dict replace $clean gmax 0.6299] $reference] \
@@ -191,8 +200,70 @@ test gate-pulse-close {a disabling low pulse passes when GCLK stays low after CL
          {*}[gw::char::gate_pulse_judge $context gate_close 0 {vend 0.0 after_max 0.0701 after_min 0.0} ""]
 } -match verdict -result {pass 0.0001 fail -0.0001}
 
+test gate-pulse-close-high {a disabling high pulse passes when GCLK stays within 10 % of VDD after CLK falls again} -body {
+    list {*}[gw::char::gate_pulse_judge $context gate_close 1 {vend 0.7 after_max 0.7 after_min 0.6301} ""] \
+         {*}[gw::char::gate_pulse_judge $context gate_close 1 {vend 0.7 after_max 0.7 after_min 0.6299} ""]
+} -match verdict -result {pass 0.0001 fail -0.0001}
+
 test gate-pulse-test-unknown {an unknown pulse pass test stops} -body {
     gw::char::pulse_test {test gate_maybe}
 } -returnCodes error -match glob -result {*unknown pulse pass test 'gate_maybe'*}
 
+# meas lines on stand-in sources
+set scratch [file join /tmp gwtest-[pid] gate]
+file delete -force $scratch
+file mkdir $scratch
+set stand_in_context [dict create vdd 0.7 spec {latch_node N_M11_g} prepared {ports {CLK ENA SE GCLK}} \
+    header {input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50}]
+set stand_in_times {begin 80 clock_start 90 node_from 100 node_to 600 end 700}
+
+# CLK rises through 0.35 V at 100 ps. GCLK rises through it at 120 ps and
+# falls at 420 ps, after a glitch at 40 ps that the delay and width must skip.
+# The latch node sits inside xdut, as in a cell, and moves to 0.71 V and
+# 0.62 V inside its window and to 0.3 V and 0.8 V outside it.
+proc stand_in_run {lines} {
+    set deck [join [list "* gate_measures on stand-in sources" \
+        ".subckt stand_in clk gclk" \
+        "vnode n_m11_g 0 pwl(0 0.69 40p 0.69 50p 0.3 60p 0.69 140p 0.69 150p 0.71 160p 0.69 250p 0.69 300p 0.62 350p 0.69 640p 0.69 650p 0.8 660p 0.69)" \
+        ".ends" \
+        "vclk clk 0 pwl(0 0 90p 0 110p 0.7 600p 0.7 620p 0)" \
+        "vgclk gclk 0 pwl(0 0 30p 0 35p 0.5 45p 0.5 50p 0 115p 0 125p 0.7 410p 0.7 430p 0)" \
+        "xdut clk gclk stand_in" \
+        ".control" "tran 1p 700p" {*}$lines ".endc" ".end"] \n]
+    set path [file join $::scratch deck.sp]
+    gw::write_text $path $deck\n
+    set values [dict create]
+    foreach line [split [exec ngspice -b $path 2>@1] \n] {
+        if {[regexp {^gwres (\S+)\s*(\S*)} $line -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# each within half a unit (ps or mV)
+proc nearMatch {expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 0.5} { return 0 }
+    }
+    return 1
+}
+customMatch near nearMatch
+
+test gate-measures-stand-in {the meas lines of a hold read GCLK's delay and high time and the latch node over its window} -body {
+    lassign [gw::char::gate_measures $stand_in_context $hold_pass CLK GCLK $stand_in_times] lines names optional
+    set values [stand_in_run $lines]
+    list {*}[lmap name {vend gmax nmax nmin} {expr {[dict get $values $name] * 1e3}}] \
+         {*}[lmap name {dq width} {expr {[dict get $values $name] * 1e12}}]
+} -match near -result {0 700 710 620 20 300}
+
+test gate-measures-width-edges {the width runs from GCLK's rising to its falling half-swing crossing, both after the CLK ramp starts} -body {
+    lassign [gw::char::gate_measures $stand_in_context $setup_pass CLK GCLK $stand_in_times] lines names optional
+    list [lsearch -all -inline -regexp $lines {^meas tran width trig v\(gclk\) val=0\.35 td=90p rise=1 targ v\(gclk\) val=0\.35 td=90p fall=1$}] \
+         $names $optional
+} -result {{{meas tran width trig v(gclk) val=0.35 td=90p rise=1 targ v(gclk) val=0.35 td=90p fall=1}} {vend gmax dq width} {dq width}}
+
+file delete -force $scratch
+catch {file delete [file dirname $scratch]}
 cleanupTests

@@ -6,13 +6,14 @@
 # not below the aged OpenSTA arrival, and derated over fresh in OpenSTA is at
 # least aged over fresh in ngspice.
 #
-# tclsh check_paths.tcl ?-design f2f|mixed? ?-fresh DIR? ?-aged DIR? ?-sdc FILE? ?-cells FILE?
+# tclsh check_paths.tcl ?-design f2f|mixed|chain? ?-fresh DIR? ?-aged DIR? ?-sdc FILE? ?-cells FILE?
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 lappend auto_path [file join $root tcl]
 package require gatewear
 source [file join $root tests cases hand_deck.tcl]
+source [file join $here sta_warnings.tcl]
 cd $root
 
 set limit_pct 10.0
@@ -25,7 +26,7 @@ foreach tool {sta ngspice} {
 }
 
 # designs
-# The mixed design puts the kit's INVBUF gates after our flops, with the
+# The mixed and chain designs put the kit's gates after our flops, with the
 # kit's Liberty read in place, and the netlists of those gates stay fresh in
 # the aged run.
 set fresh [file join [dict get $options -fresh] tt]
@@ -33,6 +34,7 @@ set aged [file join [dict get $options -aged] tt]
 set sdc [dict get $options -sdc]
 set path_sdc [file rootname $sdc]_path[file extension $sdc]
 gw::deck::init build tt
+set kit {}
 switch -- [dict get $options -design] {
     f2f {
         set cells {DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R}
@@ -53,17 +55,31 @@ switch -- [dict get $options -design] {
             netlists [dict create fresh [dict create flops.inc DFFHQNx1_ASAP7_75t_R gates.inc $gates] \
                 aged [dict create flops.inc build/aged/tt/DFFHQNx1_ASAP7_75t_R.sp gates.inc $gates]]]
     }
-    default { stop "no design [dict get $options -design]: f2f or mixed" }
+    chain {
+        set kit [list [gw::kit::library_file tt INVBUF] [gw::kit::library_file tt SIMPLE]]
+        set gates {NAND2xp33_ASAP7_75t_R INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R}
+        set design [dict create top chain \
+            fresh [concat $fresh/gatewear_tt.lib $kit] \
+            aged [concat $aged/gatewear_tt.lib $kit] \
+            sdc [list $sdc] \
+            netlists [dict create fresh [dict create flops.inc DFFHQNx1_ASAP7_75t_R gates.inc $gates] \
+                aged [dict create flops.inc build/aged/tt/DFFHQNx1_ASAP7_75t_R.sp gates.inc $gates]]]
+    }
+    default { stop "no design [dict get $options -design]: f2f, mixed or chain" }
 }
 set top [dict get $design top]
+set kit_files [lmap path $kit {file normalize $path}]
 set folder [file join $root build flop2flop $top]
 file delete -force $folder
 file mkdir $folder
 
 # OpenSTA run of the design with the given libraries and SDC files, then the
-# lines given. Any warning or error fails the check.
+# lines given. Any error fails the check, and so does any warning but those
+# that name one of the kit's Liberty files, which are counted by number. The
+# kit's SIMPLE library alone gives ten of warning 1212 (timing groups of FAx1
+# and HAxp5 from an output port).
 proc sta_run {name libraries sdcs lines} {
-    global here folder top
+    global here folder top kit_files
     foreach path [concat $libraries $sdcs] {
         if {![file exists $path]} { stop "no file $path" }
     }
@@ -74,8 +90,11 @@ proc sta_run {name libraries sdcs lines} {
     gw::write_text $path "[join [concat $script $lines] \n]\n"
     if {[catch {exec sta -no_init -no_splash -exit $path 2>@1} output]} { stop "OpenSTA failed ($name):\n$output" }
     gw::write_text [file join $folder $name.log] $output
-    set noise [lsearch -all -inline -regexp [split $output \n] {(?i)warning|error}]
+    lassign [sta_warnings $output $kit_files] noise counts
     if {[llength $noise]} { stop "OpenSTA printed ($name):\n[join $noise \n]" }
+    if {[dict size $counts]} {
+        puts "path check: $top: OpenSTA ($name) warned on the kit's files: [join [lmap {number count} $counts {string cat "$count of $number"}] {, }]"
+    }
     return $output
 }
 

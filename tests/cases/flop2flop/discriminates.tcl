@@ -1,16 +1,11 @@
 #!/usr/bin/env tclsh
 # The hand checks of the derate lines and of the OpenSTA arrivals must fail on
-# altered inputs: the INVx1 fall ratio doubled, the INVx1 rise and fall lines
-# exchanged, the INVx1 fall ratio written without its slew term, the aged
-# INVx1 cell_rise and cell_fall tables swapped, the DFFHQNx1 ratio of the
-# flop-to-flop design's own SDC doubled, the slew and load of that design's
-# report exchanged; the timing report's arrivals doubled,
-# its stage edges swapped, and its rise and fall arrivals exchanged. The
-# altered copies are written to build/flop2flop/discrimination.
+# altered inputs, written to build/flop2flop/discrimination.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 source [file join [file dirname $here] hand_deck.tcl]
+source [file join $here liberty_tables.tcl]
 
 set cell INVx1_ASAP7_75t_R
 set sdc [file join $root lib age10y.sdc]
@@ -69,10 +64,40 @@ if {![regexp "# $cell fall: \[^\n\]* delay ratio (\\S+), slew term (\\S+) ps" $t
 if {$term <= 0} { stop "the slew term of $cell is $term ps, so leaving it out alters nothing" }
 set unslewed_sdc [write_pair unslewed [regsub $pattern $text "\\1$own\\3"]]
 
+# The DFFHQNx1 rise line with its slew term taken from the first INVx1 stage
+# alone, at the point that the SDC names. Its ratio, term and stage count are
+# rewritten together, so only the values are wrong.
+set flop DFFHQNx1_ASAP7_75t_R
+set comment "(# $flop rise: CLK to QN (cell_rise|cell_fall) at (\\S+) ps and (\\S+) fF, delay ratio \\S+, )slew term \\S+ ps over (\\d+) stages, ratio \\S+"
+if {![regexp $comment $flops -> head name slew load stages]} { stop "$sdc names no rise point for $flop" }
+if {$stages < 2} { stop "the rise line of $flop has a slew term of $stages stages, so cutting it to one alters nothing" }
+proc stage_table {side cell pin related name} {
+    if {[catch {liberty_table [file join $::root lib $side tt $cell.lib] $cell $pin $related $name} table]} {
+        stop $table
+    }
+    return $table
+}
+set output [expr {$name eq "cell_rise" ? "rise" : "fall"}]
+set fresh [liberty_lookup [stage_table fresh $flop QN CLK $name] $slew $load]
+set aged_delay [liberty_lookup [stage_table aged10y $flop QN CLK $name] $slew $load]
+set slow_fresh [liberty_lookup [stage_table fresh $flop QN CLK ${output}_transition] $slew $load]
+set slow_aged [liberty_lookup [stage_table aged10y $flop QN CLK ${output}_transition] $slew $load]
+set receiver [stage_table fresh $cell Y A [expr {$output eq "rise" ? "cell_fall" : "cell_rise"}]]
+set term [expr {max(0.0, [liberty_lookup $receiver $slow_aged $load] - [liberty_lookup $receiver $slow_fresh $load])}]
+set ratio [expr {($aged_delay + $term) / $fresh}]
+set flop_line "(set_timing_derate -late -cell_delay -rise )(\\S+)( \\\[get_lib_cells \\S+/$flop\\\])"
+if {![regexp $flop_line $flops -> - written]} { stop "$sdc has no rise derate line for $flop" }
+if {abs(max($ratio, 1.0) - $written) <= 1e-5 * $written} {
+    stop "one stage gives $flop the rise derate [format %.6f $ratio] of the SDC, so the alteration is not seen"
+}
+set text [regsub $comment $flops [format "\\1slew term %.4f ps over 1 stage, ratio %.6f" $term $ratio]]
+set text [regsub $flop_line $text "\\1[format %.6f [expr {max($ratio, 1.0)}]]\\3"]
+write_altered [file join one_stage age10y_path.sdc] [read_input $path_sdc]
+set one_stage_sdc [write_altered [file join one_stage age10y.sdc] $text]
+
 # the flop-to-flop design's own SDC with the DFFHQNx1 ratio doubled, and its
 # report with the slew and load of every lookup exchanged
 set design [file join $root build flop2flop f2f]
-set flop_line "(set_timing_derate -late -cell_delay -rise )(\\S+)( \\\[get_lib_cells \\S+/DFFHQNx1_ASAP7_75t_R\\\])"
 set text [read_input [file join $design age10y.sdc]]
 if {![regexp $flop_line $text -> - ratio]} { stop "the design's SDC has no rise derate line for DFFHQNx1" }
 write_altered [file join design_doubled age10y_path.sdc] [read_input [file join $design age10y_path.sdc]]
@@ -91,6 +116,40 @@ foreach line [split [read_input [file join $design arcs.txt]] \n] {
 if {$slew eq ""} { stop "the design's report holds no lookup" }
 set exchanged_design [write_altered exchanged_arcs.txt [join $lines \n]]
 
+# The report with the A and B arcs of NOR2xp33 exchanged, so that A's lookups
+# are taken for B's tables. The hand check is run on both reports first,
+# because the alteration only counts where it moves the NOR2xp33 lines.
+set gate NOR2xp33_ASAP7_75t_R
+set arcs_text [read_input [file join $design arcs.txt]]
+set lines {}
+set renamed 0
+set current ""
+foreach line [split $arcs_text \n] {
+    regexp {^Cell: (\S+)$} $line -> current
+    if {$current eq $gate && [regexp {^([AB])( [\^v] -> Y [\^v])$} $line -> input rest]} {
+        set line "[string map {A B B A} $input]$rest"
+        incr renamed
+    }
+    lappend lines $line
+}
+if {$renamed == 0} { stop "the design's report holds no A or B arc of $gate" }
+set inputs_exchanged [write_altered inputs_exchanged_arcs.txt [join $lines \n]]
+proc gate_lines {arcs} {
+    catch {exec tclsh [file join $::here derate_hand.tcl] -sdc [file join $::design age10y.sdc] -design $arcs} output
+    return [lsearch -all -inline [split $output \n] "derate hand check: by hand # $::gate *"]
+}
+set before [gate_lines [file join $design arcs.txt]]
+set after [gate_lines $inputs_exchanged]
+if {[llength $before] == 0} { stop "the hand check gives no $gate line on the design's own report" }
+if {$before eq $after} { stop "exchanging the A and B arcs of $gate leaves its lines as they were:\n[join $before \n]" }
+foreach line $before { puts "discrimination: own report, [string map {"derate hand check: by hand " ""} $line]" }
+foreach line $after { puts "discrimination: A and B exchanged, [string map {"derate hand check: by hand " ""} $line]" }
+
+# the report without its closing arc count
+set count_line [lsearch -all -regexp [split $arcs_text \n] {^Arc count: [0-9]+$}]
+if {[llength $count_line] != 1} { stop "the design's report holds [llength $count_line] arc count lines, not one" }
+set uncounted [write_altered uncounted_arcs.txt [join [lreplace [split $arcs_text \n] $count_line $count_line] \n]]
+
 # aged Liberty with the INVx1 rise and fall delay tables swapped
 set text [read_input $aged]
 foreach table {cell_rise cell_fall} {
@@ -99,8 +158,9 @@ foreach table {cell_rise cell_fall} {
 }
 write_altered [file join swapped tt $cell.lib] \
     [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $text]
-set flop DFFHQNx1_ASAP7_75t_R
-write_altered [file join swapped tt $flop.lib] [read_input [file join $root lib aged10y tt $flop.lib]]
+foreach other {NOR2xp33_ASAP7_75t_R BUFx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R DHLx2_ASAP7_75t_R} {
+    write_altered [file join swapped tt $other.lib] [read_input [file join $root lib aged10y tt $other.lib]]
+}
 set swapped_aged [file join $folder swapped]
 
 # OpenSTA report altered line by line: arrivals doubled, stage edges swapped,
@@ -148,8 +208,11 @@ hand_altered $here [list \
     "derate edges exchanged"    derate_hand.tcl  [list -sdc $edge_sdc] \
     "derate slew term left out" derate_hand.tcl  [list -sdc $unslewed_sdc] \
     "derate tables swapped"     derate_hand.tcl  [list -aged $swapped_aged] \
+    "slew term of one stage"    derate_hand.tcl  [list -sdc $one_stage_sdc] \
     "design derate doubled"     derate_hand.tcl  [list -sdc $design_doubled_sdc -design [file join $design arcs.txt]] \
     "design slew and load exchanged" derate_hand.tcl [list -sdc [file join $design age10y.sdc] -design $exchanged_design] \
+    "design NOR2xp33 inputs exchanged" derate_hand.tcl [list -sdc [file join $design age10y.sdc] -design $inputs_exchanged] \
+    "design arc count removed"  derate_hand.tcl  [list -sdc [file join $design age10y.sdc] -design $uncounted] \
     "arrivals doubled"          arrival_hand.tcl [list -report $doubled_report] \
     "stage edges swapped"       arrival_hand.tcl [list -report $edges_report] \
     "arrivals exchanged"        arrival_hand.tcl [list -report $exchanged_report] \

@@ -29,7 +29,7 @@ hand-written decks for one aged arc, one fitted pair and one NOR2xp33 arc,
 the fit histograms (gnuplot), the Yosys mapping of a small design onto the
 fresh and aged flop and gate libraries and of a design with enable flops onto
 the clock-gate library beside them (checked in Icarus Verilog), `gatewear derate`
-with the path checks of the flop-to-flop and the mixed design against OpenSTA
+with the path checks of the flop-to-flop, the mixed and the chain design against OpenSTA
 and ngspice, and signoff on
 signoff/ci.toml, signoff/ci_icg.toml and signoff/ci_aged.toml. It prints the
 minutes of each step and ends with a line `N passed, N failed`.
@@ -80,6 +80,15 @@ lib/age10y_path.sdc for the gates, lib/age10y_icg.sdc for the clock gate):
 For a bound fitted to one design, run sta/report_arcs.tcl in OpenSTA on the
 design with the fresh libraries and give its report with `-design REPORT`
 (see the note "Derates and path checks").
+
+Our libraries replace the kit's libraries of the same cells, and the two are
+never read into one OpenSTA run. OpenSTA links an instance to the library
+that was read first and times it with the tables of the library read last,
+and it does not stop on the double definition. It warns only for the flops.
+With the kit's libraries read first, our derate lines then match no instance
+and the design is timed with tables from both sides. To use our flops with
+the kit's gates, read `gatewear_tt.lib` with the kit's SIMPLE and INVBUF
+libraries and leave out the kit's SEQ library and `gatewear_path_tt.lib`.
 
 Without `-cells`, `age` and `derate` take every cell of the fresh library.
 The whole library (cells/library.txt) is built fresh and aged at TT, checked
