@@ -207,11 +207,11 @@ garbled copies of it.
 Results
 -------
 
-The figures come from ``tests/run`` on the change that brought the chain,
-before it was committed, on the CI libraries (their tables equal the samples
-of commit 8ec01b4, as signoff's ``rebuilt`` check showed). The one-stage
-figures come from the CI run of commit c367d2e, and for ``chain`` from a copy
-with the ``one_stage`` fault.
+The figures come from the CI run of commit f9bc09e on a clean clone
+(``.ci/run``, empty HOME, 51.1 minutes, all three configurations
+``SIGNOFF PASS``, the faults 4 of 4). Its Liberty equals the samples byte for
+byte. The one-stage figures come from the CI run of commit c367d2e, and for
+``chain`` from a copy of f9bc09e with the ``one_stage`` fault.
 
 ===================== ===== ====== ========================================== ========================
 cell                  edge  derate set by                                     slew term

@@ -45,20 +45,12 @@ switch -- [dict get $options -design] {
             netlists [dict create fresh [dict create cells.inc $cells] \
                 aged [dict create cells.inc [lmap cell $cells {file join build aged tt $cell.sp}]]]]
     }
-    mixed {
-        set kit [gw::kit::library_file tt INVBUF]
-        set gates {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R}
-        set design [dict create top mixed \
-            fresh [list $fresh/gatewear_tt.lib $kit] \
-            aged [list $aged/gatewear_tt.lib $kit] \
-            sdc [list $sdc] \
-            netlists [dict create fresh [dict create flops.inc DFFHQNx1_ASAP7_75t_R gates.inc $gates] \
-                aged [dict create flops.inc build/aged/tt/DFFHQNx1_ASAP7_75t_R.sp gates.inc $gates]]]
-    }
-    chain {
-        set kit [list [gw::kit::library_file tt INVBUF] [gw::kit::library_file tt SIMPLE]]
-        set gates {NAND2xp33_ASAP7_75t_R INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R}
-        set design [dict create top chain \
+    mixed - chain {
+        set families [dict get {mixed INVBUF chain {INVBUF SIMPLE}} [dict get $options -design]]
+        set kit [lmap family $families {gw::kit::library_file tt $family}]
+        set gates [dict get {mixed {INVx1_ASAP7_75t_R BUFx2_ASAP7_75t_R}
+            chain {NAND2xp33_ASAP7_75t_R INVx1_ASAP7_75t_R NOR2xp33_ASAP7_75t_R}} [dict get $options -design]]
+        set design [dict create top [dict get $options -design] \
             fresh [concat $fresh/gatewear_tt.lib $kit] \
             aged [concat $aged/gatewear_tt.lib $kit] \
             sdc [list $sdc] \
