@@ -39,6 +39,39 @@ midpoints of the first and last rows and columns are run directly, and a
 midpoint is added to a table's index where bilinear interpolation misses it by
 more than 2.5 % or 1 ps. On the sample cells at TT no point had to be added.
 
+A delay deck prints at 1 ps, and ngspice takes the largest step of a
+transient from the print step unless the ``tran`` line names it, so each
+block now names its own: 3 ps for an input slew below 80 ps and 2 ps from
+80 ps on (``gw::char::largest_step``). The rule uses the input slew only,
+which is known before the deck runs. We chose it from the study below, made
+with ``tests/cases/steps/delay_steps.tcl``. It runs every kit slew of one arc
+with the loads of its table, one deck after another on one thread, first as
+the decks were (1 ps) and then with each largest step, and counts the delays
+and transitions that moved by more than 0.25 ps and by more than 0.5 %
+against the 1 ps decks. The CPU seconds are the sum over the seven decks
+(``/usr/bin/time``), from runs made side by side with other studies, so they
+vary by about a tenth.
+
+========================== ======== ============= ============= ============= =============
+arc                        1 ps     2 ps          5 ps          10 ps         3 ps below 80 ps
+                                                                              slew, else 2 ps
+========================== ======== ============= ============= ============= =============
+DFFHQNx1 CLK to QN         113.3 s  80.1 s, 0     59.2 s, 2     63.0 s, 4     71.0 s, 0
+DHLx2 D to Q               42.7 s   28.3 s, 0     22.0 s, 2     21.5 s, 8     26.5 s, 0
+ICGx2 CLK to GCLK          60.0 s   43.5 s, 0     28.6 s, 1     23.5 s, 7     35.9 s, 0
+INVx1 A to Y               6.4 s    4.6 s, 0      2.4 s, 6      2.0 s, 13     3.1 s, 0
+========================== ======== ============= ============= ============= =============
+
+The number after each time is how many of the arc's delays and transitions
+moved beyond both limits. The ones that move are transitions at slow input
+slews (the DFFHQNx1 fall transition at 320 ps and 2.88 fF moved by 0.26 ps,
+0.71 %, at 3 ps), which is why slow slews keep 2 ps. The largest change under
+the rule was 0.228 ps (DFFHQNx1 fall transition at 40 ps and 2.88 fF). A
+fixed 3 ps step moved that DFFHQNx1 transition beyond both limits, so no
+single step above 2 ps serves every slew. Refinement and fit decks are delay
+decks and follow the same rule, so a fresh and an aged delay always come from
+decks with the same steps.
+
 Constraints
 -----------
 
@@ -169,6 +202,34 @@ transient cost one timepoint a picosecond, and the 2 ps step halves them. The
 prefix is the largest part. Cutting its wait after the QN edge from 134 ps to
 46 ps saves another 7 %, but QN at the smallest load is still moving 46 ps
 after the CLK edge, so the prefix was left as it is.
+
+Probes that stop once decided
+-----------------------------
+
+Much of a probe's window comes after its verdict is known. A quiet test
+(``flop_hold``, ``latch_hold``) and a closed clock gate (``gate_block``) have
+failed as soon as the output crosses half of VDD away from the rail it must
+keep, so their decks carry ``stop when v(qn) > 0.35`` (or ``<`` for a high
+rail) and the run ends there. A delay test (``flop_setup``, ``latch_setup``,
+``flop_capture``) and an open clock gate (``gate_pass``) have failed when the
+output has not crossed half of VDD 2.2 times the reference delay after the
+edge it is measured from has ended, because such a delay is twice past the
+1.1 limit. Their decks pause at that time (``stop when time > T``), look at
+the output so far, and go on with ``resume`` only when it has crossed
+(``maximum(v(qn)) > 0.35``). A condition on the output alone would not do
+for the clock gate, whose GCLK pulse ends low again. A run that ends early
+has no end value, so ``vend`` is optional in these decks and a delay judge
+without it fails with no margin. The reference runs get no stop, and neither
+does a run whose window ends before its pause. Pulse decks are unchanged.
+The verdicts are those of the full window, so every constraint table stays
+the same, and the quiet margin of a flipped output becomes about -0.28 V
+instead of -0.63 V, which moves regula falsi inside 1 ps a little.
+
+``tests/unit/stops.test`` checks the lines, the pause time against a hand
+sum, and runs them in ngspice on stand-in waveforms: a flip that stops at
+its crossing, a glitch below half that runs to the end, an output that rises
+before the pause and falls after it (it runs to the end and fails on its end
+value as before), and one that rises after the pause.
 
 Probes that start from the written state
 ----------------------------------------

@@ -4,6 +4,7 @@ namespace eval gw::char {
     variable ratio_limit 1.1
     variable width_limit 0.9
     variable rail_fraction 0.1
+    variable stop_ratio 2.2
 }
 
 # How each pass test places its data edge and what it reads: a setup offset
@@ -30,8 +31,9 @@ proc gw::char::is_gate {kind} {
     expr {[dict get $kind judge] in {gate_pass gate_block}}
 }
 
-# One run of a setup or hold case at one offset.
-proc gw::char::constraint_deck {context spec case data_slew clock_slew offset step} {
+# One run of a setup or hold case at one offset. Given the reference of its
+# search, the run stops once its verdict is decided (see decided_stops).
+proc gw::char::constraint_deck {context spec case data_slew clock_slew offset step {reference ""}} {
     set test [dict get $case test]
     set kind [test_kind $test [dict get $spec type]]
     set output [dict get $spec output]
@@ -59,7 +61,13 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
         lappend events [list $clock_pin [dict get $times fall] [expr {!$clock_value}] $clock_slew]
         set points [sources $context [dict get $start init] $events]
         lassign [gate_measures $context $kind $clock_pin $output $times] lines names optional
-        set deck [single_run $context $title $points $out $load $step [dict get $times end] $lines [dict get $start include]]
+        lassign [decided_stops $context [dict get $kind judge] [expr {[dict get $kind judge] eq "gate_pass"}] $out \
+            [expr {$clock_time - [lindex [ramp_parts $context $clock_slew] 0]}] $clock_slew \
+            [expr {$reference eq "" || ![dict exists $reference delay] ? "" : [dict get $reference delay]}] \
+            [dict get $times end]] stops resume
+        if {[llength $stops]} { lappend optional vend }
+        set deck [single_run $context $title $points $out $load $step [dict get $times end] $lines \
+            [dict get $start include] $stops $resume]
         return [list $deck $names $optional $start]
     }
 
@@ -69,12 +77,17 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
         {*}[dict get $start measures]]
     set names [list vend {*}[dict get $start names]]
     set optional {}
+    set stops {}
+    set resume {}
     if {[dict get $kind judge] eq "delay"} {
         if {[dict get $kind from] eq "clock"} {
             set from $clock_pin; set from_value $clock_value; set from_time [expr {$clock_time - $clock_half}]
+            set from_slew $clock_slew
         } else {
             set from $data_pin; set from_value $data_value; set from_time [expr {$data_time - $data_half}]
+            set from_slew $data_slew
         }
+        lassign [decided_stops $context delay $expect $out $from_time $from_slew $reference $end] stops resume
         lassign [crossing $context $from $from_value] level input_edge
         set out_edge [expr {$expect ? "rise" : "fall"}]
         set out_level [threshold $context output_threshold_pct_$out_edge]
@@ -88,9 +101,41 @@ proc gw::char::constraint_deck {context spec case data_slew clock_slew offset st
             "meas tran vmin min v($out) from=[ps $begin] to=[ps $end]" \
             {echo "gwres vmax $&vmax"} {echo "gwres vmin $&vmin"}
         lappend names vmax vmin
+        lassign [decided_stops $context quiet $expect $out 0.0 0.0 "" $end] stops resume
     }
-    set deck [single_run $context $title $points $out $load $step $end $lines [dict get $start include]]
+    if {[llength $stops]} { lappend optional vend }
+    set deck [single_run $context $title $points $out $load $step $end $lines [dict get $start include] $stops $resume]
     return [list $deck $names $optional $start]
+}
+
+# ngspice lines that end a run once its verdict is decided, as {before
+# after}: the lines before the tran line and after it. What follows cannot
+# turn a fail into a pass. A quiet test (and a closed clock gate) has failed
+# once its output crosses half of VDD away from the rail it must keep. A
+# delay test (and an open clock gate) has failed when its output has not
+# crossed half of VDD stop_ratio times the reference delay after the edge it
+# is measured from has ended, so the run pauses there and resumes only when
+# the output has crossed. The reference run itself and a delay test without
+# a reference get no stop, and so does a run that ends before its limit,
+# because resume after a finished run runs it again. expect is the rail the
+# output must keep (quiet) or reach (delay).
+proc gw::char::decided_stops {context judge expect out from_time from_slew reference end} {
+    variable stop_ratio
+    set half [expr {[dict get $context vdd] / 2.0}]
+    switch -- $judge {
+        quiet - gate_block {
+            return [list [list "stop when v($out) [expr {$expect ? "<" : ">"}] $half"] {}]
+        }
+        delay - gate_pass {
+            if {$reference eq ""} { return {{} {}} }
+            set limit [expr {$from_time + [ramp_length $context $from_slew] + $stop_ratio * $reference * 1e12}]
+            if {$limit >= $end} { return {{} {}} }
+            set crossed [expr {$expect ? "maximum(v($out)) > $half" : "minimum(v($out)) < $half"}]
+            return [list [list "stop when time > [ps $limit]"] \
+                [list "if $crossed" "  delete all" "  resume" "end"]]
+        }
+    }
+    gw::fail CHAR "no decided stop for the pass test $judge"
 }
 
 # 10 % of VDD in V, the band around a rail. It carries a relative slack of
@@ -126,7 +171,7 @@ proc gw::char::judge {context judge expect values reference} {
     set vdd [dict get $context vdd]
     set rail [expr {$expect ? $vdd : 0.0}]
     if {$judge eq "delay"} {
-        if {[off_rail $context [dict get $values vend] $rail]} { return {fail none} }
+        if {![dict exists $values vend] || [off_rail $context [dict get $values vend] $rail]} { return {fail none} }
         if {![dict exists $values dq]} { return {fail none} }
         set delay [dict get $values dq]
         set margin [expr {($ratio_limit * $reference - $delay) * 1e12}]
@@ -159,7 +204,7 @@ proc gw::char::constraint_reference {context spec case data_slew clock_slew step
     if {[dict get $kind judge] ne "delay"} { return "" }
     if {[dict get $kind from] eq "clock"} { set data_slew $aux_slew } else { set clock_slew $aux_slew }
     set offset [ample $context $data_slew $clock_slew]
-    set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step]]
+    set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] reference]
     set expect [dict get $case expect]
     set vdd [dict get $context vdd]
     if {![dict exists $values dq] || [off_rail $context [dict get $values vend] [expr {$expect ? $vdd : 0.0}]]} {
@@ -169,7 +214,7 @@ proc gw::char::constraint_reference {context spec case data_slew clock_slew step
 }
 
 proc gw::char::constraint_probe {context spec case data_slew clock_slew step reference offset} {
-    set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step]]
+    set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step $reference]]
     set kind [test_kind [dict get $case test] [dict get $spec type]]
     if {[is_gate $kind]} { return [gate_judge $context $kind [dict get $case expect] $values $reference] }
     return [judge $context [dict get $kind judge] [dict get $case expect] $values $reference]

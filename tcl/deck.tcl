@@ -230,11 +230,13 @@ proc gw::char::ramp_parts {context slew} {
 }
 
 # Deck with one transient, from templates/constraint.sp.
-proc gw::char::single_run {context title points output load step end lines {include ""}} {
+proc gw::char::single_run {context title points output load step end lines {include ""} {stops {}} {resume {}}} {
     set sources [source_lines $points]
     if {$include ne ""} { append sources \n$include }
     return [gw::deck::fill [gw::deck::template constraint] [dict create \
         head [gw::deck::head $title $context] sources $sources \
         output $output load [format %.6g [expr {$load * 1e-15}]] \
+        stops [join [lmap line $stops {string cat $line \n}] {}] \
+        resume [join [lmap line $resume {string cat $line \n}] {}] \
         step [ps $step] stop [ps $end] measures [join $lines \n]]]
 }

@@ -1,6 +1,7 @@
 # delay, transition and input capacitance
 namespace eval gw::char {
     variable time_step 1.0
+    variable slow_slew 80.0
     variable refine_rounds 4
     variable refine_pct 2.5
     variable refine_ps 1.0
@@ -45,6 +46,15 @@ proc gw::char::arc_edges {arc} {
     return $edges
 }
 
+# Largest time step of a delay deck in ps, from its input slew. The decks
+# print at 1 ps, which would also hold every step to 1 ps. At 3 ps the
+# transitions of slow input slews moved by up to 0.26 ps and 0.7 % against
+# 1 ps, so slews from slow_slew on keep 2 ps.
+proc gw::char::largest_step {slew} {
+    variable slow_slew
+    expr {$slew < $slow_slew ? 3.0 : 2.0}
+}
+
 # One deck for one input slew and one state of the arc, with a block for each load.
 proc gw::char::delay_deck {context arc state slew loads} {
     variable time_step
@@ -59,7 +69,7 @@ proc gw::char::delay_deck {context arc state slew loads} {
         set points [sources $context [dict get $state init] $events]
         if {$first eq ""} { set first $points }
         set block [list "alter cload = [format %.6g [expr {$load * 1e-15}]]" [alter_lines $points] \
-            "tran [ps $time_step] [ps $end]"]
+            "tran [ps $time_step] [ps $end] 0 [ps [largest_step $slew]]"]
         foreach edge_measure $measured {
             set edge [lindex $edge_measure 3]
             lassign [edge_measures $context ${index}[string index $edge 0] $edge_measure] lines measure_names
@@ -84,7 +94,7 @@ proc gw::char::delay_deck {context arc state slew loads} {
 # point in the arc's grid: grid(slew,load) = {cell_rise .. cell_fall .. ...}.
 # An arc with several states keeps at each point and edge the slowest state,
 # with the transition of that same state.
-proc gw::char::run_delay_points {context arc gridVar slews loads} {
+proc gw::char::run_delay_points {context arc gridVar slews loads {kind delay}} {
     upvar 1 $gridVar grid
     set edges [arc_edges $arc]
     foreach slew $slews {
@@ -96,7 +106,7 @@ proc gw::char::run_delay_points {context arc gridVar slews loads} {
         set runs {}
         foreach state [dict get $arc states] {
             lassign [delay_deck $context $arc $state $slew $missing] deck names
-            lappend runs [gw::pool::simulate $deck $names]
+            lappend runs [gw::pool::simulate $deck $names {} "" $kind]
         }
         foreach load $missing index [lsearch -all $missing *] {
             set point [dict create]
@@ -172,7 +182,7 @@ proc gw::char::delay_arc {context arc} {
     for {set round 0} {$round <= $refine_rounds} {incr round} {
         foreach quantity $quantities {
             lassign [dict get $indexes $quantity] slews loads
-            run_delay_points $context $arc grid $slews $loads
+            run_delay_points $context $arc grid $slews $loads [expr {$round ? "refinement" : "delay"}]
         }
         if {$round == $refine_rounds} break
 
@@ -184,8 +194,8 @@ proc gw::char::delay_arc {context arc} {
             set edge_slews [list [lindex $slews 0] [lindex $slews end]]
             set mid_slews [gw::table::midpoints $slews]
             set mid_loads [gw::table::midpoints $loads]
-            run_delay_points $context $arc grid $mid_slews $edge_loads
-            run_delay_points $context $arc grid $edge_slews $mid_loads
+            run_delay_points $context $arc grid $mid_slews $edge_loads refinement
+            run_delay_points $context $arc grid $edge_slews $mid_loads refinement
             set new_slews $slews
             foreach slew [misses $grid $quantity $table $mid_slews $edge_loads 0] {
                 set new_slews [gw::table::insert $new_slews $slew]

@@ -111,9 +111,9 @@ proc gw::fit::random_set {shifts seed} {
 }
 
 # Returns {cell_rise {slew,load ps ...} cell_fall {...}}.
-proc gw::fit::delays {context arc slews loads} {
+proc gw::fit::delays {context arc slews loads {kind fit}} {
     set grid [dict create]
-    gw::char::run_delay_points $context $arc grid $slews $loads
+    gw::char::run_delay_points $context $arc grid $slews $loads $kind
     set edges [lmap edge [gw::char::arc_edges $arc] {string cat cell_ $edge}]
     set result [dict create]
     foreach edge $edges { dict set result $edge {} }
@@ -132,7 +132,7 @@ proc gw::fit::point_delays {context arc points} {
     }
     set result [dict create]
     dict for {slew slew_loads} $loads {
-        dict for {edge values} [delays $context $arc [list $slew] $slew_loads] {
+        dict for {edge values} [delays $context $arc [list $slew] $slew_loads unseen] {
             if {![dict exists $result $edge]} { dict set result $edge {} }
             dict set result $edge [dict merge [dict get $result $edge] $values]
         }
@@ -219,7 +219,7 @@ proc gw::fit::jobs {context sets} {
 
         # unseen runs
         lappend jobs [list "$label unseen, fresh" unseen,$cell,$number,fresh \
-            [list gw::fit::delays $context $arc $unseen_slews $unseen]]
+            [list gw::fit::delays $context $arc $unseen_slews $unseen unseen]]
         dict for {name set_context} $aged {
             # sets with points of their own
             if {[dict exists $context set_points $name]} {
@@ -232,7 +232,7 @@ proc gw::fit::jobs {context sets} {
                 continue
             }
             lappend jobs [list "$label unseen, $name" unseen,$cell,$number,set,$name \
-                [list gw::fit::delays $set_context $arc $unseen_slews $unseen]]
+                [list gw::fit::delays $set_context $arc $unseen_slews $unseen unseen]]
         }
     }
     return $jobs

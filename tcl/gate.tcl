@@ -90,7 +90,9 @@ proc gw::char::gate_judge {context kind expect values reference} {
 
     # open gate
     if {$hold && !$node_pass} { return [list fail $node_margin] }
-    if {$gmax < $vdd - $band || [off_rail $context [dict get $values vend] 0.0]} { return {fail none} }
+    if {$gmax < $vdd - $band || ![dict exists $values vend] || [off_rail $context [dict get $values vend] 0.0]} {
+        return {fail none}
+    }
     if {![dict exists $values dq] || ![dict exists $values width]} { return {fail none} }
     set reference_delay [dict get $reference delay]
     set reference_width [dict get $reference width]
@@ -117,7 +119,7 @@ proc gw::char::gate_reference {context spec case data_slew clock_slew step} {
     set kind [test_kind [dict get $case test] [dict get $spec type]]
     if {[dict get $kind judge] eq "gate_block" && ![dict get $kind hold]} { return "" }
     set offset [ample $context $data_slew $clock_slew]
-    set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step]]
+    set values [run_probe $context [constraint_deck $context $spec $case $data_slew $clock_slew $offset $step] reference]
     set what "[dict get $context cell] [dict get $spec type] [dict get $case test] at [format %g $data_slew] ps and [format %g $clock_slew] ps"
     set expect [dict get $case expect]
     set reference [dict create]

@@ -12,6 +12,7 @@ namespace eval gw::pool {
     variable program ngspice
     variable serial 0
     variable report_every 25
+    variable times [dict create]
 }
 
 # Give each worker thread a run folder of its own: ngspice reads .spiceinit
@@ -39,10 +40,12 @@ proc gw::pool::worker_script {build osdi program} {
             set channel [open $path w]
             puts -nonewline $channel $deck
             close $channel
+            set started [clock milliseconds]
             set status [catch {
                 exec sh -c {cd "$1" && shift && exec "$@" -b deck.sp} sh $folder {*}@PROGRAM@ \
                     >& [file join $folder deck.log]
             } message]
+            set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
             # measures, saved state and errors from the log
             set channel [open [file join $folder deck.log] r]
@@ -85,9 +88,9 @@ proc gw::pool::worker_script {build osdi program} {
                 }
             }
             if {[llength $problems]} {
-                return [list failed [lrange $problems 0 4] $log]
+                return [list failed [lrange $problems 0 4] $log $seconds]
             }
-            return [list ok $values ""]
+            return [list ok $values "" $seconds]
         }
     }]
 }
@@ -113,6 +116,7 @@ proc gw::pool::stop {} {
     if {$pool eq ""} return
     tpool::release $pool
     set pool ""
+    if {[dict size [times 0]]} { gw::say [time_line [times]] }
     file delete -force {*}[glob -nocomplain -directory [file join $build run] w*.[pid]]
 }
 
@@ -126,10 +130,12 @@ proc gw::pool::cache_path {key} {
 # error, keeps its deck and log, and is never cached. Given its case (what),
 # a probe that stops with "timestep too small" runs once more at half the
 # step: a probe close to its threshold stalled at a 0.5 ps step and converged
-# at 0.25 ps.
-proc gw::pool::simulate {deck names {optional {}} {what ""}} {
+# at 0.25 ps. kind names the deck's kind in the split of ngspice time, taken
+# from the deck's title when it is not given.
+proc gw::pool::simulate {deck names {optional {}} {what ""} {kind ""}} {
     variable counts
-    lassign [attempt $deck $names $optional] status values keep
+    if {$kind eq ""} { set kind [deck_kind $deck] }
+    lassign [attempt $deck $names $optional $kind] status values keep
     if {$status eq "ok"} { return $values }
     set first [lindex $values 0]
     set stalled [expr {[lsearch -regexp -nocase $values {timestep too small}] >= 0}]
@@ -146,7 +152,7 @@ proc gw::pool::simulate {deck names {optional {}} {what ""}} {
     lassign $half step smaller retry
     dict incr counts retried
     gw::say "$what: timestep too small at a $step step, running again at $smaller (first deck $keep.sp)"
-    lassign [attempt $retry $names $optional] status values second
+    lassign [attempt $retry $names $optional $kind] status values second
     if {$status eq "ok"} { return $values }
     give_up $second $values "$what: timestep too small at a $step step, and the run at $smaller\
         failed too ([lindex $values 0]); decks and logs kept as $keep.sp and .log (at $step)\
@@ -162,11 +168,12 @@ proc gw::pool::give_up {keep problems message} {
 
 # One run of a deck, or its cached result. Returns {ok values ""}, or
 # {failed problems keep} with the deck and log kept under keep.sp and .log.
-proc gw::pool::attempt {deck names optional} {
+proc gw::pool::attempt {deck names optional {kind other}} {
     variable pool
     variable waiting
     variable counts
     variable build
+    variable times
 
     # cached result
     set key [gw::deck::sha256 $deck]
@@ -197,7 +204,11 @@ proc gw::pool::attempt {deck names optional} {
     }
 
     # keep a failure, cache a success
-    lassign $result status values log
+    lassign $result status values log seconds
+    if {[gw::is_number $seconds]} {
+        dict set times $kind [lmap total [expr {[dict exists $times $kind] ? [dict get $times $kind] : {0 0.0}}] \
+            add [list 1 $seconds] {expr {$total + $add}}]
+    }
     if {$status ne "ok"} {
         set keep [file join $build failed $key]
         gw::write_text $keep.sp $deck
@@ -230,13 +241,20 @@ proc gw::pool::halve_step {deck} {
     }
     if {[llength $found] != 1} { return "" }
 
-    # halve its step
+    # Halve its step, and its largest step where it has one, because ngspice
+    # takes its smallest step from the largest.
     set index [lindex $found 0]
-    set pattern {^(\s*tran\s+)([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)p(\s.*)$}
-    if {![regexp -nocase $pattern [lindex $lines $index] -> head number tail]} { return "" }
-    set smaller [format %.6gp [expr {$number / 2.0}]]
+    set number {([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)p}
+    set line [lindex $lines $index]
+    if {[regexp -nocase "^(\\s*tran\\s+)${number}(\\s+\\S+\\s+\\S+\\s+)${number}\\s*\$" $line -> head step middle largest]} {
+        set smaller [format %.6gp [expr {$largest / 2.0}]]
+        lset lines $index "$head[format %.6gp [expr {$step / 2.0}]]$middle$smaller"
+        return [list ${largest}p $smaller [join $lines \n]]
+    }
+    if {![regexp -nocase "^(\\s*tran\\s+)${number}(\\s+\\S+\\s*)\$" $line -> head step tail]} { return "" }
+    set smaller [format %.6gp [expr {$step / 2.0}]]
     lset lines $index $head$smaller$tail
-    return [list ${number}p $smaller [join $lines \n]]
+    return [list ${step}p $smaller [join $lines \n]]
 }
 
 proc gw::pool::progress {{final 0}} {
@@ -292,4 +310,40 @@ proc gw::pool::drain {} {
 proc gw::pool::counts {} {
     variable counts
     return $counts
+}
+
+# Kind of a deck from its title line, for the split of ngspice time: the
+# pass test of a probe, or prefix, pulse, capacitance, stress or delay.
+proc gw::pool::deck_kind {deck} {
+    set title [lindex [split $deck \n] 0]
+    switch -regexp -matchvar match -- $title {
+        {^\* \S+ prefix } { return prefix }
+        {^\* \S+ stress state } { return stress }
+        {^\* \S+ capacitance of } { return capacitance }
+        {^\* \S+ min_pulse_width } { return pulse }
+        {^\* \S+ (setup|hold|recovery|removal|non_seq)\w* (\w+), } { return [lindex $match 2] }
+        {^\* \S+ \S+ to \S+, slew } { return delay }
+        {^\* pmos_rvt threshold } { return threshold }
+    }
+    return other
+}
+
+# Runs and ngspice wall seconds by deck kind since the last call, as a dict
+# kind -> {runs seconds}, and a line of them, largest first.
+proc gw::pool::times {{reset 1}} {
+    variable times
+    set result $times
+    if {$reset} { set times [dict create] }
+    return $result
+}
+
+proc gw::pool::time_line {times} {
+    set parts {}
+    set total 0.0
+    foreach pair [lsort -real -decreasing -index 1 [lmap {kind entry} $times {list $kind [lindex $entry 1]}]] {
+        lassign [dict get $times [lindex $pair 0]] runs seconds
+        lappend parts [format "%s %d runs %.0f s" [lindex $pair 0] $runs $seconds]
+        set total [expr {$total + $seconds}]
+    }
+    return [format "ngspice time by deck kind (%.0f s): %s" $total [join $parts {, }]]
 }

@@ -82,7 +82,7 @@ proc gw::char::pulse_judge {context case values reference} {
 
 proc gw::char::pulse_reference {context spec edge slew step} {
     set width [wide_pulse $context $slew]
-    set values [run_probe $context [pulse_deck $context $spec $edge $slew $width $step]]
+    set values [run_probe $context [pulse_deck $context $spec $edge $slew $width $step] reference]
     set vdd [dict get $context vdd]
     set case [dict get $spec $edge]
     set expect [dict get $case expect]

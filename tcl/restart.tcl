@@ -122,9 +122,9 @@ proc gw::char::probe_start {context case output load step what} {
 
 # built is {deck names optional start}. A probe is the one run the pool
 # repeats at half the step after "timestep too small", so it names its case.
-proc gw::char::run_probe {context built} {
+proc gw::char::run_probe {context built {kind ""}} {
     lassign $built deck names optional start
-    set values [gw::pool::simulate $deck $names $optional [dict get $start what]]
+    set values [gw::pool::simulate $deck $names $optional [dict get $start what] $kind]
     check_start $context $start $values
     return $values
 }

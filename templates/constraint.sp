@@ -6,7 +6,7 @@
 {sources}
 cload {output} 0 {load}
 .control
-tran {step} {stop}
-{measures}
+{stops}tran {step} {stop}
+{resume}{measures}
 .endc
 .end

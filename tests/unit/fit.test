@@ -171,7 +171,7 @@ test fit-set-points-other-arc {a point on an arc the cell does not have stops na
 test fit-point-delays {points are run one deck a slew and merged per edge} -setup {
     rename gw::fit::delays ::saved_delays
     set ::decks {}
-    proc gw::fit::delays {context arc slews loads} {
+    proc gw::fit::delays {context arc slews loads {kind fit}} {
         lappend ::decks [list $slews $loads]
         set result {}
         foreach edge {cell_rise cell_fall} {

@@ -100,7 +100,7 @@ proc reference_with {values} {
     rename gw::char::constraint_deck ::saved_constraint_deck
     rename gw::char::run_probe ::saved_run_probe
     proc gw::char::constraint_deck {args} { return {} }
-    proc gw::char::run_probe {context built} [list return $values]
+    proc gw::char::run_probe {context built {kind ""}} [list return $values]
     try {
         return [gw::char::constraint_reference $::reference_context $::reference_spec $::reference_case 40 40 2.0]
     } finally {

@@ -69,6 +69,23 @@ test pool-cached {the same deck again is answered from the cache} -body {
     list [dict get $values vout] [expr {[dict get [gw::pool::counts] cached] - $before}]
 } -match approx -result {0.5 1}
 
+test pool-times {a run adds its wall time to its kind, a cached one adds nothing} -body {
+    gw::pool::times
+    set deck [divider "nokit_cell CLK to QN, slew 40 ps" {tran 1p 2n
+meas tran vlate find v(out) at=2n
+echo "gwres vlate $&vlate"}]
+    set started [clock milliseconds]
+    gw::pool::simulate $deck {vout vlate}
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    gw::pool::simulate $deck {vout vlate}
+    lassign [dict get [gw::pool::times] delay] runs seconds
+    list $runs [expr {$seconds > 0.0 && $seconds <= $wall}] [dict size [gw::pool::times]] \
+        [string equal {ngspice time by deck kind (3 s): delay 1 runs 2 s, fit 2 runs 0 s} \
+            [gw::pool::time_line {fit {2 0.4} delay {1 2.25}}]] \
+        [string equal {ngspice time by deck kind (3 s): fit 2 runs 2 s, delay 1 runs 0 s} \
+            [gw::pool::time_line {fit {2 2.25} delay {1 0.4}}]]
+} -result {1 1 0 1 1}
+
 test pool-failed-measure {a failed measurement raises, keeps deck and log, caches nothing} -body {
     set deck [divider "never crosses" $never]
     set code [catch {gw::pool::simulate $deck {vout tcross}} message options]
@@ -152,7 +169,33 @@ test pool-probe-names-case {a probe passes the name of its case to the pool} -se
 } -cleanup {
     rename gw::pool::simulate {}
     rename ::saved_simulate gw::pool::simulate
-} -result {deck dq {} {setup case}}
+} -result {deck dq {} {setup case} {}}
+
+test pool-probe-names-kind {a reference run names its kind to the pool} -setup {
+    rename gw::pool::simulate ::saved_simulate
+    proc gw::pool::simulate {args} { set ::probe_arguments $args; dict create v0 0.0 }
+} -body {
+    set start [dict create rail "" what "setup case"]
+    gw::char::run_probe {} [list deck {dq} {} $start] reference
+    lindex $::probe_arguments end
+} -cleanup {
+    rename gw::pool::simulate {}
+    rename ::saved_simulate gw::pool::simulate
+} -result reference
+
+test pool-deck-kind {the kind of a deck comes from its title} -body {
+    lmap title {
+        "nokit_cell prefix D=1 CLK=0, state saved at 200 ps"
+        "nokit_cell setup_rising flop_setup, D 40 ps to 1, CLK 40 ps, offset 20.0000 ps"
+        "nokit_cell hold_falling latch_hold, D 40 ps to 0, CLK 40 ps, offset -2.0000 ps"
+        "nokit_cell min_pulse_width rise when D, CLK 40 ps, width 30.0000 ps"
+        "nokit_cell capacitance of D with CLK=0"
+        "nokit_cell stress state D=1 Q=1"
+        "nokit_cell CLK to QN, slew 40 ps"
+        "pmos_rvt threshold at tt"
+        "nokit divider"
+    } { gw::pool::deck_kind "* $title\n.end\n" }
+} -result {prefix flop_setup latch_hold pulse capacitance stress delay threshold other}
 
 # The rest runs the pool on a stub in place of ngspice.
 gw::pool::stop
@@ -191,6 +234,22 @@ test pool-retry-no-tran {a probe with no tran line to halve fails} -body {
     list $code [dict get $options -errorcode] [count_changes $before] \
         [string match "*no single tran step to halve*" $message]
 } -result {1 {GATEWEAR SIM} {0 0 1} 1}
+
+test pool-halve-largest {a tran line with its own largest step has both its step and its largest step halved} -body {
+    lassign [gw::pool::halve_step "* nokit\n.control\ntran 2p 430p 0 4p\n.endc\n.end\n"] step smaller deck
+    list $step $smaller [lindex [split $deck \n] 2]
+} -result {4p 2p {tran 1p 430p 0 2p}}
+
+test pool-halve-plain {a tran line of step and stop has its step halved} -body {
+    lassign [gw::pool::halve_step "* nokit\n.control\ntran 2p 418.675p\n.endc\n.end\n"] step smaller deck
+    list $step $smaller [lindex [split $deck \n] 2]
+} -result {2p 1p {tran 1p 418.675p}}
+
+test pool-halve-garbled {a tran line of another shape, or two tran lines, give nothing to halve} -body {
+    list [gw::pool::halve_step "* nokit\n.control\ntran 2p 430p 100p\n.endc\n"] \
+        [gw::pool::halve_step "* nokit\n.control\ntran 2x 430p\n.endc\n"] \
+        [gw::pool::halve_step "* nokit\n.control\ntran 2p 430p\ntran 2p 430p\n.endc\n"]
+} -result {{} {} {}}
 
 test pool-retry-not-probe {a deck run without a case is not run again} -body {
     set deck [probe_deck "not a probe" 2p]

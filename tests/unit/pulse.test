@@ -84,7 +84,7 @@ proc stub_runs {values} {
     rename gw::char::pulse_deck ::saved_pulse_deck
     rename gw::char::run_probe ::saved_run_probe
     proc gw::char::pulse_deck {args} { return {} }
-    proc gw::char::run_probe {context built} { incr ::stub_calls; return $::stub_values }
+    proc gw::char::run_probe {context built {kind ""}} { incr ::stub_calls; return $::stub_values }
 }
 proc unstub_runs {} {
     rename gw::char::pulse_deck {}

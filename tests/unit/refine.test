@@ -49,4 +49,21 @@ test refine-missing-run {a midpoint without a run is an error, not a pass} -body
     gw::char::misses [grid_with 20 1 50] cell_rise $table 25 1 0
 } -returnCodes error -match glob -result *
 
+# largest step of a delay deck
+test delay-largest-step {3 ps below an 80 ps input slew, 2 ps from 80 ps on} -body {
+    lmap slew {5 79.99 80 80.01 320} { gw::char::largest_step $slew }
+} -result {3.0 3.0 2.0 2.0 2.0}
+
+test delay-deck-largest-step {every block of a delay deck prints at 1 ps and steps at most the slew's largest step} -body {
+    gw::deck::init [file join /tmp gwtest-[pid] refine] tt
+    set context [gw::char::context INVx1_ASAP7_75t_R tt]
+    set arc [lindex [dict get $context spec delays] 0]
+    lmap slew {40 80} {
+        lassign [gw::char::delay_deck $context $arc [lindex [dict get $arc states] 0] $slew {0.72 46.08}] deck
+        lsort -unique [regsub -all {tran 1p \S+ 0 } [join [regexp -all -inline -line {^tran .*$} $deck] { }] {}]
+    }
+} -cleanup {
+    file delete -force [file join /tmp gwtest-[pid]]
+} -result {3p 2p}
+
 cleanupTests

@@ -113,7 +113,7 @@ test sidestate-slowest {the slowest state sets each point and edge, with its own
     set runs [list {d0r 10e-12 t0r 5e-12 d0f 20e-12 t0f 6e-12} {d0r 11e-12 t0r 7e-12 d0f 19e-12 t0f 8e-12}]
     rename ::gw::pool::simulate ::saved_simulate
     rename ::gw::char::delay_deck ::saved_delay_deck
-    proc ::gw::pool::simulate {deck names {optional {}} {what ""}} { lindex $::order [incr ::index] }
+    proc ::gw::pool::simulate {deck names {optional {}} {what ""} {kind ""}} { lindex $::order [incr ::index] }
     proc ::gw::char::delay_deck {context arc state slew loads} { list deck {} }
     set answers {}
     foreach order [list $runs [lreverse $runs]] {

@@ -116,6 +116,7 @@ uneven DFFLQx4 sets of tests/cases/fit this way.
 | `gatewear stress` | per-PMOS NBTI threshold shifts from one operating point per input state |
 | `gatewear age` | the aged netlists, the aged library and the gate-level g/h fit from the fresh library and the shifts |
 | `gatewear derate` | OpenSTA late derates per cell and input edge (SDC) from the fresh and aged libraries, optionally at one design's points |
+| `gatewear compare` | compares two library folders table by table (`-before lib/fresh -after OTHER`) and fails where a constraint moved by more than 0.25 ps, a delay or transition by more than both 0.25 ps and 0.5 %, or a pin capacitance by more than 0.5 % |
 
 ## Signoff
 
