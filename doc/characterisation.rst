@@ -155,7 +155,9 @@ Pulses narrower than their ramps
 --------------------------------
 
 A pulse narrower than its own ramps turns back before it reaches the far
-rail, and there the pulse test is not monotonic in the width. The DFFHQNx1 low
+rail, and there the pulse test is not monotonic in the width. Such a pulse is
+the sum of the kit driver's rising and falling ramps, each placed by its 50 %
+point, and its width is the time between those two points. The DFFHQNx1 low
 pulse at a 320 ps slew passes at 190 and 200 ps, fails from 210 to 250 ps (QN
 comes up to 124 ps after the CLK edge against a limit of 108.6 ps), and passes
 from 260 ps on. Between the two, the pulse dips to 0.28 V and 0.17 V. The same
