@@ -11,7 +11,8 @@ or run that covers the finding, or the step that will bring it. T1 to T5, from
 the review of the remaining cells, corners and library builds, stand in their
 own section below in the same form, and so do U1 to U6 and V1 to V5, from the
 held-back checkers of the remaining cells and the review that followed them,
-and X1 to Y2, on the derate chain and the clock-gate rule as built.
+and X1 to Y3, on the derate chain, the clock-gate rule as built and the
+pulse stimulus.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +533,8 @@ Findings on the derate chain and the clock-gate rule as built
 Held-back designs, a held-back check of the clock gate and a mutation draw on
 commit 40b3cd2 gave X1 to X3, and a review of the amended plan that worked
 cases by table arithmetic gave X5 to X7. The mutation draw also found two
-places that no test read (Y1 and Y2). X4, X8 and X9, on the cost of a run,
+places that no test read (Y1 and Y2). A check of the pulse tables against
+direct runs gave Y3. X4, X8 and X9, on the cost of a run,
 come with the issue on cheaper runs.
 
 .. list-table::
@@ -633,3 +635,10 @@ come with the issue on cheaper runs.
        holds it.
      - ``derate-design-two-inputs`` in ``tests/unit/derate.test``, in both
        orders, and NOR2xp33 in ``derate_hand.tcl`` on the ``f2f`` design.
+   * - Y3
+     - No document gave the shape of a pulse narrower than its ramps, so
+       direct runs of another shape fail correct tables.
+     - low
+     - The characterisation note, section "Pulses narrower than their
+       ramps", now gives it.
+     - ``pulse-swing-hand`` in ``tests/unit/pulse.test``.
